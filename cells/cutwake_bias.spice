@@ -1,3 +1,60 @@
-.subckt cutwake_bias A B
-R1 A B 1k
-.ends
+* ---------------------------------------------------------------------------
+* cutwake_bias.spice    Tail, minimum-load and replica bias lines
+* ---------------------------------------------------------------------------
+
+.subckt cutwake_bias IBIAS NBIAS SINK NREP PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS
+
+* ---------------------------------------------------------------------------
+* Tail line
+* ---------------------------------------------------------------------------
+
+* reference unit
+* Its drain sits 0.6 V below its gate, at about 0.3 V, because the tail units
+* run at 0.22 to 0.35 V and are still leaving saturation there. With the
+* drain on the gate the tail would mirror 8 % low at ss.
+XM0  DRAIN  IBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8 $ bias unit, 5 uA, W/L 7 for a low vds,sat in 0.7 um2 a unit of line
+XR0A IBIAS  SHIFT1 VSS     sky130_fd_pr__res_high_po w=1 l=120 $ 3 x 39 kOhm, 0.6 V at 5 uA
+XR0B SHIFT1 SHIFT2 VSS     sky130_fd_pr__res_high_po w=1 l=120
+XR0C SHIFT2 DRAIN  VSS     sky130_fd_pr__res_high_po w=1 l=120
+
+* pin isolation
+XR1  IBIAS  NBIAS  VSS     sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm, no DC current
+
+* power-down clamp
+XM1  NBIAS  PD_HV  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+
+* minimum-load sink, 20 uA
+XM2A SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XM2B SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XM2C SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XM2D SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+
+* ---------------------------------------------------------------------------
+* Replica line
+* ---------------------------------------------------------------------------
+
+* feed leg, on while SPLIT_HV is high and PD_HV low
+XM3  FEED   NBIAS      VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XM4  ENABLE SPLIT_HV   FEED   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+XM5  PGATE  PD_HV_N    ENABLE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+
+* PMOS mirror, 5 to 10 uA
+* The outputs are made narrower than the diode (1.65 in place of 2) because
+* the feed unit runs near 2 V against 0.3 V on the reference unit, and the
+* outputs at 1 V more than the diode; at full ratio the line carries 20 % more.
+XM6  PGATE  PGATE  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=5 ps=5 $ small gate area for the 100 ns start
+XM7A NREP   PGATE  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=2 ad=1.65 as=1.65 pd=4.3 ps=4.3
+XM7B NREP   PGATE  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=2 ad=1.65 as=1.65 pd=4.3 ps=4.3
+
+* mirror off outside the split
+XM8  PGATE  SPLIT_HV   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+XM9  PGATE  PD_HV_N    VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+
+* replica reference, 10 uA
+XM10 NREP   NREP       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+
+* replica clamps
+XM11 NREP   SPLIT_HV_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+XM12 NREP   PD_HV      VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+
+.ends cutwake_bias
