@@ -43,6 +43,11 @@ XMNS5 S4    VCCD S5  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 a
 XMNS6 S5    VCCD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ stack unit
 XMPM  SENSE PB   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ 1:1 copy of the reference
 
+* Ramp bootstrap
+* SENSE charges from nA only, so it lags a VIN ramp with VCCD absent. The
+* capacitor makes SENSE follow VIN during the ramp and keeps FORCE high.
+XCB VIN SENSE sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, ten times the SENSE node
+
 * Output inverters
 XMNI1 FORCE_N SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ long, limits shoot-through on slow edges
 XMPI1 FORCE_N SENSE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ long, limits shoot-through on slow edges
