@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# Makefile    Cutwake build, benches and tests
+# ---------------------------------------------------------------------------
+
+PYTHON_BASE ?= python3
+VENV        := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+CONFIG := signoff/cutwake.toml
+
+.PHONY: all wake test pytest signoff venv clean
+
+all: seq
+
+include mk/seq.mk
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Main job: wake-up at the typical corner, figures and plot
+# ---------------------------------------------------------------------------
+
+wake: venv seq
+	signoff sim $(CONFIG) wake --corner tt
+	python3 -m cutwake.plots wake build/signoff/cutwake.sim.wake/spec/wake build/plots
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: venv
+	python3 -m pytest -q tests
+
+signoff: venv seq
+	@echo "Pending items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# post.py    Bench figures from ngspice raw files
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import measure, rawfile
+
+SETTLE_BAND = 0.02
+FINAL_WINDOW = 300e-9
+FINAL_FLATNESS = 0.003
+STEP_WINDOW = 300e-9
+
+
+def _say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def _fail(name, why):
+    print(f"{name} = failed")
+    print(f"note: {name} not measured, {why}", file=sys.stderr)
+
+
+def wake(folder, vccd):
+    plot = rawfile.plot(folder / "wake.raw", "Transient")
+    time, vout = plot["time"], plot["v(vout)"]
+    en, split, pgood = plot["v(en)"], plot["split"], plot["v(pgood)"]
+    start = measure.crossing(time, en, vccd / 2, "rise")
+    _say("vout_at_en", measure.value_at(time, vout, start))
+    restore = measure.crossing(time, split, vccd / 2, "fall")
+    _say("t_restore_us", (restore - start) * 1e6)
+    _say("plate_error_mv", 1e3 * (measure.value_at(time, plot["plate_a"], restore)
+                                  - measure.value_at(time, plot["node_y"], restore)))
+    before = measure.value_at(time, vout, restore)
+    window = (time >= restore) & (time <= restore + STEP_WINDOW)
+    swing = vout[window] - before
+    _say("restore_step_mv", 1e3 * float(swing[abs(swing).argmax()]))
+    try:
+        final = measure.final_value(time, vout, FINAL_WINDOW, FINAL_FLATNESS)
+    except measure.MeasureError as error:
+        for name in ("vout_final", "t_wake_us", "overshoot_mv", "t_pgood_us", "pgood_error_pct"):
+            _fail(name, error)
+        return
+    _say("vout_final", final)
+    try:
+        _say("t_wake_us", 1e6 * measure.settling_time(time, vout, start, final, SETTLE_BAND))
+    except measure.MeasureError as error:
+        _fail("t_wake_us", error)
+    _say("overshoot_mv", 1e3 * measure.overshoot(time, vout, start, final))
+    try:
+        good = measure.crossing(time, pgood, vccd / 2, "rise")
+    except measure.MeasureError as error:
+        _fail("t_pgood_us", error)
+        _fail("pgood_error_pct", error)
+        return
+    _say("t_pgood_us", (good - start) * 1e6)
+    after = vout[time >= good]
+    _say("pgood_error_pct", 100 * float(abs(after - final).max()) / final)
+
+
+def loop(folder):
+    plot = rawfile.plot(folder / "loop.raw", "AC")
+    gain = measure.tian_loop_gain((plot["vv"], plot["iv"]), (plot["vi"], plot["ii"]))
+    margin, crossover = measure.phase_margin(plot["frequency"], gain)
+    _say("phase_margin_deg", margin)
+    _say("crossover_hz", crossover)
+    _say("loop_dc_db", 20 * math.log10(abs(gain[0])))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cutwake.post")
+    parser.add_argument("bench", choices=("wake", "loop"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vccd", type=float, default=os.environ.get("SIGNOFF_VCCD"))
+    arguments = parser.parse_args(argv)
+    if arguments.dir is None or arguments.bench == "wake" and arguments.vccd is None:
+        parser.error("the run folder (SIGNOFF_DIR) and, for wake, the logic supply (SIGNOFF_VCCD) are needed")
+    folder = Path(arguments.dir)
+    try:
+        if arguments.bench == "wake":
+            wake(folder, float(arguments.vccd))
+        else:
+            loop(folder)
+    except (rawfile.RawFileError, measure.MeasureError, KeyError) as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+# ---------------------------------------------------------------------------
+# test_measure.py    Settling, overshoot and phase-margin tests
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from cutwake import measure, rawfile
+
+TAU = 1e-6
+STEP_AT = 100.5e-9
+
+
+# First-order step
+
+def test_first_order_two_percent_time(simulate):
+    plot = rawfile.plot(simulate("rc_step.sp"), "Transient")
+    time, vout = plot["time"], plot["v(out)"]
+    start = measure.crossing(time, plot["v(in)"], 0.9, "rise")
+    assert start == pytest.approx(STEP_AT, abs=1e-9)
+    final = measure.final_value(time, vout, 1e-6, 0.003)
+    assert final == pytest.approx(1.8, rel=1e-4)
+    settle = measure.settling_time(time, vout, start, final, 0.02)
+    assert settle == pytest.approx(-math.log(0.02) * TAU, rel=0.01)
+
+
+def test_first_order_has_no_overshoot(simulate):
+    plot = rawfile.plot(simulate("rc_step.sp"), "Transient")
+    time, vout = plot["time"], plot["v(out)"]
+    final = measure.final_value(time, vout, 1e-6, 0.003)
+    assert measure.overshoot(time, vout, 0.0, final) < 1e-4
+
+
+def test_ringing_step_overshoot():
+    time = np.linspace(0, 20e-6, 20001)
+    damping, natural = 0.3, 2 * math.pi * 1e6
+    ringing = natural * math.sqrt(1 - damping**2)
+    wave = 1 - np.exp(-damping * natural * time) * (np.cos(ringing * time) + damping / math.sqrt(1 - damping**2) * np.sin(ringing * time))
+    peak = math.exp(-damping * math.pi / math.sqrt(1 - damping**2))
+    assert measure.overshoot(time, wave, 0.0, 1.0) == pytest.approx(peak, rel=1e-3)
+
+
+# Records that must be refused
+
+def test_ramp_that_never_settles_is_refused():
+    time = np.linspace(0, 3e-6, 3001)
+    ramp = 0.6e6 * time
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.final_value(time, ramp, 300e-9, 0.003)
+
+
+def test_wave_ending_outside_band_is_refused():
+    time = np.linspace(0, 3e-6, 3001)
+    ramp = 0.6e6 * time
+    with pytest.raises(measure.MeasureError, match="ends outside"):
+        measure.settling_time(time, ramp, 0.0, 1.0, 0.02)
+
+
+def test_swapped_edge_is_caught():
+    time = np.linspace(0, 1e-6, 1001)
+    falling = np.where(time < 0.5e-6, 1.8, 0.0)
+    with pytest.raises(measure.MeasureError, match="swapped"):
+        measure.crossing(time, falling, 0.9, "rise")
+    assert measure.crossing(time, falling, 0.9, "fall") == pytest.approx(0.5e-6, abs=2e-9)
+
+
+def test_rise_and_fall_are_told_apart():
+    time = np.linspace(0, 1e-6, 1001)
+    pulse = np.where((time > 0.2e-6) & (time < 0.6e-6), 1.8, 0.0)
+    assert measure.crossing(time, pulse, 0.9, "rise") == pytest.approx(0.2e-6, abs=2e-9)
+    assert measure.crossing(time, pulse, 0.9, "fall") == pytest.approx(0.6e-6, abs=2e-9)
+
+
+# Worst of several
+
+@pytest.mark.parametrize("values", [[52.0, 47.0], [47.0, 52.0]])
+def test_worst_margin_either_order(values):
+    assert measure.worst(values, "min") == 47.0
+    assert measure.worst(values, "max") == 52.0
+
+
+def _two_crossings(first_margin, second_margin):
+    frequency = np.logspace(3, 8, 501)
+    decades = np.log10(frequency)
+    # Magnitude falls through unity near 10 kHz, rises above it, and falls again near 1 MHz.
+    magnitude = np.interp(decades, [3, 4.5, 5.2, 5.5, 6.5, 8], [100, 0.5, 0.5, 2, 0.1, 0.01])
+    phase = np.interp(decades, [3, 4, 4.5, 5.5, 7, 8], [0, -180 + first_margin, -180 + first_margin,
+                                                         -180 + second_margin, -180 + second_margin, -200])
+    return frequency, magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 35.0), (35.0, 60.0)])
+def test_phase_margin_keeps_worst_crossing(first, second):
+    frequency, gain = _two_crossings(first, second)
+    margin, crossover = measure.phase_margin(frequency, gain)
+    assert margin == pytest.approx(min(first, second), abs=0.5)
+    assert (crossover < 1e5) == (first < second)
+
+
+def test_tian_two_pole_loop(simulate):
+    plot = rawfile.plot(simulate("tian_loop.sp"), "AC")
+    gain = measure.tian_loop_gain((plot["vv"], plot["iv"]), (plot["vi"], plot["ii"]))
+    margin, crossover = measure.phase_margin(plot["frequency"], gain)
+    frequency = np.logspace(4, 7, 300001)
+    exact = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+    at = np.argmin(abs(abs(exact) - 1))
+    assert crossover == pytest.approx(frequency[at], rel=0.01)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(exact[at])), abs=0.5)
+
+
+def test_tian_swapped_injections_are_refused(simulate):
+    plot = rawfile.plot(simulate("tian_loop.sp"), "AC")
+    gain = measure.tian_loop_gain((plot["vi"], plot["ii"]), (plot["vv"], plot["iv"]))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(plot["frequency"], gain)
+
+
+def test_loop_without_crossover_is_refused():
+    frequency = np.logspace(3, 6, 100)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.phase_margin(frequency, 10 * np.ones(100, dtype=complex))
