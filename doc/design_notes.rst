@@ -1,0 +1,124 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    Design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================================
+Cutwake design notes
+=====================================
+
+1. Design failures
+==================
+
+Each failure met while the first cut was built is listed below with its cause
+and its fix. Figures come from schematic runs of the named bench with
+``signoff sim signoff/cutwake.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Tail current 8% low at ss (bias)
+     - At 0.22 V of drain voltage the tail units are still leaving
+       saturation, while a plain diode reference sits at 0.95 V.
+     - The reference drain hangs 0.6 V below its gate through three
+       res_high_po units, so it sits near the tail's own drain voltage. The
+       tail is now within -3% to +2.4% of 20 uA.
+   * - Replica line 13 to 19% high (bias)
+     - The feed unit runs near 2 V and the PMOS outputs see 1 V more VSD than
+       their diode.
+     - The PMOS output width is set to a 1.65:1 ratio, which gives 9.9 to
+       10.5 uA a unit.
+   * - Amplifier gain 45.6 dB at ss (ota)
+     - The PMOS mirror's output conductance dominates at L = 2 um.
+     - Mirror at L = 3 um, 49.7 to 51.5 dB. L = 4 um moved the mirror pole
+       near 6 MHz.
+   * - Tail line start 96 to 103 ns (bias)
+     - 5 uA charges the pin and ten w=10 l=1 unit gates.
+     - Unit reduced to w=7 l=1; 60 to 70 ns.
+   * - VPRE_C 30 mV low at ff (miller)
+     - The replica's VSD equals its VSG, about 1 V, against VIN - 1.8 V on the
+       pass device, and channel-length modulation separates the two.
+     - Two fingers more on the replica (350 um for 300 uA). The error is now
+       +9, -3 and -17 mV at ss, tt and ff.
+   * - Pre-bias lift 108 mV at ff (miller)
+     - The pass device at VSD = VIN carries about 2.7 times the replica's
+       density at the same gate voltage.
+     - Replica G at 32 uA for each 1000 um (1250 um on 40 uA); 88 mV.
+   * - Plate A 106 mV off during the slew (miller)
+     - S2's on-resistance and the drop of replica current as VOUT pushes
+       plate A up through CP.
+     - S2 four times wider and the sink raised to 30 units; 40 to 58 mV,
+       recovered 150 ns after the ramp.
+   * - Divider 3 sigma near 5 mV at 1 um width (divider)
+     - Area of the units, by the kit's matching figures.
+     - Units 2.85 um wide; 1.7 mV at VOUT from a 300-sample run.
+   * - Wake-up 2.07 us at tt, restore with VOUT at 1.2 V (wake)
+     - A 40 ns pre-bias ends before the replica line NREP is up, so GATE
+       slews from VIN on the tail current alone, and the dead time was
+       0.4 us at tt and 0.55 us at ss. HOLD = 37 then expired mid-slew.
+     - Pre-bias widened to 8 cycles, which covers the replica line's start,
+       and HOLD set to 50. The dead time fell to about 0.15 us at ss.
+   * - Counter jumped from 39 to 56 at tt (wake)
+     - The synthesised netlist has no clock tree. The clock pin's 1 ns edge
+       reached the flip-flops at their own thresholds and a hold race
+       corrupted the count, so SPLIT fell eight cycles early at tt only.
+     - A kit clock buffer (clkbuf_4) drives the sequencer inside the macro.
+   * - FORCE low for VIN 1.3 to 2.3 V with VCCD absent (supply)
+     - The guard's SENSE node charges from a few nA and lags a 10 us VIN
+       ramp, so the inverter sees it low.
+     - A 0.2 pF MIM from VIN to SENSE makes SENSE follow the ramp.
+   * - VOUT reached 0.44 V while VIN ramped before VCCD (supply)
+     - CS holds GATE near VOUT while VIN rises. The 4/0.5 gate pull-up is too
+       weak below VIN = 1.2 V, so the pass device conducts.
+     - Gate pull-up 20/0.5 and VOUT pull-down 5/0.5; 0.07 V at tt.
+   * - Synthesis stopped with undriven outputs (seq)
+     - Yosys' check had no pin directions for the kit cells.
+     - The Liberty file is read with ``read_liberty -lib`` first, and the
+       isolation cells are kept out of ABC with ``-dont_use *lpflow*``.
+   * - Sequencer bench took 2 min 42 s (seq)
+     - A 0.05 ns transient step also caps the internal time step.
+     - ``.tran 1n``; 15 s.
+   * - Guard drew 64 to 76 nA and tripped 25 us late (guard)
+     - The long PMOS stack pulled SENSE up itself, with slow inner nodes.
+     - The stack only sets a reference, and a 20 um mirror device copies it;
+       9 to 48 nA.
+   * - Guard trip at 0.85 to 1.05 V (guard)
+     - A two-unit NMOS sense stack, too near the 0.8 V floor.
+     - Six 0.42/20 units; 1.04 to 1.12 V.
+
+2. Open design problems
+=======================
+
+The problems below are measured and not yet solved. Each stands in
+signoff/pending with its figure.
+
+Overshoot at ff, 200 pF, 1 mA is 93.3 mV against 90 mV. It is a slew-end
+overshoot in the split phase, before restore. Two attempts are recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Attempt
+     - Result (wake bench, schematic)
+   * - CS of 3 units (CP 11), HOLD 62
+     - ff, 200 pF: 38 mV and 1.03 us. ss, 200 pF: 2.29 us, because the slew
+       at ss had not ended at restore.
+   * - CS of 2.5 units (CP 11.5), HOLD 58
+     - ss, 200 pF: 1.61 us, still slew-limited at restore.
+
+The 1 mA replica leaves a restore step of -0.42 to -0.52 V at 20 mA and
++0.04 to +0.13 V at 0 mA at every corner, so the wake-up at the ends of the
+load range takes 1.6 to 3.6 us and overshoots by up to 190 mV. Plate A has to
+follow the real gate voltage during the split to remove it.
+
+3. Run times
+============
+
+The wake bench is the longest run. One point takes about 2.5 minutes of CPU
+on one thread at tt and ss (18 points of the wake bench came to 45 to 55 CPU
+minutes), against the 3-minute target. The whole sign-off run time is
+recorded in the README from the last run of ``make test``.
