@@ -32,7 +32,7 @@ $(VENV)/.done: requirements.txt
 
 wake: venv seq
 	signoff sim $(CONFIG) wake --corner tt
-	python3 -m cutwake.plots wake build/signoff/cutwake.sim.wake/spec/wake build/plots
+	python3 -m cutwake.plots wake build/signoff/cutwake.sim.wake/spec/wake build/plots --match "tt_*"
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -14,9 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import rawfile  # noqa: E402
 
 
-def wake(runs, out):
-    """One panel of VOUT, GATE and plate A against time for every wake run found."""
-    files = sorted(Path(runs).glob("*/wake.raw"))
+def wake(runs, out, match="*"):
+    """VOUT, GATE and plate A against time for every wake run whose folder matches."""
+    files = sorted(Path(runs).glob(f"{match}/wake.raw"))
     if not files:
         raise SystemExit(f"no wake.raw under {runs}")
     out.mkdir(parents=True, exist_ok=True)
@@ -35,7 +35,7 @@ def wake(runs, out):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
     figure.tight_layout()
-    target = out / "wake.png"
+    target = out / f"wake{'' if match == '*' else '_' + match.strip('*_')}.png"
     figure.savefig(target, dpi=110)
     print(f"wrote {target}")
 
@@ -45,8 +45,9 @@ def main(argv=None):
     parser.add_argument("kind", choices=("wake",))
     parser.add_argument("runs")
     parser.add_argument("out")
+    parser.add_argument("--match", default="*", help="run folders to plot, as a glob (tt_*)")
     arguments = parser.parse_args(argv)
-    wake(Path(arguments.runs), Path(arguments.out))
+    wake(Path(arguments.runs), Path(arguments.out), arguments.match)
     return 0
 
 

@@ -54,8 +54,9 @@ the project root; ``sim wake ss`` stands for
      - Dead time at ss: GATE falls 1.3 V into CS and the gate capacitance at
        20 uA, which takes 373 to 419 ns.
      - Threatens wake_time
-     - Gate pre-bias through S4 to VPRE_G for the first two cycles, and
-       HOLD widened to seven bits.
+     - Gate pre-bias through S4 to VPRE_G for the first eight cycles, and
+       HOLD widened to seven bits. Two cycles ended before the replica
+       line was up (design notes).
      - ``sim wake`` at every corner; rows wake_time, wake_time_stretch
    * - R6
      - The replica sinks on the tail's bias line add most of its gate
@@ -116,7 +117,9 @@ bench exists.
    * - S1
      - One replica at the 1 mA gate voltage: at 20 mA, joining CP lifts GATE
        and VOUT falls about 0.5 V; at 0 mA it jumps about 0.2 V.
-     - Open, see signoff/pending.
+     - Open. Measured at every corner: a restore step of -0.42 to -0.52 V
+       at 20 mA and +0.04 to +0.13 V at 0 mA. Plate A must follow the real
+       gate during the split; listed in signoff/pending.
      - rows wake_time_load_ends and overshoot_load_ends
    * - S2
      - IBIAS arriving 300 ns after PD falls makes the fixed HOLD expire
@@ -132,7 +135,9 @@ bench exists.
    * - S4
      - PGOOD is a timer: a short HOLD raises it with VOUT far from final,
        a long one delays it.
-     - Rows of the project tie PGOOD to VOUT and to the wake-up time.
+     - Rows of the project tie PGOOD to VOUT and to the wake-up time, with
+       HOLD = 50 at every corner. A clamp of HOLD to a validated range is
+       listed in signoff/pending.
      - rows pgood_time and pgood_error
    * - S5
      - A 0 to 20 mA lane step after PGOOD drops VOUT by about 0.8 V.

@@ -50,7 +50,7 @@ the Makefile.
 
 Two commands do all the set-up on a fresh machine. The first runs the main
 job, a wake-up of the whole macro at the typical corner, which prints its
-figures and writes `build/plots/wake.png`:
+figures and writes `build/plots/wake_tt.png`:
 
     make wake
 
