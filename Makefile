@@ -30,9 +30,11 @@ $(VENV)/.done: requirements.txt
 # Main job: wake-up at the typical corner, figures and plot
 # ---------------------------------------------------------------------------
 
+# signoff sim exits non-zero while a row it prints is missed; the plot is
+# still written and that status is kept.
 wake: venv seq
-	signoff sim $(CONFIG) wake --corner tt
-	python3 -m cutwake.plots wake build/signoff/cutwake.sim.wake/spec/wake build/plots --match "tt_*"
+	status=0; signoff sim $(CONFIG) wake --corner tt || status=$$?; \
+	python3 -m cutwake.plots wake build/signoff/cutwake.sim.wake/spec/wake build/plots --match "tt_*" && exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

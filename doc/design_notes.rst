@@ -112,13 +112,18 @@ overshoot in the split phase, before restore. Two attempts are recorded.
 
 The 1 mA replica leaves a restore step of -0.42 to -0.52 V at 20 mA and
 +0.04 to +0.13 V at 0 mA at every corner, so the wake-up at the ends of the
-load range takes 1.6 to 3.6 us and overshoots by up to 190 mV. Plate A has to
-follow the real gate voltage during the split to remove it.
+load range takes 1.59 to 3.26 us and overshoots by up to 154 mV (whole
+sign-off run). Plate A has to follow the real gate voltage during the split
+to remove it.
+
+At 0 mA VOUT falls below ground early in the wake-up, to -244 mV at tt and
+50 pF and -124 mV at 200 pF. Plate A drops from VIN to VPRE_C through S2
+while only the minimum load holds VOUT, and CP couples that step onto VOUT.
 
 3. Run times
 ============
 
-The wake bench is the longest run. One point takes about 2.5 minutes of CPU
-on one thread at tt and ss (18 points of the wake bench came to 45 to 55 CPU
-minutes), against the 3-minute target. The whole sign-off run time is
-recorded in the README from the last run of ``make test``.
+The wake bench is the longest run. One point takes about 2.5 minutes on one
+thread, against the 3-minute target (six points at tt took 17.7 CPU minutes
+in ``make wake``). The spec check of the whole sign-off run took 772 s on
+8 cores, against the 20-minute target.

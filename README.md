@@ -36,7 +36,48 @@ pre-bias, the split and power good, and powers the macro down.
 
 ## 1. Results
 
-RESULTS
+Every figure below comes from one whole sign-off run, `make test` on a clean
+clone (`signoff run signoff/cutwake.toml`, schematic netlists with estimated
+wire loads, no layout). Each is the worst over the corners tt (3.3 V, 27 C),
+ss (3.0 V, -20 C) and ff (3.6 V, 85 C) and the listed loads, and the
+accuracy rows are the mean and 3 sigma of 30 fixed-seed mismatch samples.
+The verdict was SIGNOFF OPEN: the rows marked missed and the parts not built
+stand in `signoff/pending`.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8003 V | tt | met |
+| Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff | met |
+| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.029 us | ss, 200 pF | met |
+| Wake-up to 2%, stretch | at most 1.0 us | 1.029 us | ss, 200 pF | missed (stretch) |
+| Overshoot during wake-up, 1 mA | at most 90 mV | 93.3 mV | ff, 200 pF | missed |
+| Lowest output, 0 to 20 mA, 3 sigma | at least 1.746 V | 1.7926 V | ff, 3.0 V | met |
+| Highest output, 0 to 20 mA, 3 sigma | at most 1.854 V | 1.8059 V | ff, 3.6 V | met |
+| Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.3 deg | ff, 0 mA, 200 pF | met |
+| DC PSRR at 20 mA | at least 45 dB | 65.4 dB | ss | met |
+| Quiescent current enabled, tt | at most 80 uA | 67.2 uA | tt | met |
+| Quiescent current powered down, ff | at most 2 uA | 0.061 uA | ff | met |
+| Model wake-up error | at most 15% | not built | | pending |
+| Sequencer bench, reset test, flow | see the limits file | not built | | pending |
+
+The project adds rows of its own, judged in the same run.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 3.26 us | ss, 20 mA, 200 pF | missed |
+| Overshoot at 0 and 20 mA | at most 90 mV | 154 mV | tt, 0 mA, 200 pF | missed |
+| PGOOD after EN, 1 mA | at most 1.5 us | 1.085 us | ff | met |
+| VOUT from PGOOD on, 1 mA | within 2% | 0.97% | ss, 200 pF | met |
+| VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.090 V | ff, VIN first | met |
+
+The whole-circuit wake-up at tt, from `make wake` (schematic), is plotted
+below at 0, 1 and 20 mA. The steps at restore (1.25 us) at 0 and 20 mA are
+the open problem of the single 1 mA replica.
+
+![Wake-up at tt](doc/wake_tt.png)
+
+The spec check of that run took 772 s on 8 cores. One wake-up point takes
+about 2.5 minutes on one thread.
 
 ## 2. Set-up and use
 
