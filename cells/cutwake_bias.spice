@@ -21,10 +21,10 @@ XR0C SHIFT2 DRAIN  VSS     sky130_fd_pr__res_high_po w=1 l=120
 XR1  IBIAS  NBIAS  VSS     sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm, no DC current
 
 * power-down clamp
-XM1  NBIAS  PD_HV  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+XM1  NBIAS  PD_HV  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
 
 * minimum-load sink, 20 uA
-XM2A SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XM2A SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8 $ four bias units, 20 uA minimum load
 XM2B SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
 XM2C SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
 XM2D SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
@@ -34,27 +34,27 @@ XM2D SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd
 * ---------------------------------------------------------------------------
 
 * feed leg, on while SPLIT_HV is high and PD_HV low
-XM3  FEED   NBIAS      VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
-XM4  ENABLE SPLIT_HV   FEED   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
-XM5  PGATE  PD_HV_N    ENABLE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+XM3  FEED   NBIAS      VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8 $ bias unit, 5 uA feed to the replica line
+XM4  ENABLE SPLIT_HV   FEED   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ series switch, small drop at 5 uA
+XM5  PGATE  PD_HV_N    ENABLE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ series switch, small drop at 5 uA
 
 * PMOS mirror, 5 to 10 uA
 * The outputs are made narrower than the diode (1.65 in place of 2) because
 * the feed unit runs near 2 V against 0.3 V on the reference unit, and the
 * outputs at 1 V more than the diode; at full ratio the line carries 20 % more.
 XM6  PGATE  PGATE  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=5 ps=5 $ small gate area for the 100 ns start
-XM7A NREP   PGATE  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=2 ad=1.65 as=1.65 pd=4.3 ps=4.3
+XM7A NREP   PGATE  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=2 ad=1.65 as=1.65 pd=4.3 ps=4.3 $ 1.65:1 in all, offsets the higher VSD of the outputs
 XM7B NREP   PGATE  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=2 ad=1.65 as=1.65 pd=4.3 ps=4.3
 
 * mirror off outside the split
-XM8  PGATE  SPLIT_HV   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-XM9  PGATE  PD_HV_N    VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+XM8  PGATE  SPLIT_HV   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
+XM9  PGATE  PD_HV_N    VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
 
 * replica reference, 10 uA
-XM10 NREP   NREP       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XM10 NREP   NREP       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ replica line reference unit, 10 uA
 
 * replica clamps
-XM11 NREP   SPLIT_HV_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-XM12 NREP   PD_HV      VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+XM11 NREP   SPLIT_HV_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
+XM12 NREP   PD_HV      VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
 
 .ends cutwake_bias

@@ -33,15 +33,15 @@ XCP12 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * ---------------------------------------------------------------------------
 
 * S1, plate A to VIN in power-down
-XMS1  A PD_HV_N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5
+XMS1  A PD_HV_N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5 $ holds plate A in power-down only, no speed needed
 
 * S2, plate A to VPRE_C during the split
 XMS2N A SPLIT_HV   VPRE_C VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ carries CP times the slew rate
-XMS2P A SPLIT_HV_N VPRE_C VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=121 ps=121
+XMS2P A SPLIT_HV_N VPRE_C VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=121 ps=121 $ three times the NMOS for the hole mobility
 
 * S3, plate A to Y after restore
 XMS3N A SPLIT_HV_N Y VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ in series with RZ in the CP leg, kept under a tenth of it
-XMS3P A SPLIT_HV   Y VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=121 ps=121
+XMS3P A SPLIT_HV   Y VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=121 ps=121 $ three times the NMOS for the hole mobility
 
 * S4, gate pre-bias
 XMS4  GATE PREBIAS_HV_N VPRE_G VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=21 ps=21 $ PMOS alone, VPRE_G is 2.0 V or more
@@ -91,5 +91,9 @@ XMNG1  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 p
 XMNG2  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG3  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG4  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+
+* Wire estimates, removed once the core is extracted
+cwire_y Y VSS 30f $ estimate, RZ to the CS array
+cwire_a A VSS 40f $ estimate, CP array to S1, S2 and S3
 
 .ends cutwake_miller
