@@ -112,7 +112,7 @@ overshoot in the split phase, before restore. Two attempts are recorded.
 
 The 1 mA replica leaves a restore step of -0.42 to -0.52 V at 20 mA and
 +0.04 to +0.13 V at 0 mA at every corner, so the wake-up at the ends of the
-load range takes 1.59 to 3.26 us and overshoots by up to 154 mV (whole
+load range takes 1.59 to 3.27 us and overshoots by up to 155 mV (whole
 sign-off run). Plate A has to follow the real gate voltage during the split
 to remove it.
 
@@ -125,5 +125,5 @@ while only the minimum load holds VOUT, and CP couples that step onto VOUT.
 
 The wake bench is the longest run. One point takes about 2.5 minutes on one
 thread, against the 3-minute target (six points at tt took 17.7 CPU minutes
-in ``make wake``). The spec check of the whole sign-off run took 772 s on
+in ``make wake``). The spec check of the whole sign-off run took 706 s on
 8 cores, against the 20-minute target.

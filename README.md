@@ -48,8 +48,8 @@ stand in `signoff/pending`.
 |---|---|---|---|---|
 | Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8003 V | tt | met |
 | Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff | met |
-| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.029 us | ss, 200 pF | met |
-| Wake-up to 2%, stretch | at most 1.0 us | 1.029 us | ss, 200 pF | missed (stretch) |
+| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.030 us | ss, 200 pF | met |
+| Wake-up to 2%, stretch | at most 1.0 us | 1.030 us | ss, 200 pF | missed (stretch) |
 | Overshoot during wake-up, 1 mA | at most 90 mV | 93.3 mV | ff, 200 pF | missed |
 | Lowest output, 0 to 20 mA, 3 sigma | at least 1.746 V | 1.7926 V | ff, 3.0 V | met |
 | Highest output, 0 to 20 mA, 3 sigma | at most 1.854 V | 1.8059 V | ff, 3.6 V | met |
@@ -64,10 +64,10 @@ The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
-| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 3.26 us | ss, 20 mA, 200 pF | missed |
-| Overshoot at 0 and 20 mA | at most 90 mV | 154 mV | tt, 0 mA, 200 pF | missed |
+| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 3.27 us | ss, 20 mA, 200 pF | missed |
+| Overshoot at 0 and 20 mA | at most 90 mV | 155 mV | tt, 0 mA, 200 pF | missed |
 | PGOOD after EN, 1 mA | at most 1.5 us | 1.085 us | ff | met |
-| VOUT from PGOOD on, 1 mA | within 2% | 0.97% | ss, 200 pF | met |
+| VOUT from PGOOD on, 1 mA | within 2% | 1.08% | ss, 200 pF | met |
 | VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.090 V | ff, VIN first | met |
 
 The whole-circuit wake-up at tt, from `make wake` (schematic), is plotted
@@ -76,7 +76,7 @@ the open problem of the single 1 mA replica.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
-The spec check of that run took 772 s on 8 cores. One wake-up point takes
+The spec check of that run took 706 s on 8 cores. One wake-up point takes
 about 2.5 minutes on one thread.
 
 ## 2. Set-up and use
