@@ -70,8 +70,8 @@ The project adds rows of its own, judged in the same run.
 | VOUT from PGOOD on, 1 mA | within 2% | 1.08% | ss, 200 pF | met |
 | VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.090 V | ff, VIN first | met |
 
-The whole-circuit wake-up at tt, from `make wake` (schematic), is plotted
-below at 0, 1 and 20 mA. The steps at restore (1.25 us) at 0 and 20 mA are
+The whole-circuit wake-up at tt from that run (schematic) is plotted below
+at 0, 1 and 20 mA, with `python3 -m cutwake.plots`. The steps at restore (1.25 us) at 0 and 20 mA are
 the open problem of the single 1 mA replica.
 
 ![Wake-up at tt](doc/wake_tt.png)
