@@ -11,24 +11,23 @@ class MeasureError(ValueError):
 
 def crossing(time, wave, level, edge):
     """Time of the first crossing of level in the direction edge ('rise' or 'fall'), interpolated."""
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"edge is 'rise' or 'fall', not {edge!r}")
     time, wave = _pair(time, wave)
-    above = wave >= level
-    turned = np.flatnonzero(~above[:-1] & above[1:]) if edge == "rise" else np.flatnonzero(above[:-1] & ~above[1:])
+    turned = _turns(wave, level, edge)
     if turned.size == 0:
         other = "fall" if edge == "rise" else "rise"
-        has_other = crossing_exists(time, wave, level, other)
-        raise MeasureError(f"no {edge} through {level:g}" + (f" (the wave has a {other} there: edges swapped?)" if has_other else ""))
+        swapped = _turns(wave, level, other).size > 0
+        raise MeasureError(f"no {edge} through {level:g}" + (f" (the wave has a {other} there: edges swapped?)" if swapped else ""))
     index = turned[0]
     share = (level - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def crossing_exists(time, wave, level, edge):
-    above = np.asarray(wave) >= level
-    turned = (~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:])
-    return bool(turned.any())
+def _turns(wave, level, edge):
+    """Indices after which wave crosses level in the direction edge."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is 'rise' or 'fall', not {edge!r}")
+    above = wave >= level
+    return np.flatnonzero(~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:])
 
 
 def final_value(time, wave, window, flatness):
@@ -132,8 +131,8 @@ def phase_margin(frequency, gain):
         angle = phase[index] + share * (phase[index + 1] - phase[index])
         margins.append(180.0 + np.degrees(angle))
         crossovers.append(float(np.exp(log_f)))
-    pick = int(np.argmin(margins))
-    return worst(margins, "min"), crossovers[pick]
+    margin = worst(margins, "min")
+    return margin, crossovers[margins.index(margin)]
 
 
 def _pair(time, wave):

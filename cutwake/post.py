@@ -38,6 +38,8 @@ def wake(folder, vccd):
     before = measure.value_at(time, vout, restore)
     window = (time >= restore) & (time <= restore + STEP_WINDOW)
     swing = vout[window] - before
+    if swing.size == 0:
+        raise measure.MeasureError("the record ends at restore")
     _say("restore_step_mv", 1e3 * float(swing[abs(swing).argmax()]))
     try:
         final = measure.final_value(time, vout, FINAL_WINDOW, FINAL_FLATNESS)

@@ -54,7 +54,9 @@ and its fix. Figures come from schematic runs of the named bench with
        recovered 150 ns after the ramp.
    * - Divider 3 sigma near 5 mV at 1 um width (divider)
      - Area of the units, by the kit's matching figures.
-     - Units 2.85 um wide; 1.7 mV at VOUT from a 300-sample run.
+     - Units 2.85 um wide, about 1.7 mV at VOUT. That figure is from a
+       300-sample run of a scratch deck that was not kept; the dc bench's own
+       30 samples give a sigma of 1.4 to 1.8 mV for the whole output.
    * - Wake-up 2.07 us at tt, restore with VOUT at 1.2 V (wake)
      - A 40 ns pre-bias ends before the replica line NREP is up, so GATE
        slews from VIN on the tail current alone, and the dead time was
@@ -74,6 +76,10 @@ and its fix. Figures come from schematic runs of the named bench with
      - CS holds GATE near VOUT while VIN rises. The 4/0.5 gate pull-up is too
        weak below VIN = 1.2 V, so the pass device conducts.
      - Gate pull-up 20/0.5 and VOUT pull-down 5/0.5; 0.07 V at tt.
+   * - Wake runs at 0 and 20 mA gave no figure (wake)
+     - The record of 3.5 us ended while VOUT still recovered from the
+       restore step, and the final-value check refused it.
+     - Record lengthened to 5 us, so the rows print their real figure.
    * - Synthesis stopped with undriven outputs (seq)
      - Yosys' check had no pin directions for the kit cells.
      - The Liberty file is read with ``read_liberty -lib`` first, and the

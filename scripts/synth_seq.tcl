@@ -26,3 +26,4 @@ check -assert
 stat -liberty $liberty
 
 write_verilog -noattr $out_dir/cutwake_seq.v
+write_json $out_dir/cutwake_seq.json
