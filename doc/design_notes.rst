@@ -131,5 +131,5 @@ while only the minimum load holds VOUT, and CP couples that step onto VOUT.
 
 The wake bench is the longest run. One point takes about 2.5 minutes on one
 thread, against the 3-minute target (six points at tt took 17.7 CPU minutes
-in ``make wake``). The spec check of the whole sign-off run took 706 s on
+in ``make wake``). The spec check of the whole sign-off run took 706 to 772 s on
 8 cores, against the 20-minute target.

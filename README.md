@@ -76,7 +76,7 @@ the open problem of the single 1 mA replica.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
-The spec check of that run took 706 s on 8 cores. One wake-up point takes
+The spec check took 706 and 772 s on 8 cores in the last two runs, which gave these same figures. One wake-up point takes
 about 2.5 minutes on one thread.
 
 ## 2. Set-up and use
