@@ -16,7 +16,7 @@ VIN   vin  0 {vdd}
 VPOUT pout  0 1.8
 VPG   pgate 0 1.5
 VPOFF poff  0 0
-xpass pgate pout poff vin vin 0 cutwake_pass
+xpass pgate pout poff vin poff vin 0 cutwake_pass
 
 * ---------------------------------------------------------------------------
 * Wake-up: PD falls, pre-bias, VOUT ramp, restore
@@ -26,8 +26,8 @@ VPD   pd_s    0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 VPDN  pdn_s   0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd})
 VSP   sp_s    0 pwl(0 {vdd} {tsplit} {vdd} {tsplit+1n} 0)
 VSPN  spn_s   0 pwl(0 0 {tsplit} 0 {tsplit+1n} {vdd})
-VPB   pb_s    0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {tpd+40n} {vdd} {tpd+41n} 0)
-VPBN  pbn_s   0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0 {tpd+40n} 0 {tpd+41n} {vdd})
+VPB   pb_s    0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {tpd+240n} {vdd} {tpd+241n} 0)
+VPBN  pbn_s   0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0 {tpd+240n} 0 {tpd+241n} {vdd})
 RPD   pd_s    pd    {rlogic}
 RPDN  pdn_s   pdn   {rlogic}
 RSP   sp_s    sp    {rlogic}
@@ -42,19 +42,22 @@ XMREP nrep  nrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 * gate held by an amplifier stand-in at the 1 mA gate voltage
 VGSET gset  0 1.5
 RGSET gset  gate 100k
-xgate gate  vout pd pdn vin 0 cutwake_pass
+xgate gate  vout pd pdn pb vin 0 cutwake_pass
 
 * VOUT ramps through CP at 4 V/us once plate A has settled
 VRAMP vramp 0 pwl(0 0 {tramp} 0 {tramp+1.8/slew} 1.8)
 RRAMP vramp vout 10
 
-xmiller gate vout nrep sp spn pb pbn pd pdn vin 0 cutwake_miller
+* follower output held at the 1 mA gate voltage
+VFOL  fol 0 1.5
+RFOL  fol f 100
+xmiller gate vout y a f nrep sp spn pb pbn pd pdn vin 0 cutwake_miller
 
 * ---------------------------------------------------------------------------
 * Switches, RZ and capacitors on forced nodes
 * ---------------------------------------------------------------------------
 
-* Inner nodes are driven by their flattened names (xsplit.a), so each
+* Plate A, Y and the follower output are driven from sources, so each
 * switch carries only the current of the source beside it.
 
 VON   on  0 {vdd}
@@ -62,19 +65,19 @@ VOFF  off 0 0
 VDROP drop 0 10m
 VOUT2 out2 0 dc 1.8 ac 1
 
-VA2   xsplit.a 0 2.0
-EC2   xsplit.vpre_c 0 xsplit.a drop 1
+VA2   xsplit_a 0 2.0
+EC2   xsplit_f 0 xsplit_a drop 1
 VG4   g4 0 2.0
 EG4   xsplit.vpre_g 0 g4 drop 1
-xsplit g4 out2 off on off on off off on vin 0 cutwake_miller
+xsplit g4 out2 xsplit_y xsplit_a xsplit_f off on off on off off on vin 0 cutwake_miller
 
-VA3   xrest.a 0 2.0
-EY3   xrest.y 0 xrest.a drop 1
+VA3   xrest_a 0 2.0
+EY3   xrest_y 0 xrest_a drop 1
 VGR   grest 0 2.0
-xrest grest out2 off off on off on off on vin 0 cutwake_miller
+xrest grest out2 xrest_y xrest_a xrest_f off off on off on off on vin 0 cutwake_miller
 
-EA1   xpd.a 0 vin drop 1
-xpd   vin 0 off on off off on on off vin 0 cutwake_miller
+EA1   xpd_a 0 vin drop 1
+xpd   vin 0 xpd_y xpd_a xpd_f off on off off on on off vin 0 cutwake_miller
 
 .control
 set num_threads=1
@@ -109,21 +112,8 @@ print cs_pf cp_pf cc_pf cs_over_cc
 
 * wake-up
 tran 1n 2.3u
-meas tran vpre_c_v find v(xmiller.vpre_c) at=0.99u
 meas tran vpre_g_v find v(xmiller.vpre_g) at=0.99u
-meas tran gate_prebias_v find v(gate) at=91n
-let vpre_c_err_mv = (vpre_c_v - $vgate_1ma)*1e3
-print vpre_c_err_mv
-let plate_error = v(xmiller.a) - vpre_c_v
-meas tran plate_settled_s when plate_error=10m fall=last from=50n to=0.99u
-let t_plate_settle_ns = (plate_settled_s - 50.5n)*1e9
-print t_plate_settle_ns
-meas tran plate_ramp_max max plate_error from=1u to=1.5u
-let plate_ramp_err_mv = plate_ramp_max*1e3
-print plate_ramp_err_mv
-meas tran plate_recovered find plate_error at=1.6u
-let plate_recovered_mv = plate_recovered*1e3
-print plate_recovered_mv
+meas tran gate_prebias_v find v(gate) at=290n
 
 * pre-bias switch at VPRE_G
 set vpre_g = $&vpre_g_v
@@ -132,13 +122,12 @@ op
 let ron_s4_ohm = -10m/i(VG4)
 print ron_s4_ohm
 
-* pass current at VPRE_G with VOUT at 0 V, and the lift that 40 ns of it gives 50 pF
+* pass current at VPRE_G with VOUT at 0 V
 alter VPG dc = $vpre_g
 alter VPOUT dc = 0
 op
 let ipass_prebias_ua = i(VPOUT)*1e6
-let prebias_lift_mv = i(VPOUT)*40n/50p*1e3
-print ipass_prebias_ua prebias_lift_mv
+print ipass_prebias_ua
 .endc
 
 .end

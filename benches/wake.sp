@@ -5,7 +5,7 @@ wake-up of the whole macro from an EN edge
 .include ../cells/cutwake.spice
 .include lane_load.spice
 
-.param iload=1m cload=200p hold=50
+.param iload=1m cload=200p hold=58
 .param ten=200n
 
 * Supplies
@@ -42,12 +42,12 @@ xdut vin vccd 0 vout vref ibias clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1
 iload_ref 0 load_ref {iload/10}
 xload vout load_ref 0 lane_load cload={cload}
 
-.save v(vout) v(en) v(pgood) v(xdut.split) v(xdut.xanalog.xcore.xmiller.a) v(xdut.xanalog.xcore.xmiller.y) v(xdut.xanalog.gate)
+.save v(vout) v(en) v(pgood) v(xdut.split) v(xdut.xanalog.xcore.a) v(xdut.xanalog.xcore.y) v(xdut.xanalog.gate)
 .control
 tran 0.5n 5u
 let split = v(xdut.split)
-let plate_a = v(xdut.xanalog.xcore.xmiller.a)
-let node_y = v(xdut.xanalog.xcore.xmiller.y)
+let plate_a = v(xdut.xanalog.xcore.a)
+let node_y = v(xdut.xanalog.xcore.y)
 let gate = v(xdut.xanalog.gate)
 write wake.raw v(vout) v(en) v(pgood) split plate_a node_y gate
 .endc

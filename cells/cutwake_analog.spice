@@ -18,7 +18,7 @@ xcore VREF FB GATE VOUT PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_
 
 * Pass device and divider
 * FB_TAP is brought out apart from FB for the loop probe; the macro joins them.
-xpass GATE VOUT PD_HV PD_HV_N VIN VSS cutwake_pass
+xpass GATE VOUT PD_HV PD_HV_N PREBIAS_HV VIN VSS cutwake_pass
 xdiv  VOUT FB_TAP VSS                  cutwake_divider
 
 * Wire estimates, removed once the core is extracted

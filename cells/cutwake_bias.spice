@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* cutwake_bias.spice    Tail, minimum-load and replica bias lines
+* cutwake_bias.spice    Tail, minimum-load, replica and split-sink bias
 * ---------------------------------------------------------------------------
 
 .subckt cutwake_bias IBIAS NBIAS SINK NREP PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS
@@ -56,5 +56,17 @@ XM10 NREP   NREP       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd
 * replica clamps
 XM11 NREP   SPLIT_HV_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
 XM12 NREP   PD_HV      VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
+
+* ---------------------------------------------------------------------------
+* Split sink
+* ---------------------------------------------------------------------------
+
+* The split loop has too little output gm at zero load, so VOUT carries an
+* extra 0.5 mA while SPLIT is high. After restore the sink's gate is let down
+* by a 0.2 uA bleed over about 1 us, so that the restored loop can follow.
+XM13 SKGATE SPLIT_HV   NREP     VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ switch, carries only the bleed
+XM14 SINK   SKGATE     VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=20 ad=100 as=100 pd=201 ps=201 $ 50 replica units, 0.5 mA
+XM15 SKGATE NBIAS      VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=2 ps=2 $ bleed, 1/28 of a bias unit
+XM16 SKGATE PD_HV      VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
 
 .ends cutwake_bias

@@ -1,9 +1,14 @@
 * ---------------------------------------------------------------------------
-* cutwake_core.spice    Drawn core: bias, error amplifier, Miller network
+* cutwake_core.spice    Drawn core: bias, amplifier, Miller network, follower
 * ---------------------------------------------------------------------------
+.include cutwake_bias.spice
+.include cutwake_ota.spice
+.include cutwake_miller.spice
+.include cutwake_follower.spice
 
 .subckt cutwake_core VREF FB GATE VOUT PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N IBIAS VIN VSS
-xbias   IBIAS NBIAS VOUT NREP PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS                  cutwake_bias
-xota    VREF FB GATE NBIAS VIN VSS                                                     cutwake_ota
-xmiller GATE VOUT NREP SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N PD_HV PD_HV_N VIN VSS cutwake_miller
-.ends
+xbias     IBIAS NBIAS VOUT NREP PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS                       cutwake_bias
+xota      VREF FB GATE NBIAS VIN VSS                                                          cutwake_ota
+xmiller   GATE VOUT Y A F NREP SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N PD_HV PD_HV_N VIN VSS cutwake_miller
+xfollower Y A F NREP SPLIT_HV SPLIT_HV_N VIN VSS                                               cutwake_follower
+.ends cutwake_core

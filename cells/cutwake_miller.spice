@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* cutwake_miller.spice    Split Miller network with replicas
+* cutwake_miller.spice    Split Miller network, switches and gate replica
 * ---------------------------------------------------------------------------
 
-.subckt cutwake_miller GATE VOUT NREP SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N PD_HV PD_HV_N VIN VSS
+.subckt cutwake_miller GATE VOUT Y A F NREP SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N PD_HV PD_HV_N VIN VSS
 
 * ---------------------------------------------------------------------------
 * Compensation
@@ -35,9 +35,9 @@ XCP12 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * S1, plate A to VIN in power-down
 XMS1  A PD_HV_N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5 $ holds plate A in power-down only, no speed needed
 
-* S2, plate A to VPRE_C during the split
-XMS2N A SPLIT_HV   VPRE_C VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ carries CP times the slew rate
-XMS2P A SPLIT_HV_N VPRE_C VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=121 ps=121 $ three times the NMOS for the hole mobility
+* S2, plate A to the follower during the split
+XMS2N A SPLIT_HV   F VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ carries CP times the slew rate plus the plate's travel
+XMS2P A SPLIT_HV_N F VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=121 ps=121 $ three times the NMOS for the hole mobility
 
 * S3, plate A to Y after restore
 XMS3N A SPLIT_HV_N Y VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ in series with RZ in the CP leg, kept under a tenth of it
@@ -47,50 +47,18 @@ XMS3P A SPLIT_HV   Y VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd
 XMS4  GATE PREBIAS_HV_N VPRE_G VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=21 ps=21 $ PMOS alone, VPRE_G is 2.0 V or more
 
 * ---------------------------------------------------------------------------
-* Replica C, pass gate at 1 mA
+* Replica G, pass gate at the split sink's current
 * ---------------------------------------------------------------------------
 
-XMRC  VPRE_C VPRE_C VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=350 l=0.5 nf=14 ad=175 as=175 pd=351 ps=351 $ 1000 um x 300 uA / 1 mA plus two fingers, centring the error from its lower VSD over VIN
-XMNC1  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ 30 x 10 uA, twice CP times 4 V/us
-XMNC2  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC3  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC4  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC5  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC6  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC7  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC8  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC9  VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC10 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC11 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC12 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC13 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC14 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC15 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC16 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC17 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC18 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC19 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC20 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC21 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC22 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC23 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC24 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC25 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC26 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC27 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC28 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC29 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMNC30 VPRE_C NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-
-* ---------------------------------------------------------------------------
-* Replica G, pass gate near zero load
-* ---------------------------------------------------------------------------
-
-XMRG  VPRE_G VPRE_G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1250 l=0.5 nf=50 ad=625 as=625 pd=1251 ps=1251 $ pass density at 32 uA, pre-bias lift under 0.1 V at 50 pF
-XMNG1  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ 4 x 10 uA
+XMRG  VPRE_G VPRE_G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=625 l=0.5 nf=25 ad=312.5 as=312.5 pd=626 ps=626 $ 128 uA per 1000 um, near 0.35 mA in the pass at VSD = VIN
+XMNG1  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ 8 x 10 uA, takes GATE from VIN within the pre-bias
 XMNG2  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG3  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG4  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XMNG5  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XMNG6  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XMNG7  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XMNG8  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 
 * Wire estimates, removed once the core is extracted
 cwire_y Y VSS 30f $ estimate, RZ to the CS array

@@ -72,6 +72,16 @@ def overshoot(time, wave, start, final):
     return max(float(after.max() - final), 0.0)
 
 
+def lowest(time, wave, start, stop):
+    """Lowest value of wave from start to stop, both inside the record."""
+    time, wave = _pair(time, wave)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or outside the record")
+    inside = (time >= start) & (time <= stop)
+    ends = np.interp([start, stop], time, wave)
+    return float(min(wave[inside].min(initial=np.inf), ends.min()))
+
+
 def value_at(time, wave, when):
     time, wave = _pair(time, wave)
     if not time[0] <= when <= time[-1]:

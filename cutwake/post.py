@@ -40,7 +40,9 @@ def wake(folder, vccd):
     swing = vout[window] - before
     if swing.size == 0:
         raise measure.MeasureError("the record ends at restore")
-    _say("restore_step_mv", 1e3 * float(swing[abs(swing).argmax()]))
+    step = float(swing[abs(swing).argmax()])
+    _say("restore_step_mv", 1e3 * step)
+    _say("restore_step_abs_mv", 1e3 * abs(step))
     try:
         final = measure.final_value(time, vout, FINAL_WINDOW, FINAL_FLATNESS)
     except measure.MeasureError as error:
@@ -60,6 +62,7 @@ def wake(folder, vccd):
         _fail("pgood_error_pct", error)
         return
     _say("t_pgood_us", (good - start) * 1e6)
+    _say("vout_low_v", measure.lowest(time, vout, start, good))
     after = vout[time >= good]
     _say("pgood_error_pct", 100 * float(abs(after - final).max()) / final)
 

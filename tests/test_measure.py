@@ -121,3 +121,20 @@ def test_loop_without_crossover_is_refused():
     frequency = np.logspace(3, 6, 100)
     with pytest.raises(measure.MeasureError, match="never falls"):
         measure.phase_margin(frequency, 10 * np.ones(100, dtype=complex))
+
+
+# Lowest value in a window
+
+def test_lowest_finds_the_dip_inside_the_window():
+    time = np.linspace(0, 4e-6, 4001)
+    wave = np.where((time > 1e-6) & (time < 1.2e-6), -0.15, 0.0) + np.where(time > 3e-6, -0.5, 0.0)
+    assert measure.lowest(time, wave, 0.5e-6, 2e-6) == pytest.approx(-0.15)
+    assert measure.lowest(time, wave, 1.5e-6, 2.5e-6) == pytest.approx(0.0)
+
+
+def test_lowest_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest(time, np.zeros(11), 0.5e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest(time, np.zeros(11), 0.6e-6, 0.5e-6)
