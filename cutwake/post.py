@@ -73,9 +73,39 @@ def loop(folder):
     _say("loop_dc_db", 20 * math.log10(abs(gain[0])))
 
 
+FOLLOWER_BAND = 5e-3
+FOLLOWER_STEPS = ((100e-9, 400e-9), (400e-9, 700e-9))
+FOLLOWER_FINAL = 20e-9
+
+
+def follower(folder):
+    plot = rawfile.plot(folder / "follower_loop.raw", "AC")
+    margins = []
+    for level in ("low", "mid", "high"):
+        gain = measure.tian_loop_gain((plot[f"vv_{level}"], plot[f"iv_{level}"]),
+                                      (plot[f"vi_{level}"], plot[f"ii_{level}"]))
+        margins.append(measure.phase_margin(plot["frequency"], gain))
+    margin, crossover = min(margins)
+    _say("phase_margin_deg", margin)
+    _say("crossover_hz", crossover)
+
+    plot = rawfile.plot(folder / "follower_step.raw", "Transient")
+    time, plate = plot["time"], plot["v(sense)"]
+    settle = []
+    for start, end in FOLLOWER_STEPS:
+        window = (time >= start - 1e-9) & (time <= end)
+        final = plate[window & (time >= end - FOLLOWER_FINAL)]
+        if final.size == 0:
+            raise measure.MeasureError(f"the record ends before {end * 1e9:.0f} ns")
+        level = float(final.mean())
+        settle.append(measure.settling_time(time[window], plate[window], start, level,
+                                            FOLLOWER_BAND / abs(level)))
+    _say("settle_ns", 1e9 * measure.worst(settle, "max"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cutwake.post")
-    parser.add_argument("bench", choices=("wake", "loop"))
+    parser.add_argument("bench", choices=("wake", "loop", "follower"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vccd", type=float, default=os.environ.get("SIGNOFF_VCCD"))
     arguments = parser.parse_args(argv)
@@ -85,6 +115,8 @@ def main(argv=None):
     try:
         if arguments.bench == "wake":
             wake(folder, float(arguments.vccd))
+        elif arguments.bench == "follower":
+            follower(folder)
         else:
             loop(folder)
     except (rawfile.RawFileError, measure.MeasureError, KeyError) as error:
