@@ -1,0 +1,455 @@
+# ---------------------------------------------------------------------------
+# cutwake_core.py    Drawn core of the regulator, klayout.db
+# ---------------------------------------------------------------------------
+
+import sys
+
+import klayout.db as db
+
+# ---------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ---------------------------------------------------------------------------
+
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+CAPM  = (89, 44)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+RPM   = (86, 20)
+HVI   = (75, 20)
+HVNTM = (125, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# ---------------------------------------------------------------------------
+# Rules and pitches (um)
+# ---------------------------------------------------------------------------
+
+CONTACT     = 0.17    # licon and mcon
+SOURCE      = 0.29    # diffusion between gates, and at the ends
+ISLAND_GAP  = 0.60
+ENDCAP      = 0.20
+BAR_GAP     = 0.20    # diffusion to the gate contact bar
+BAR         = 0.37
+TAP_GAP     = 0.60
+TAP_HEIGHT  = 0.41
+TRACK       = 0.40
+TRACK_PITCH = 0.80
+SPINE       = 0.60
+SPINE_PITCH = 1.20
+CAP_UNIT    = 35.0
+CAP_PITCH   = 37.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("cutwake_core")
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*layer)).insert(
+        db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, nm(x), nm(y)))
+
+
+def cuts(layer, size, pitch, x0, y0, x1, y1):
+    """An array of square cuts centred in a box."""
+    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * pitch, bottom + j * pitch
+            box(layer, x, y, x + size, y + size)
+
+
+def via1(x, y):
+    box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(x, y):
+    box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def via3(x, y):
+    box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    box(MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def stack(x, y, upper):
+    """Vias from met1 up to met3 or met4."""
+    via1(x, y)
+    via2(x, y)
+    if upper == MET4:
+        via3(x, y)
+
+
+# ---------------------------------------------------------------------------
+# MOS island: fingers on one diffusion, gates joined by a contacted bar
+# ---------------------------------------------------------------------------
+
+class Strip:
+    def __init__(self, x, net, bottom, top_, gate):
+        self.x, self.net, self.bottom, self.top, self.gate = x, net, bottom, top_, gate
+
+
+def mos(x0, y0, width, length, fingers, drain, gate, source):
+    """Draws one island, returns its strips and right edge."""
+    height = width / fingers
+    total = fingers * length + (fingers + 1) * SOURCE
+    box(DIFF, x0, y0, x0 + total, y0 + height)
+
+    # S/D columns
+    strips = []
+    count = int((height - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
+    for column in range(fingers + 1):
+        centre = x0 + SOURCE / 2 + column * (length + SOURCE)
+        net = source if column % 2 == 0 else drain
+        first = y0 + (height - (count - 1) * 0.34 - CONTACT) / 2
+        for k in range(count):
+            y = first + k * 0.34
+            box(LICON, centre - 0.085, y, centre + 0.085, y + CONTACT)
+        li_bottom, li_top = first - 0.08, first + (count - 1) * 0.34 + CONTACT + 0.08
+        box(LI, centre - 0.085, li_bottom, centre + 0.085, li_top)
+        cuts(MCON, CONTACT, 0.36, centre - 0.085, li_bottom + 0.06, centre + 0.085, li_top - 0.06)
+        strips.append(Strip(centre, net, li_bottom, li_top, False))
+
+    # gates and contact bar
+    bar = y0 + height + BAR_GAP
+    for finger in range(fingers):
+        left = x0 + SOURCE + finger * (length + SOURCE)
+        box(POLY, left, y0 - ENDCAP, left + length, bar)
+        centre = left + length / 2
+        box(LICON, centre - 0.085, bar + 0.1, centre + 0.085, bar + 0.27)
+        box(MCON, centre - 0.085, bar + 0.1, centre + 0.085, bar + 0.27)
+        box(LI, centre - 0.085, bar + 0.01, centre + 0.085, bar + 0.36)
+        strips.append(Strip(centre, gate, bar + 0.04, bar + 0.33, True))
+    box(POLY, x0 + SOURCE, bar, x0 + total - SOURCE, bar + BAR)
+    box(NPC, x0 + SOURCE - 0.1, bar, x0 + total - SOURCE + 0.1, bar + BAR)
+    return strips, x0 + total, bar + BAR
+
+
+# ---------------------------------------------------------------------------
+# Device row: islands on one tap rail, with a routing channel above
+# ---------------------------------------------------------------------------
+
+spines = {}          # net: list of (y, kind) connections
+rails = []
+
+
+class Row:
+    def __init__(self, y, kind, units, tracks, rail, x=0.0, upper=False):
+        self.kind, self.rail = kind, rail
+        tap = y - TAP_GAP - TAP_HEIGHT
+        strips, right, high = [], x, y
+        for width, length, fingers, drain, gate, source in units:
+            found, right, bar = mos(right, y, width, length, fingers, drain, gate, source)
+            strips.append(found)
+            high = max(high, bar)
+            right += ISLAND_GAP
+        right -= ISLAND_GAP
+        highest = max(y + width / fingers for width, _, fingers, *_ in units)
+
+        # implants, wells and tap rail
+        implant, opposite = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+        box(implant, x - 0.125, y - 0.125, right + 0.125, highest + 0.125)
+        box(TAP, x - 0.3, tap, right + 0.3, tap + TAP_HEIGHT)
+        box(opposite, x - 0.425, tap - 0.125, right + 0.425, tap + TAP_HEIGHT + 0.125)
+        box(LI, x - 0.3, tap + 0.12, right + 0.3, tap + 0.29)
+        cuts(LICON, CONTACT, 0.5, x - 0.2, tap + 0.12, right + 0.2, tap + 0.29)
+        cuts(MCON, CONTACT, 0.5, x - 0.2, tap + 0.12, right + 0.2, tap + 0.29)
+        box(MET1, x - 0.3, tap + 0.05, right + 0.3, tap + 0.36)
+        if kind == "n":
+            box(HVNTM, x - 0.185, y - 0.185, right + 0.185, highest + 0.185)
+        else:
+            box(NWELL, x - 0.63, tap - 0.33, right + 0.63, highest + 0.33)
+        self.rail_y = tap + TAP_HEIGHT / 2
+        self.left, self.right, self.bottom = x - 0.63, right + 0.3, tap - 0.5
+        spines.setdefault(rail, []).append((self.rail_y, "rail", right + 0.3))
+
+        # rail connections and dummies
+        jumper = high + 0.3
+        for island in strips:
+            if all(strip.net == rail for strip in island):
+                xs = [strip.x for strip in island]
+                box(MET1, min(xs) - 0.115, jumper - 0.115, max(xs) + 0.115, jumper + 0.115)
+                for strip in island:
+                    box(MET1, strip.x - 0.115, strip.bottom if strip.gate else self.rail_y, strip.x + 0.115, jumper)
+            else:
+                for strip in island:
+                    if strip.net == rail and not strip.gate:
+                        box(MET1, strip.x - 0.115, self.rail_y, strip.x + 0.115, strip.top)
+        self.strips = [s for island in strips for s in island if not (s.net == rail)]
+        self.channel = high + 0.8
+
+        # Tall fingers get a second tap above the gate bars to stay within the
+        # latch-up distance. It is joined in li under the strips and in met1 at
+        # the right end only, to keep met1 free for the strips.
+        if upper:
+            cap = high + 0.5
+            box(TAP, x - 0.3, cap, right + 1.6, cap + TAP_HEIGHT)
+            box(opposite, x - 0.425, cap - 0.125, right + 1.725, cap + TAP_HEIGHT + 0.125)
+            box(LI, x - 0.3, cap + 0.12, right + 1.6, cap + 0.29)
+            cuts(LICON, CONTACT, 0.5, x - 0.2, cap + 0.12, right + 1.5, cap + 0.29)
+            cuts(MCON, CONTACT, 0.5, right + 0.8, cap + 0.12, right + 1.5, cap + 0.29)
+            box(MET1, right + 0.7, self.rail_y - 0.155, right + 1.6, cap + 0.36)
+            if kind == "p":
+                box(NWELL, x - 0.63, tap - 0.33, right + 1.93, cap + TAP_HEIGHT + 0.33)
+            self.channel = cap + TAP_HEIGHT + 0.8
+        self.tracks = {net: self.channel + 0.3 + k * TRACK_PITCH for k, net in enumerate(tracks)}
+        self.top = self.channel + max(3.0, 0.6 + len(tracks) * TRACK_PITCH)
+        missing = {s.net for s in self.strips} - set(self.tracks)
+        assert not missing, f"no track for {missing}"
+
+    def route(self, local):
+        """Strips up to their tracks; tracks to the spines unless local."""
+        ordered = sorted(self.strips, key=lambda s: s.x)
+        for strip in ordered:
+            y = self.tracks[strip.net]
+            box(MET1, strip.x - 0.115, strip.bottom, strip.x + 0.115, y + 0.16)
+            box(VIA1, strip.x - 0.075, y - 0.075, strip.x + 0.075, y + 0.075)
+            box(MET1, strip.x - 0.13, y - 0.16, strip.x + 0.13, y + 0.16)
+        for one, other in zip(ordered, ordered[1:]):
+            if one.net == other.net and other.x - one.x < 0.8:
+                y = self.tracks[one.net]
+                box(MET1, one.x, y - 0.16, other.x, y + 0.16)
+        for net, y in self.tracks.items():
+            xs = [s.x for s in self.strips if s.net == net]
+            if net in local:
+                box(MET2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+            else:
+                spines.setdefault(net, []).append((y, "track", min(xs) - 0.2))
+
+
+# ---------------------------------------------------------------------------
+# res_high_po unit, vertical, heads at both ends
+# ---------------------------------------------------------------------------
+
+def resistor(x, y, width, length):
+    """Body centred on x from y up; returns the centres of its heads."""
+    left, right = x - width / 2, x + width / 2
+    head = 2.08
+    box(POLY, left, y - head, right, y + length + head)
+    box(POLYRES, left, y, right, y + length)
+    box(RPM, left - 0.29, y - head - 0.2, right + 0.29, y + length + head + 0.2)
+    box(PSDM, left - 0.29, y - head - 0.2, right + 0.29, y + length + head + 0.2)
+    box(NPC, left - 0.095, y - head - 0.095, right + 0.095, y + length + head + 0.095)
+    slots = 1 if width < 1.5 else 2
+    for lower, upper in ((y - 2.0, y), (y + length, y + length + 2.0)):
+        for k in range(slots):
+            centre = x + (k - (slots - 1) / 2) * 0.71
+            box(LICON, centre - 0.095, lower, centre + 0.095, upper)
+        box(LI, left, lower - 0.08, right, upper + 0.08)
+        cuts(MCON, CONTACT, 0.36, left + 0.06, lower, right - 0.06, upper)
+        box(MET1, left + 0.05, lower - 0.05, right - 0.05, upper + 0.05)
+    return (x, y - 1.0), (x, y + length + 1.0)
+
+
+# ---------------------------------------------------------------------------
+# cap_mim_m3_1 unit: capm on the shared met3 plate, met4 top
+# ---------------------------------------------------------------------------
+
+def mim(x, y):
+    box(CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT)
+    cuts(VIA3, 0.2, 1.5, x + 0.4, y + 0.4, x + CAP_UNIT - 0.4, y + CAP_UNIT - 0.4)
+    box(MET4, x + 0.2, y + 0.2, x + CAP_UNIT - 0.2, y + CAP_UNIT - 0.2)
+
+
+# ---------------------------------------------------------------------------
+# Floorplan: device rows on the left, spines, resistors, MIM array
+# ---------------------------------------------------------------------------
+
+def unit(width, length, fingers, drain, gate, source):
+    return (width, length, fingers, drain, gate, source)
+
+
+def dummy(width, length, fingers, rail):
+    return (width, length, fingers, rail, rail, rail)
+
+
+rows = []
+
+# replica mirror line, w=4 l=1 units
+replica_g = [unit(4, 1, 1, "VPRE_G", "NREP", "VSS")]
+replica_c = [unit(4, 1, 1, "VPRE_C", "NREP", "VSS")]
+reference = [unit(4, 1, 1, "NREP", "NREP", "VSS")]
+units = ([dummy(4, 1, 1, "VSS")] + replica_c * 15 + replica_g * 2 + reference + replica_g * 2
+         + replica_c * 15 + [dummy(4, 1, 1, "VSS")])
+rows.append((Row(1.0, "n", units, ["NREP", "VPRE_G", "VPRE_C"], "VSS"), ()))
+
+# bias units, w=7 l=1: tail (T), sink (S), reference (R), feed (F)
+bias = {
+    "T": unit(7, 1, 1, "TAIL", "NBIAS", "VSS"),
+    "S": unit(7, 1, 1, "VOUT", "NBIAS", "VSS"),
+    "R": unit(7, 1, 1, "DRAIN", "IBIAS", "VSS"),
+    "F": unit(7, 1, 1, "FEED", "NBIAS", "VSS"),
+}
+units = [dummy(7, 1, 1, "VSS")] + [bias[key] for key in "TSTSRFSTST"] + [dummy(7, 1, 1, "VSS")]
+rows.append((Row(rows[-1][0].top + 1.6, "n", units,
+                 ["TAIL", "VOUT", "DRAIN", "FEED", "NBIAS", "IBIAS"], "VSS"), ()))
+
+# NMOS clamps and switches
+units = [
+    unit(1, 0.5, 1, "NBIAS", "PD_HV", "VSS"),
+    unit(1, 0.5, 1, "NREP", "PD_HV", "VSS"),
+    unit(1, 0.5, 1, "NREP", "SPLIT_HV_N", "VSS"),
+    unit(2, 0.5, 1, "ENABLE", "SPLIT_HV", "FEED"),
+    unit(2, 0.5, 1, "PGATE", "PD_HV_N", "ENABLE"),
+    unit(40, 0.5, 4, "A", "SPLIT_HV", "VPRE_C"),
+    unit(40, 0.5, 4, "A", "SPLIT_HV_N", "Y"),
+]
+rows.append((Row(rows[-1][0].top + 1.6, "n", units,
+                 ["NBIAS", "PD_HV", "NREP", "SPLIT_HV_N", "ENABLE", "FEED", "PGATE", "PD_HV_N",
+                  "SPLIT_HV", "VPRE_C", "A", "Y"], "VSS"), ("ENABLE",)))
+
+# input pair, common centroid, w=25 l=2 as two fingers
+pair = {"A": unit(25, 2, 2, "DIODE", "FB", "TAIL"), "B": unit(25, 2, 2, "GATE", "VREF", "TAIL")}
+units = [dummy(25, 2, 2, "VSS")] + [pair[key] for key in "ABBAABBA"] + [dummy(25, 2, 2, "VSS")]
+rows.append((Row(rows[-1][0].top + 1.6, "n", units, ["TAIL", "FB", "VREF", "DIODE", "GATE"], "VSS"), ()))
+
+# PMOS mirror load, interdigitated, w=30 l=3 as two fingers
+mirror = {"A": unit(30, 3, 2, "DIODE", "DIODE", "VIN"), "B": unit(30, 3, 2, "GATE", "DIODE", "VIN")}
+units = [dummy(30, 3, 2, "VIN")] + [mirror[key] for key in "ABABBABA"] + [dummy(30, 3, 2, "VIN")]
+rows.append((Row(rows[-1][0].top + 2.5, "p", units, ["DIODE", "GATE"], "VIN", upper=True), ()))
+
+# PMOS replica mirror, clamps and switches
+units = [
+    dummy(4, 2, 1, "VIN"),
+    unit(3.3, 2, 1, "NREP", "PGATE", "VIN"),
+    unit(4, 2, 1, "PGATE", "PGATE", "VIN"),
+    unit(3.3, 2, 1, "NREP", "PGATE", "VIN"),
+    dummy(4, 2, 1, "VIN"),
+    unit(1, 0.5, 1, "PGATE", "SPLIT_HV", "VIN"),
+    unit(1, 0.5, 1, "PGATE", "PD_HV_N", "VIN"),
+    unit(4, 0.5, 1, "A", "PD_HV_N", "VIN"),
+    unit(20, 0.5, 2, "GATE", "PREBIAS_HV_N", "VPRE_G"),
+    unit(120, 0.5, 8, "A", "SPLIT_HV_N", "VPRE_C"),
+    unit(120, 0.5, 8, "A", "SPLIT_HV", "Y"),
+]
+rows.append((Row(rows[-1][0].top + 2.5, "p", units,
+                 ["NREP", "PGATE", "SPLIT_HV", "PD_HV_N", "PREBIAS_HV_N", "GATE", "VPRE_G",
+                  "SPLIT_HV_N", "VPRE_C", "A", "Y"], "VIN", upper=True), ()))
+
+# pass-gate replicas, 25 um fingers
+units = [unit(1250, 0.5, 50, "VPRE_G", "VPRE_G", "VIN"), unit(350, 0.5, 14, "VPRE_C", "VPRE_C", "VIN")]
+rows.append((Row(rows[-1][0].top + 2.5, "p", units, ["VPRE_G", "VPRE_C"], "VIN", upper=True), ()))
+
+for row, local in rows:
+    row.route(local)
+
+# thick-oxide marker over every device row
+device_right = max(row.right for row, _ in rows)
+device_top = max(row.top for row, _ in rows)
+device_bottom = min(row.bottom for row, _ in rows)
+box(HVI, -1.5, device_bottom - 0.5, device_right + 1.0, device_top)
+
+# ---------------------------------------------------------------------------
+# Resistors: bias shift chain, pin isolation and RZ
+# ---------------------------------------------------------------------------
+
+order = ["VSS", "VIN", "IBIAS", "NBIAS", "DRAIN", "FEED", "TAIL", "PGATE", "NREP", "VPRE_C",
+         "VPRE_G", "DIODE", "FB", "VREF", "PD_HV", "PD_HV_N", "SPLIT_HV", "SPLIT_HV_N",
+         "PREBIAS_HV", "PREBIAS_HV_N", "GATE", "Y", "A", "VOUT"]
+spine_x = {net: device_right + 3.0 + k * SPINE_PITCH for k, net in enumerate(order)}
+resistor_x = spine_x["VOUT"] + 4.0
+cap_bottom = device_bottom + 1.0
+
+chain = [resistor(resistor_x + k * 3.5, cap_bottom + 12.0, 1, 120) for k in range(3)]
+(shift_a, ibias), (shift_b, shift_c), (drain, shift_d) = chain
+box(MET1, shift_a[0], shift_a[1] - 0.5, shift_b[0], shift_a[1] + 0.5)
+box(MET1, shift_c[0], shift_c[1] - 0.5, shift_d[0], shift_c[1] + 0.5)
+isolation = resistor(resistor_x + 10.5, cap_bottom + 110.0, 1, 15)
+compensation = resistor(resistor_x + 10.5, cap_bottom + 80.0, 2, 14.5)
+
+heads = [(ibias, "IBIAS"), (drain, "DRAIN"), (isolation[1], "IBIAS"), (isolation[0], "NBIAS"),
+         (compensation[1], "GATE"), (compensation[0], "Y")]
+for (x, y), net in heads:
+    stack(x, y, MET4)
+    box(MET4, spine_x[net] - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    spines.setdefault(net, []).append((y, "met4", None))
+
+# ---------------------------------------------------------------------------
+# MIM array: CS (Y) in the first column's lower half, CP (A) elsewhere
+# ---------------------------------------------------------------------------
+
+cap_left = resistor_x + 16.0
+cap_top = cap_bottom + 4 * CAP_PITCH
+slots = [(column, row) for column in range(4) for row in range(4)]
+nets = {}
+for column, row in slots:
+    if column == 3 and row >= 2:
+        continue
+    nets[column, row] = "Y" if column == 0 and row >= 2 else "A"
+for (column, row), net in nets.items():
+    x = cap_left + column * CAP_PITCH
+    y = cap_top - (row + 1) * CAP_PITCH + 1.0
+    mim(x, y)
+    if row > 0 and nets.get((column, row - 1)) == net:
+        box(MET4, x + 10.0, y + CAP_UNIT - 0.2, x + CAP_UNIT - 10.0, y + CAP_PITCH + 0.2)
+    if row == 0:
+        box(MET4, x + 10.0, y + CAP_UNIT - 0.2, x + CAP_UNIT - 10.0, cap_top + 3.0)
+box(MET3, cap_left - 1.0, cap_bottom - 0.0, cap_left + 4 * CAP_PITCH - 1.0, cap_top + 1.0)
+
+# top plates to their spines
+box(MET4, spine_x["A"] - 0.3, cap_top + 1.0, cap_left + 4 * CAP_PITCH - 12.0, cap_top + 5.0)
+spines["A"].append((cap_top + 3.0, "met4", None))
+y_strap = cap_top - 3 * CAP_PITCH + 1.0
+box(MET4, spine_x["Y"] - 0.3, y_strap - 2.5, cap_left + 10.0, y_strap + 2.5)
+spines["Y"].append((y_strap, "met4", None))
+
+# bottom plate to VOUT
+y_bridge = cap_bottom + 70.0
+box(MET3, spine_x["VOUT"] - 0.3, y_bridge - 1.0, cap_left, y_bridge + 1.0)
+spines["VOUT"].append((y_bridge, "met3", None))
+
+# ---------------------------------------------------------------------------
+# Spines, with every core port labelled on met3
+# ---------------------------------------------------------------------------
+
+ports = ["VREF", "FB", "GATE", "VOUT", "PD_HV", "PD_HV_N", "SPLIT_HV", "SPLIT_HV_N",
+         "PREBIAS_HV", "PREBIAS_HV_N", "IBIAS", "VIN", "VSS"]
+assert set(spines) <= set(spine_x), set(spines) - set(spine_x)
+for net, x in spine_x.items():
+    found = spines.get(net, [])
+    ys = [y for y, *_ in found] or [device_top - 5.0]
+    low, high = min(ys) - 0.5, max(ys) + 0.5
+    if net in ports:
+        high = max(high, device_top - 1.0)
+    box(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
+    for y, kind, start in found:
+        if kind == "track":
+            box(MET2, start, y - TRACK / 2, x + 0.3, y + TRACK / 2)
+            via2(x, y)
+        elif kind == "rail":
+            box(MET1, start, y - 0.155, x + 0.3, y + 0.155)
+            stack(x, y, MET3)
+        elif kind == "met4":
+            via3(x, y)
+    if net in ports:
+        label(MET3, x, high - 0.3, net)
+
+layout.write(sys.argv[1])
