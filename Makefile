@@ -14,6 +14,7 @@ CONFIG := signoff/cutwake.toml
 all: seq
 
 include mk/seq.mk
+include mk/layout.mk
 
 # ---------------------------------------------------------------------------
 # Python environment
@@ -45,10 +46,12 @@ test: pytest signoff
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv seq
+# The core run goes ahead when the first run fails, and either failure is kept.
+signoff: venv seq layout
 	@echo "Pending items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/cutwake_core.toml || status=$$?; exit $$status
 
 clean:
 	rm -rf build
