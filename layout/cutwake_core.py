@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import sys
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -112,9 +113,13 @@ def stack(x, y, upper):
 # MOS island: fingers on one diffusion, gates joined by a contacted bar
 # ---------------------------------------------------------------------------
 
+@dataclass
 class Strip:
-    def __init__(self, x, net, bottom, top_, gate):
-        self.x, self.net, self.bottom, self.top, self.gate = x, net, bottom, top_, gate
+    x: float
+    net: str
+    bottom: float
+    top: float
+    gate: bool
 
 
 def mos(x0, y0, width, length, fingers, drain, gate, source):
@@ -157,13 +162,11 @@ def mos(x0, y0, width, length, fingers, drain, gate, source):
 # Device row: islands on one tap rail, with a routing channel above
 # ---------------------------------------------------------------------------
 
-spines = {}          # net: list of (y, kind) connections
-rails = []
+spines = {}          # net: [(y, kind, start of the wire)]
 
 
 class Row:
-    def __init__(self, y, kind, units, tracks, rail, x=0.0, upper=False):
-        self.kind, self.rail = kind, rail
+    def __init__(self, y, kind, units, tracks, rail, local=(), upper=False, x=0.0):
         tap = y - TAP_GAP - TAP_HEIGHT
         strips, right, high = [], x, y
         for width, length, fingers, drain, gate, source in units:
@@ -188,7 +191,7 @@ class Row:
         else:
             box(NWELL, x - 0.63, tap - 0.33, right + 0.63, highest + 0.33)
         self.rail_y = tap + TAP_HEIGHT / 2
-        self.left, self.right, self.bottom = x - 0.63, right + 0.3, tap - 0.5
+        self.right, self.bottom = right + 0.3, tap - 0.5
         spines.setdefault(rail, []).append((self.rail_y, "rail", right + 0.3))
 
         # rail connections and dummies
@@ -210,20 +213,21 @@ class Row:
         # latch-up distance. It is joined in li under the strips and in met1 at
         # the right end only, to keep met1 free for the strips.
         if upper:
-            cap = high + 0.5
-            box(TAP, x - 0.3, cap, right + 1.6, cap + TAP_HEIGHT)
-            box(opposite, x - 0.425, cap - 0.125, right + 1.725, cap + TAP_HEIGHT + 0.125)
-            box(LI, x - 0.3, cap + 0.12, right + 1.6, cap + 0.29)
-            cuts(LICON, CONTACT, 0.5, x - 0.2, cap + 0.12, right + 1.5, cap + 0.29)
-            cuts(MCON, CONTACT, 0.5, right + 0.8, cap + 0.12, right + 1.5, cap + 0.29)
-            box(MET1, right + 0.7, self.rail_y - 0.155, right + 1.6, cap + 0.36)
+            second = high + 0.5
+            box(TAP, x - 0.3, second, right + 1.6, second + TAP_HEIGHT)
+            box(opposite, x - 0.425, second - 0.125, right + 1.725, second + TAP_HEIGHT + 0.125)
+            box(LI, x - 0.3, second + 0.12, right + 1.6, second + 0.29)
+            cuts(LICON, CONTACT, 0.5, x - 0.2, second + 0.12, right + 1.5, second + 0.29)
+            cuts(MCON, CONTACT, 0.5, right + 0.8, second + 0.12, right + 1.5, second + 0.29)
+            box(MET1, right + 0.7, self.rail_y - 0.155, right + 1.6, second + 0.36)
             if kind == "p":
-                box(NWELL, x - 0.63, tap - 0.33, right + 1.93, cap + TAP_HEIGHT + 0.33)
-            self.channel = cap + TAP_HEIGHT + 0.8
+                box(NWELL, x - 0.63, tap - 0.33, right + 1.93, second + TAP_HEIGHT + 0.33)
+            self.channel = second + TAP_HEIGHT + 0.8
         self.tracks = {net: self.channel + 0.3 + k * TRACK_PITCH for k, net in enumerate(tracks)}
         self.top = self.channel + max(3.0, 0.6 + len(tracks) * TRACK_PITCH)
         missing = {s.net for s in self.strips} - set(self.tracks)
         assert not missing, f"no track for {missing}"
+        self.route(local)
 
     def route(self, local):
         """Strips up to their tracks; tracks to the spines unless local."""
@@ -293,13 +297,20 @@ def dummy(width, length, fingers, rail):
 
 rows = []
 
+
+def row(kind, units, tracks, local=(), upper=False):
+    """Stacks a row above the last one, leaving room for the well rules."""
+    y = rows[-1].top + (2.5 if kind == "p" else 1.6) if rows else 1.0
+    rows.append(Row(y, kind, units, tracks, "VSS" if kind == "n" else "VIN", local, upper))
+
+
 # replica mirror line, w=4 l=1 units
 replica_g = [unit(4, 1, 1, "VPRE_G", "NREP", "VSS")]
 replica_c = [unit(4, 1, 1, "VPRE_C", "NREP", "VSS")]
 reference = [unit(4, 1, 1, "NREP", "NREP", "VSS")]
-units = ([dummy(4, 1, 1, "VSS")] + replica_c * 15 + replica_g * 2 + reference + replica_g * 2
-         + replica_c * 15 + [dummy(4, 1, 1, "VSS")])
-rows.append((Row(1.0, "n", units, ["NREP", "VPRE_G", "VPRE_C"], "VSS"), ()))
+ends = [dummy(4, 1, 1, "VSS")]
+row("n", ends + replica_c * 15 + replica_g * 2 + reference + replica_g * 2 + replica_c * 15 + ends,
+    ["NREP", "VPRE_G", "VPRE_C"])
 
 # bias units, w=7 l=1: tail (T), sink (S), reference (R), feed (F)
 bias = {
@@ -308,12 +319,12 @@ bias = {
     "R": unit(7, 1, 1, "DRAIN", "IBIAS", "VSS"),
     "F": unit(7, 1, 1, "FEED", "NBIAS", "VSS"),
 }
-units = [dummy(7, 1, 1, "VSS")] + [bias[key] for key in "TSTSRFSTST"] + [dummy(7, 1, 1, "VSS")]
-rows.append((Row(rows[-1][0].top + 1.6, "n", units,
-                 ["TAIL", "VOUT", "DRAIN", "FEED", "NBIAS", "IBIAS"], "VSS"), ()))
+ends = [dummy(7, 1, 1, "VSS")]
+row("n", ends + [bias[key] for key in "TSTSRFSTST"] + ends,
+    ["TAIL", "VOUT", "DRAIN", "FEED", "NBIAS", "IBIAS"])
 
 # NMOS clamps and switches
-units = [
+row("n", [
     unit(1, 0.5, 1, "NBIAS", "PD_HV", "VSS"),
     unit(1, 0.5, 1, "NREP", "PD_HV", "VSS"),
     unit(1, 0.5, 1, "NREP", "SPLIT_HV_N", "VSS"),
@@ -321,50 +332,40 @@ units = [
     unit(2, 0.5, 1, "PGATE", "PD_HV_N", "ENABLE"),
     unit(40, 0.5, 4, "A", "SPLIT_HV", "VPRE_C"),
     unit(40, 0.5, 4, "A", "SPLIT_HV_N", "Y"),
-]
-rows.append((Row(rows[-1][0].top + 1.6, "n", units,
-                 ["NBIAS", "PD_HV", "NREP", "SPLIT_HV_N", "ENABLE", "FEED", "PGATE", "PD_HV_N",
-                  "SPLIT_HV", "VPRE_C", "A", "Y"], "VSS"), ("ENABLE",)))
+], ["NBIAS", "PD_HV", "NREP", "SPLIT_HV_N", "ENABLE", "FEED", "PGATE", "PD_HV_N",
+    "SPLIT_HV", "VPRE_C", "A", "Y"], local=["ENABLE"])
 
 # input pair, common centroid, w=25 l=2 as two fingers
 pair = {"A": unit(25, 2, 2, "DIODE", "FB", "TAIL"), "B": unit(25, 2, 2, "GATE", "VREF", "TAIL")}
-units = [dummy(25, 2, 2, "VSS")] + [pair[key] for key in "ABBAABBA"] + [dummy(25, 2, 2, "VSS")]
-rows.append((Row(rows[-1][0].top + 1.6, "n", units, ["TAIL", "FB", "VREF", "DIODE", "GATE"], "VSS"), ()))
+ends = [dummy(25, 2, 2, "VSS")]
+row("n", ends + [pair[key] for key in "ABBAABBA"] + ends, ["TAIL", "FB", "VREF", "DIODE", "GATE"])
 
 # PMOS mirror load, interdigitated, w=30 l=3 as two fingers
 mirror = {"A": unit(30, 3, 2, "DIODE", "DIODE", "VIN"), "B": unit(30, 3, 2, "GATE", "DIODE", "VIN")}
-units = [dummy(30, 3, 2, "VIN")] + [mirror[key] for key in "ABABBABA"] + [dummy(30, 3, 2, "VIN")]
-rows.append((Row(rows[-1][0].top + 2.5, "p", units, ["DIODE", "GATE"], "VIN", upper=True), ()))
+ends = [dummy(30, 3, 2, "VIN")]
+row("p", ends + [mirror[key] for key in "ABABBABA"] + ends, ["DIODE", "GATE"], upper=True)
 
 # PMOS replica mirror, clamps and switches
-units = [
-    dummy(4, 2, 1, "VIN"),
-    unit(3.3, 2, 1, "NREP", "PGATE", "VIN"),
-    unit(4, 2, 1, "PGATE", "PGATE", "VIN"),
-    unit(3.3, 2, 1, "NREP", "PGATE", "VIN"),
-    dummy(4, 2, 1, "VIN"),
+output = unit(3.3, 2, 1, "NREP", "PGATE", "VIN")
+ends = [dummy(4, 2, 1, "VIN")]
+row("p", ends + [output, unit(4, 2, 1, "PGATE", "PGATE", "VIN"), output] + ends + [
     unit(1, 0.5, 1, "PGATE", "SPLIT_HV", "VIN"),
     unit(1, 0.5, 1, "PGATE", "PD_HV_N", "VIN"),
     unit(4, 0.5, 1, "A", "PD_HV_N", "VIN"),
     unit(20, 0.5, 2, "GATE", "PREBIAS_HV_N", "VPRE_G"),
     unit(120, 0.5, 8, "A", "SPLIT_HV_N", "VPRE_C"),
     unit(120, 0.5, 8, "A", "SPLIT_HV", "Y"),
-]
-rows.append((Row(rows[-1][0].top + 2.5, "p", units,
-                 ["NREP", "PGATE", "SPLIT_HV", "PD_HV_N", "PREBIAS_HV_N", "GATE", "VPRE_G",
-                  "SPLIT_HV_N", "VPRE_C", "A", "Y"], "VIN", upper=True), ()))
+], ["NREP", "PGATE", "SPLIT_HV", "PD_HV_N", "PREBIAS_HV_N", "GATE", "VPRE_G",
+    "SPLIT_HV_N", "VPRE_C", "A", "Y"], upper=True)
 
-# pass-gate replicas, 25 um fingers
-units = [unit(1250, 0.5, 50, "VPRE_G", "VPRE_G", "VIN"), unit(350, 0.5, 14, "VPRE_C", "VPRE_C", "VIN")]
-rows.append((Row(rows[-1][0].top + 2.5, "p", units, ["VPRE_G", "VPRE_C"], "VIN", upper=True), ()))
-
-for row, local in rows:
-    row.route(local)
+# pass-gate replicas, 25 um fingers as in the pass device
+row("p", [unit(1250, 0.5, 50, "VPRE_G", "VPRE_G", "VIN"), unit(350, 0.5, 14, "VPRE_C", "VPRE_C", "VIN")],
+    ["VPRE_G", "VPRE_C"], upper=True)
 
 # thick-oxide marker over every device row
-device_right = max(row.right for row, _ in rows)
-device_top = max(row.top for row, _ in rows)
-device_bottom = min(row.bottom for row, _ in rows)
+device_right = max(one.right for one in rows)
+device_top = max(one.top for one in rows)
+device_bottom = min(one.bottom for one in rows)
 box(HVI, -1.5, device_bottom - 0.5, device_right + 1.0, device_top)
 
 # ---------------------------------------------------------------------------
@@ -393,38 +394,41 @@ for (x, y), net in heads:
     spines.setdefault(net, []).append((y, "met4", None))
 
 # ---------------------------------------------------------------------------
-# MIM array: CS (Y) in the first column's lower half, CP (A) elsewhere
+# MIM array: a letter a unit, CS to Y (S) and CP to plate A (P)
 # ---------------------------------------------------------------------------
 
+plan = [
+    "PPPP",
+    "PPPP",
+    "SPP.",
+    "SPP.",
+]
 cap_left = resistor_x + 16.0
-cap_top = cap_bottom + 4 * CAP_PITCH
-slots = [(column, row) for column in range(4) for row in range(4)]
-nets = {}
-for column, row in slots:
-    if column == 3 and row >= 2:
-        continue
-    nets[column, row] = "Y" if column == 0 and row >= 2 else "A"
-for (column, row), net in nets.items():
-    x = cap_left + column * CAP_PITCH
-    y = cap_top - (row + 1) * CAP_PITCH + 1.0
-    mim(x, y)
-    if row > 0 and nets.get((column, row - 1)) == net:
-        box(MET4, x + 10.0, y + CAP_UNIT - 0.2, x + CAP_UNIT - 10.0, y + CAP_PITCH + 0.2)
-    if row == 0:
-        box(MET4, x + 10.0, y + CAP_UNIT - 0.2, x + CAP_UNIT - 10.0, cap_top + 3.0)
-box(MET3, cap_left - 1.0, cap_bottom - 0.0, cap_left + 4 * CAP_PITCH - 1.0, cap_top + 1.0)
+cap_top = cap_bottom + len(plan) * CAP_PITCH
+cap_right = cap_left + len(plan[0]) * CAP_PITCH - 1.0
+for line, letters in enumerate(plan):
+    for column, letter in enumerate(letters):
+        if letter == ".":
+            continue
+        x = cap_left + column * CAP_PITCH
+        y = cap_top - (line + 1) * CAP_PITCH + 1.0
+        mim(x, y)
+        if line == 0 or plan[line - 1][column] == letter:
+            reach = cap_top + 3.0 if line == 0 else y + CAP_PITCH + 0.2
+            box(MET4, x + 10.0, y + CAP_UNIT - 0.2, x + CAP_UNIT - 10.0, reach)
+box(MET3, cap_left - 1.0, cap_bottom, cap_right, cap_top + 1.0)
 
 # top plates to their spines
-box(MET4, spine_x["A"] - 0.3, cap_top + 1.0, cap_left + 4 * CAP_PITCH - 12.0, cap_top + 5.0)
+box(MET4, spine_x["A"] - 0.3, cap_top + 1.0, cap_right - 11.0, cap_top + 5.0)
 spines["A"].append((cap_top + 3.0, "met4", None))
-y_strap = cap_top - 3 * CAP_PITCH + 1.0
-box(MET4, spine_x["Y"] - 0.3, y_strap - 2.5, cap_left + 10.0, y_strap + 2.5)
-spines["Y"].append((y_strap, "met4", None))
+strap = cap_top - 3 * CAP_PITCH + 1.0
+box(MET4, spine_x["Y"] - 0.3, strap - 2.5, cap_left + 10.0, strap + 2.5)
+spines["Y"].append((strap, "met4", None))
 
 # bottom plate to VOUT
-y_bridge = cap_bottom + 70.0
-box(MET3, spine_x["VOUT"] - 0.3, y_bridge - 1.0, cap_left, y_bridge + 1.0)
-spines["VOUT"].append((y_bridge, "met3", None))
+bridge = cap_bottom + 70.0
+box(MET3, spine_x["VOUT"] - 0.3, bridge - 1.0, cap_left, bridge + 1.0)
+spines["VOUT"].append((bridge, "met3", None))
 
 # ---------------------------------------------------------------------------
 # Spines, with every core port labelled on met3
