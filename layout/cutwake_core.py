@@ -372,9 +372,12 @@ box(HVI, -1.5, device_bottom - 0.5, device_right + 1.0, device_top)
 # Resistors: bias shift chain, pin isolation and RZ
 # ---------------------------------------------------------------------------
 
-order = ["VSS", "VIN", "IBIAS", "NBIAS", "DRAIN", "FEED", "TAIL", "PGATE", "NREP", "VPRE_C",
-         "VPRE_G", "DIODE", "FB", "VREF", "PD_HV", "PD_HV_N", "SPLIT_HV", "SPLIT_HV_N",
-         "PREBIAS_HV", "PREBIAS_HV_N", "GATE", "Y", "A", "VOUT"]
+ports = ["VREF", "FB", "GATE", "VOUT", "PD_HV", "PD_HV_N", "SPLIT_HV", "SPLIT_HV_N",
+         "PREBIAS_HV", "PREBIAS_HV_N", "IBIAS", "VIN", "VSS"]
+
+# VOUT's spine is the last, so that its met3 bridge to the plate crosses no
+# other spine.
+order = sorted((set(spines) | set(ports) | {"DRAIN"}) - {"VOUT"}) + ["VOUT"]
 spine_x = {net: device_right + 3.0 + k * SPINE_PITCH for k, net in enumerate(order)}
 resistor_x = spine_x["VOUT"] + 4.0
 cap_bottom = device_bottom + 1.0
@@ -434,8 +437,6 @@ spines["VOUT"].append((bridge, "met3", None))
 # Spines, with every core port labelled on met3
 # ---------------------------------------------------------------------------
 
-ports = ["VREF", "FB", "GATE", "VOUT", "PD_HV", "PD_HV_N", "SPLIT_HV", "SPLIT_HV_N",
-         "PREBIAS_HV", "PREBIAS_HV_N", "IBIAS", "VIN", "VSS"]
 assert set(spines) <= set(spine_x), set(spines) - set(spine_x)
 for net, x in spine_x.items():
     found = spines.get(net, [])
