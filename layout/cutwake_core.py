@@ -273,6 +273,15 @@ def resistor(x, y, width, length):
     return (x, y - 1.0), (x, y + length + 1.0)
 
 
+def serpentine(x, y, width, length, count):
+    """Equal units side by side in series; returns the free heads, top first."""
+    units = [resistor(x + k * (width + 2.5), y, width, length) for k in range(count)]
+    for k, (one, other) in enumerate(zip(units, units[1:])):
+        (x0, y0), (x1, _) = one[k % 2 == 1], other[k % 2 == 1]
+        box(MET1, x0, y0 - 0.5, x1, y0 + 0.5)
+    return units[0][1], units[-1][count % 2 == 0]
+
+
 # ---------------------------------------------------------------------------
 # cap_mim_m3_1 unit: capm on the shared met3 plate, met4 top
 # ---------------------------------------------------------------------------
@@ -382,10 +391,7 @@ spine_x = {net: device_right + 3.0 + k * SPINE_PITCH for k, net in enumerate(ord
 resistor_x = spine_x["VOUT"] + 4.0
 cap_bottom = device_bottom + 1.0
 
-chain = [resistor(resistor_x + k * 3.5, cap_bottom + 12.0, 1, 120) for k in range(3)]
-(shift_a, ibias), (shift_b, shift_c), (drain, shift_d) = chain
-box(MET1, shift_a[0], shift_a[1] - 0.5, shift_b[0], shift_a[1] + 0.5)
-box(MET1, shift_c[0], shift_c[1] - 0.5, shift_d[0], shift_c[1] + 0.5)
+ibias, drain = serpentine(resistor_x, cap_bottom + 12.0, 1, 120, 3)
 isolation = resistor(resistor_x + 10.5, cap_bottom + 110.0, 1, 15)
 compensation = resistor(resistor_x + 10.5, cap_bottom + 80.0, 2, 14.5)
 
