@@ -40,7 +40,9 @@ def wake(folder, vccd):
     swing = vout[window] - before
     if swing.size == 0:
         raise measure.MeasureError("the record ends at restore")
-    _say("restore_step_mv", 1e3 * float(swing[abs(swing).argmax()]))
+    step = float(swing[abs(swing).argmax()])
+    _say("restore_step_mv", 1e3 * step)
+    _say("restore_step_abs_mv", 1e3 * abs(step))
     try:
         final = measure.final_value(time, vout, FINAL_WINDOW, FINAL_FLATNESS)
     except measure.MeasureError as error:
@@ -60,6 +62,7 @@ def wake(folder, vccd):
         _fail("pgood_error_pct", error)
         return
     _say("t_pgood_us", (good - start) * 1e6)
+    _say("vout_low_v", measure.lowest(time, vout, start, good))
     after = vout[time >= good]
     _say("pgood_error_pct", 100 * float(abs(after - final).max()) / final)
 
@@ -73,9 +76,39 @@ def loop(folder):
     _say("loop_dc_db", 20 * math.log10(abs(gain[0])))
 
 
+FOLLOWER_BAND = 5e-3
+FOLLOWER_STEPS = ((100e-9, 400e-9), (400e-9, 700e-9))
+FOLLOWER_FINAL = 20e-9
+
+
+def follower(folder):
+    plot = rawfile.plot(folder / "follower_loop.raw", "AC")
+    margins = []
+    for level in ("low", "mid", "high"):
+        gain = measure.tian_loop_gain((plot[f"vv_{level}"], plot[f"iv_{level}"]),
+                                      (plot[f"vi_{level}"], plot[f"ii_{level}"]))
+        margins.append(measure.phase_margin(plot["frequency"], gain))
+    margin, crossover = min(margins)
+    _say("phase_margin_deg", margin)
+    _say("crossover_hz", crossover)
+
+    plot = rawfile.plot(folder / "follower_step.raw", "Transient")
+    time, plate = plot["time"], plot["v(sense)"]
+    settle = []
+    for start, end in FOLLOWER_STEPS:
+        window = (time >= start - 1e-9) & (time <= end)
+        final = plate[window & (time >= end - FOLLOWER_FINAL)]
+        if final.size == 0:
+            raise measure.MeasureError(f"the record ends before {end * 1e9:.0f} ns")
+        level = float(final.mean())
+        settle.append(measure.settling_time(time[window], plate[window], start, level,
+                                            FOLLOWER_BAND / abs(level)))
+    _say("settle_ns", 1e9 * measure.worst(settle, "max"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cutwake.post")
-    parser.add_argument("bench", choices=("wake", "loop"))
+    parser.add_argument("bench", choices=("wake", "loop", "follower"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vccd", type=float, default=os.environ.get("SIGNOFF_VCCD"))
     arguments = parser.parse_args(argv)
@@ -85,6 +118,8 @@ def main(argv=None):
     try:
         if arguments.bench == "wake":
             wake(folder, float(arguments.vccd))
+        elif arguments.bench == "follower":
+            follower(folder)
         else:
             loop(folder)
     except (rawfile.RawFileError, measure.MeasureError, KeyError) as error:
