@@ -6,10 +6,6 @@
 .include cutwake_miller.spice
 .include cutwake_follower.spice
 
-.include cutwake_bias.spice
-.include cutwake_ota.spice
-.include cutwake_miller.spice
-
 .subckt cutwake_core VREF FB GATE VOUT PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N IBIAS VIN VSS
 xbias     IBIAS NBIAS VOUT NREP PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS                       cutwake_bias
 xota      VREF FB GATE NBIAS VIN VSS                                                          cutwake_ota

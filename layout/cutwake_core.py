@@ -313,13 +313,15 @@ def row(kind, units, tracks, local=(), upper=False):
     rows.append(Row(y, kind, units, tracks, "VSS" if kind == "n" else "VIN", local, upper))
 
 
-# replica mirror line, w=4 l=1 units
-replica_g = [unit(4, 1, 1, "VPRE_G", "NREP", "VSS")]
-replica_c = [unit(4, 1, 1, "VPRE_C", "NREP", "VSS")]
-reference = [unit(4, 1, 1, "NREP", "NREP", "VSS")]
+# replica mirror line, w=4 l=1 units: gate replica (G), reference (R),
+# follower tail (T)
+replica = {
+    "G": unit(4, 1, 1, "VPRE_G", "NREP", "VSS"),
+    "R": unit(4, 1, 1, "NREP", "NREP", "VSS"),
+    "T": unit(4, 1, 1, "FTAIL", "NREP", "VSS"),
+}
 ends = [dummy(4, 1, 1, "VSS")]
-row("n", ends + replica_c * 15 + replica_g * 2 + reference + replica_g * 2 + replica_c * 15 + ends,
-    ["NREP", "VPRE_G", "VPRE_C"])
+row("n", ends + [replica[key] for key in "GGTGTGRGTGTGG"] + ends, ["NREP", "VPRE_G", "FTAIL"])
 
 # bias units, w=7 l=1: tail (T), sink (S), reference (R), feed (F)
 bias = {
@@ -332,22 +334,35 @@ ends = [dummy(7, 1, 1, "VSS")]
 row("n", ends + [bias[key] for key in "TSTSRFSTST"] + ends,
     ["TAIL", "VOUT", "DRAIN", "FEED", "NBIAS", "IBIAS"])
 
-# NMOS clamps and switches
+# NMOS clamps, switches and the split sink
 row("n", [
     unit(1, 0.5, 1, "NBIAS", "PD_HV", "VSS"),
     unit(1, 0.5, 1, "NREP", "PD_HV", "VSS"),
     unit(1, 0.5, 1, "NREP", "SPLIT_HV_N", "VSS"),
     unit(2, 0.5, 1, "ENABLE", "SPLIT_HV", "FEED"),
     unit(2, 0.5, 1, "PGATE", "PD_HV_N", "ENABLE"),
-    unit(40, 0.5, 4, "A", "SPLIT_HV", "VPRE_C"),
+    unit(1, 0.5, 1, "SKGATE", "SPLIT_HV", "NREP"),
+    unit(1, 4, 1, "SKGATE", "NBIAS", "VSS"),
+    unit(1, 0.5, 1, "SKGATE", "PD_HV", "VSS"),
+    unit(200, 1, 20, "VOUT", "SKGATE", "VSS"),
+    unit(40, 0.5, 4, "A", "SPLIT_HV", "F"),
     unit(40, 0.5, 4, "A", "SPLIT_HV_N", "Y"),
 ], ["NBIAS", "PD_HV", "NREP", "SPLIT_HV_N", "ENABLE", "FEED", "PGATE", "PD_HV_N",
-    "SPLIT_HV", "VPRE_C", "A", "Y"], local=["ENABLE"])
+    "SKGATE", "SPLIT_HV", "VOUT", "F", "A", "Y"], local=["ENABLE", "SKGATE"])
 
 # input pair, common centroid, w=25 l=2 as two fingers
 pair = {"A": unit(25, 2, 2, "DIODE", "FB", "TAIL"), "B": unit(25, 2, 2, "GATE", "VREF", "TAIL")}
 ends = [dummy(25, 2, 2, "VSS")]
 row("n", ends + [pair[key] for key in "ABBAABBA"] + ends, ["TAIL", "FB", "VREF", "DIODE", "GATE"])
+
+# follower pair, w=40 l=1 as two fingers, and its 1:10 NMOS mirror
+follower = {"A": unit(40, 1, 2, "PA", "A", "FTAIL"), "B": unit(40, 1, 2, "PY", "Y", "FTAIL")}
+sink = {"D": unit(4, 2, 1, "NM", "NM", "VSS"), "F": unit(4, 2, 1, "F", "NM", "VSS")}
+ends, stubs = [dummy(40, 1, 2, "VSS")], [dummy(4, 2, 1, "VSS")]
+row("n", ends + [follower[key] for key in "ABBA"] + ends
+    + stubs + [sink[key] for key in "FFFFFDFFFFF"] + stubs
+    + [unit(1, 0.5, 1, "NM", "SPLIT_HV_N", "VSS")],
+    ["FTAIL", "A", "Y", "PA", "PY", "NM", "F", "SPLIT_HV_N"], upper=True)
 
 # PMOS mirror load, interdigitated, w=30 l=3 as two fingers
 mirror = {"A": unit(30, 3, 2, "DIODE", "DIODE", "VIN"), "B": unit(30, 3, 2, "GATE", "DIODE", "VIN")}
@@ -362,20 +377,33 @@ row("p", ends + [output, unit(4, 2, 1, "PGATE", "PGATE", "VIN"), output] + ends 
     unit(1, 0.5, 1, "PGATE", "PD_HV_N", "VIN"),
     unit(4, 0.5, 1, "A", "PD_HV_N", "VIN"),
     unit(20, 0.5, 2, "GATE", "PREBIAS_HV_N", "VPRE_G"),
-    unit(120, 0.5, 8, "A", "SPLIT_HV_N", "VPRE_C"),
+    unit(120, 0.5, 8, "A", "SPLIT_HV_N", "F"),
     unit(120, 0.5, 8, "A", "SPLIT_HV", "Y"),
 ], ["NREP", "PGATE", "SPLIT_HV", "PD_HV_N", "PREBIAS_HV_N", "GATE", "VPRE_G",
-    "SPLIT_HV_N", "VPRE_C", "A", "Y"], upper=True)
+    "SPLIT_HV_N", "F", "A", "Y"], upper=True)
 
-# pass-gate replicas, 25 um fingers as in the pass device
-row("p", [unit(1250, 0.5, 50, "VPRE_G", "VPRE_G", "VIN"), unit(350, 0.5, 14, "VPRE_C", "VPRE_C", "VIN")],
-    ["VPRE_G", "VPRE_C"], upper=True)
+# follower PMOS loads, w=24 l=1.2 as two fingers: PA diode (D), PA copy (C),
+# PY diode (Y), source to F (F)
+loads = {
+    "D": unit(24, 1.2, 2, "PA", "PA", "VIN"),
+    "C": unit(24, 1.2, 2, "NM", "PA", "VIN"),
+    "Y": unit(24, 1.2, 2, "PY", "PY", "VIN"),
+    "F": unit(24, 1.2, 2, "F", "PY", "VIN"),
+}
+ends = [dummy(24, 1.2, 2, "VIN")]
+row("p", ends + [loads[key] for key in "FFFFFDYCFFFFF"] + ends + [
+    unit(1, 0.5, 1, "PA", "SPLIT_HV", "VIN"),
+    unit(1, 0.5, 1, "PY", "SPLIT_HV", "VIN"),
+], ["PA", "PY", "NM", "F", "SPLIT_HV"])
+
+# pass-gate replica, 25 um fingers as in the pass device
+row("p", [unit(625, 0.5, 25, "VPRE_G", "VPRE_G", "VIN")], ["VPRE_G"], upper=True)
 
 # thick-oxide marker over every device row
 device_right = max(one.right for one in rows)
 device_top = max(one.top for one in rows)
 device_bottom = min(one.bottom for one in rows)
-box(HVI, -1.5, device_bottom - 0.5, device_right + 1.0, device_top)
+box(HVI, -1.5, device_bottom - 0.5, device_right + 2.5, device_top)
 
 # ---------------------------------------------------------------------------
 # Resistors: bias shift chain, pin isolation and RZ
@@ -407,10 +435,11 @@ for (x, y), net in heads:
 # ---------------------------------------------------------------------------
 
 plan = [
-    "PPPP",
-    "PPPP",
-    "SPP.",
-    "SPP.",
+    "PPP",
+    "PPP",
+    "PPP",
+    "SPP",
+    "SP.",
 ]
 cap_left = resistor_x + 16.0
 cap_top = cap_bottom + len(plan) * CAP_PITCH
@@ -430,7 +459,7 @@ box(MET3, cap_left - 1.0, cap_bottom, cap_right, cap_top + 1.0)
 # top plates to their spines
 box(MET4, spine_x["A"] - 0.3, cap_top + 1.0, cap_right - 11.0, cap_top + 5.0)
 spines["A"].append((cap_top + 3.0, "met4", None))
-strap = cap_top - 3 * CAP_PITCH + 1.0
+strap = cap_top - ["S" in letters for letters in plan].index(True) * CAP_PITCH - CAP_PITCH + 1.0
 box(MET4, spine_x["Y"] - 0.3, strap - 2.5, cap_left + 10.0, strap + 2.5)
 spines["Y"].append((strap, "met4", None))
 
