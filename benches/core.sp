@@ -29,7 +29,7 @@ rpren   high prebias_hv_n 1k
 
 * core, pass device, divider and lane load
 xcore vref fb gate vout pd_hv pd_hv_n split_hv split_hv_n prebias_hv prebias_hv_n ibias vin 0 cutwake_core
-xpass gate vout pd_hv pd_hv_n vin 0 cutwake_pass
+xpass gate vout pd_hv pd_hv_n prebias_hv vin 0 cutwake_pass
 xdiv  vout fb 0 cutwake_divider
 iload_ref 0 load_ref {iload/10}
 xload vout load_ref 0 lane_load cload=200p
