@@ -25,4 +25,4 @@ while not layer.at_end():
         node.visible = False
     layer.next()
 
-view.save_image(png, 1400, 700)
+view.save_image(png, 900, 800)
