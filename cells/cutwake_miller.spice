@@ -10,23 +10,37 @@
 
 XRZ   GATE Y VSS sky130_fd_pr__res_high_po w=2 l=14.5 $ 2.5 kOhm, over 1/gm2 at 40 uA (1.53 kOhm at ff), beta gm1 RZ 0.38 at ss with gm1 200 uS
 
-* CS, 2 units
-XCS1  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.48 pF unit, c0 (top plate) on the high-impedance side
-XCS2  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* CS, 5 half units
+XCS1  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5 $ 1.25 pF unit; CS of 6.2 pF slews 3.2 V/us at ss and keeps the ff overshoot near 60 mV
+XCS2  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCS3  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCS4  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCS5  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
 
-* CP, 12 units
-XCP1  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP2  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP3  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP4  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP5  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP6  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP7  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP8  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP9  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP10 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP11 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCP12 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* CP, 23 half units
+XCP1  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP2  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP3  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP4  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP5  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP6  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP7  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP8  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP9  A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP10 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP11 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP12 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP13 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP14 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP15 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP16 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP17 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP18 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP19 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP20 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP21 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP22 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
+XCP23 A  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
 
 * ---------------------------------------------------------------------------
 * Switches
@@ -59,9 +73,5 @@ XMNG5  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 p
 XMNG6  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG7  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG8  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-
-* Wire estimates, removed once the core is extracted
-cwire_y Y VSS 30f $ estimate, RZ to the CS array
-cwire_a A VSS 40f $ estimate, CP array to S1, S2 and S3
 
 .ends cutwake_miller

@@ -51,8 +51,10 @@ TRACK       = 0.40
 TRACK_PITCH = 0.80
 SPINE       = 0.60
 SPINE_PITCH = 1.20
-CAP_UNIT    = 35.0
+CAP_WIDTH   = 35.0
+CAP_HEIGHT  = 17.5
 CAP_PITCH   = 37.0
+CAP_ROW     = 19.5
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -287,9 +289,9 @@ def serpentine(x, y, width, length, count):
 # ---------------------------------------------------------------------------
 
 def mim(x, y):
-    box(CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT)
-    cuts(VIA3, 0.2, 1.5, x + 0.4, y + 0.4, x + CAP_UNIT - 0.4, y + CAP_UNIT - 0.4)
-    box(MET4, x + 0.2, y + 0.2, x + CAP_UNIT - 0.2, y + CAP_UNIT - 0.2)
+    box(CAPM, x, y, x + CAP_WIDTH, y + CAP_HEIGHT)
+    cuts(VIA3, 0.2, 1.5, x + 0.4, y + 0.4, x + CAP_WIDTH - 0.4, y + CAP_HEIGHT - 0.4)
+    box(MET4, x + 0.2, y + 0.2, x + CAP_WIDTH - 0.2, y + CAP_HEIGHT - 0.2)
 
 
 # ---------------------------------------------------------------------------
@@ -342,7 +344,7 @@ row("n", [
     unit(2, 0.5, 1, "ENABLE", "SPLIT_HV", "FEED"),
     unit(2, 0.5, 1, "PGATE", "PD_HV_N", "ENABLE"),
     unit(1, 0.5, 1, "SKGATE", "SPLIT_HV", "NREP"),
-    unit(1, 4, 1, "SKGATE", "NBIAS", "VSS"),
+    unit(1, 12, 1, "SKGATE", "NBIAS", "VSS"),
     unit(1, 0.5, 1, "SKGATE", "PD_HV", "VSS"),
     unit(200, 1, 20, "VOUT", "SKGATE", "VSS"),
     unit(40, 0.5, 4, "A", "SPLIT_HV", "F"),
@@ -438,28 +440,33 @@ plan = [
     "PPP",
     "PPP",
     "PPP",
+    "PPP",
+    "PPP",
     "SPP",
+    "SPP",
+    "SPP",
+    "SP.",
     "SP.",
 ]
 cap_left = resistor_x + 16.0
-cap_top = cap_bottom + len(plan) * CAP_PITCH
+cap_top = cap_bottom + len(plan) * CAP_ROW
 cap_right = cap_left + len(plan[0]) * CAP_PITCH - 1.0
 for line, letters in enumerate(plan):
     for column, letter in enumerate(letters):
         if letter == ".":
             continue
         x = cap_left + column * CAP_PITCH
-        y = cap_top - (line + 1) * CAP_PITCH + 1.0
+        y = cap_top - (line + 1) * CAP_ROW + 1.0
         mim(x, y)
         if line == 0 or plan[line - 1][column] == letter:
-            reach = cap_top + 3.0 if line == 0 else y + CAP_PITCH + 0.2
-            box(MET4, x + 10.0, y + CAP_UNIT - 0.2, x + CAP_UNIT - 10.0, reach)
+            reach = cap_top + 3.0 if line == 0 else y + CAP_ROW + 0.2
+            box(MET4, x + 10.0, y + CAP_HEIGHT - 0.2, x + CAP_WIDTH - 10.0, reach)
 box(MET3, cap_left - 1.0, cap_bottom, cap_right, cap_top + 1.0)
 
 # top plates to their spines
 box(MET4, spine_x["A"] - 0.3, cap_top + 1.0, cap_right - 11.0, cap_top + 5.0)
 spines["A"].append((cap_top + 3.0, "met4", None))
-strap = cap_top - ["S" in letters for letters in plan].index(True) * CAP_PITCH - CAP_PITCH + 1.0
+strap = cap_top - ["S" in letters for letters in plan].index(True) * CAP_ROW - CAP_ROW + 1.0
 box(MET4, spine_x["Y"] - 0.3, strap - 2.5, cap_left + 10.0, strap + 2.5)
 spines["Y"].append((strap, "met4", None))
 
