@@ -13,7 +13,8 @@ VOUT  vout  0 1.8
 VGATE gate  0 dc 1.0 ac 1
 VPD   pd    0 0
 VPDN  pdn   0 {vdd}
-xdut  gate vout pd pdn vin 0 cutwake_pass
+VPB   pb    0 0
+xdut  gate vout pd pdn pb vin 0 cutwake_pass
 
 * ---------------------------------------------------------------------------
 * Power-down from 1.8 V into 200 pF
@@ -26,7 +27,7 @@ RPDN  pdsn  pdn2  100
 CLOAD vout2 0 200p
 * keeps GATE defined in the operating point, before the pull-up turns on
 RGATE gate2 vin 1Meg
-xoff  gate2 vout2 pd2 pdn2 vin 0 cutwake_pass
+xoff  gate2 vout2 pd2 pdn2 pb vin 0 cutwake_pass
 .ic v(vout2)=1.8
 
 .control
