@@ -15,6 +15,7 @@ all: seq
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # ---------------------------------------------------------------------------
 # Python environment
