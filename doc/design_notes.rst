@@ -133,3 +133,225 @@ The wake bench is the longest run. One point takes about 2.5 minutes on one
 thread, against the 3-minute target (six points at tt took 17.7 CPU minutes
 in ``make wake``). The spec check of the whole sign-off run took 706 to 772 s on
 8 cores, against the 20-minute target.
+
+4. Crossings
+============
+
+The block benches were run once at the crossings of the process, supply and
+temperature ranges, outside CI, with ``make crossings``. It runs
+``signoff sim crossings/cutwake_crossings.toml BENCH --schematic`` for each
+block bench, and every figure below is from the schematic. The crossings are
+listed in the table below. The passives-against-transistors cases keep their
+own corner's supplies, which are also the harder ends: 3.0 V for slow
+devices (headroom) and 3.6 V for fast ones (gain and leakage).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 12 12 12
+
+   * - Crossing
+     - Devices
+     - Res and cap
+     - Temp (C)
+     - VIN (V)
+     - VCCD (V)
+   * - ss_cold_3v0
+     - ss
+     - high
+     - -20
+     - 3.0
+     - 1.6
+   * - ss_cold_3v6
+     - ss
+     - high
+     - -20
+     - 3.6
+     - 1.6
+   * - ff_hot_3v0
+     - ff
+     - low
+     - 85
+     - 3.0
+     - 1.95
+   * - ss_rc_low
+     - ss
+     - low
+     - 27
+     - 3.0
+     - 1.6
+   * - ff_rc_high
+     - ff
+     - high
+     - 27
+     - 3.6
+     - 1.95
+
+The crossing ss_cold_3v0 is the ss corner itself and reproduces its figures.
+The sequencer runs on VCCD alone, so its bench was not run at ss_cold_3v6.
+The figures that bear on each block's job are given in the table below, with
+the bench that printed each one. The follower figures are systematic (no
+mismatch) and at the bench's 200 pF load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 12
+
+   * - Figure (bench)
+     - ss_cold_3v0
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_rc_low
+     - ff_rc_high
+   * - Tail current, uA (bias)
+     - 19.32
+     - 19.32
+     - 20.48
+     - 19.25
+     - 21.21
+   * - Replica unit current, uA (bias)
+     - 9.84
+     - 10.60
+     - 10.06
+     - 9.66
+     - 10.92
+   * - Amplifier gain at 10 Hz, dB (ota)
+     - 51.5
+     - 51.8
+     - 49.5
+     - 50.7
+     - 50.8
+   * - GATE range within 6 dB of peak gain, V (ota)
+     - 0.57 to 2.72
+     - 0.59 to 3.32
+     - 0.71 to 2.69
+     - 0.62 to 2.71
+     - 0.67 to 3.29
+   * - Pass gate at 20 mA and 40 uA, V (pass)
+     - 1.31, 1.99
+     - 1.94, 2.60
+     - 1.51, 2.32
+     - 1.33, 2.09
+     - 2.11, 2.81
+   * - RZ against 1/gm of the pass device at 40 uA, kOhm (miller, pass)
+     - 2.83, 1.14
+     - 2.83, 1.14
+     - 2.26, 1.53
+     - 2.17, 1.31
+     - 2.92, 1.31
+   * - CS, pF (miller)
+     - 6.97
+     - 6.97
+     - 5.48
+     - 5.48
+     - 6.97
+   * - VPRE_G above the 1 mA gate voltage, mV (miller)
+     - 115
+     - 101
+     - 133
+     - 126
+     - 104
+   * - Follower offset, mV (follower)
+     - -1.75
+     - -1.45
+     - -2.58
+     - -2.00
+     - -1.83
+   * - Follower lowest gain, dB (follower)
+     - 46.3
+     - 44.4
+     - 43.5
+     - 44.9
+     - 45.1
+   * - Follower phase margin, deg (follower)
+     - 62.6
+     - 62.3
+     - 61.3
+     - 59.5
+     - 63.8
+   * - Follower settling, ns (follower)
+     - 35.3
+     - 34.4
+     - 37.5
+     - 35.5
+     - 35.3
+   * - Follower sink, uA (follower)
+     - 406
+     - 423
+     - 417
+     - 408
+     - 431
+   * - Shifter rise delay, ns (levelshift)
+     - 2.13
+     - 1.76
+     - 2.00
+     - 2.33
+     - 1.51
+   * - Shifter force delay with VCCD at 0 V, ns (levelshift)
+     - 2.06
+     - 1.66
+     - 2.02
+     - 2.29
+     - 1.53
+   * - PGOOD after EN, ns (seq)
+     - 477.6
+     - not run
+     - 477.3
+     - 477.6
+     - 477.2
+   * - VCCD at which FORCE releases, rising, V (guard)
+     - 1.479
+     - 1.579
+     - 1.406
+     - 1.429
+     - 1.567
+   * - VCCD at which FORCE asserts, falling, V (guard)
+     - none
+     - none
+     - none
+     - none
+     - 0.755
+   * - FORCE 19 us after VCCD is lost, V (guard)
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 3.6
+   * - Guard VIN current 15 us after VCCD reaches 0 V, nA (guard)
+     - 2238
+     - 14.3
+     - 10.4
+     - 5.86
+     - 21.5
+
+The bias, amplifier, pass device, Miller network, shifters and sequencer
+keep working at every crossing. RZ stays above 1/gm of the pass device at
+40 uA, the amplifier's GATE range covers the pass gate from 40 uA to 20 mA,
+and the follower meets its offset, gain, margin, settling and sink rows
+everywhere. The guard misses at the crossings below. Its rows
+(guard_trip_rise, guard_trip_fall, guard_current_lost) miss at the ss, tt
+and ff corners too and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 28 32
+
+   * - Miss (guard bench)
+     - Crossings
+     - Limit
+   * - FORCE is not asserted within 19 us of losing VCCD
+     - every crossing but ff_rc_high
+     - FORCE high while VCCD is absent
+   * - No falling trip is measured, or 0.755 V
+     - every crossing but ff_rc_high, or ff_rc_high
+     - at least 0.8 V
+   * - Rising trip 1.579 V and 1.567 V
+     - ss_cold_3v6, ff_rc_high
+     - at most 1.5 V
+   * - VIN current 2238 nA after VCCD ramps down
+     - ss_cold_3v0
+     - at most 100 nA
+
+The slow loss response is consistent with SENSE being charged by the 4 to
+22 nA mirror copy of the reference into the 0.2 pF bootstrap capacitor,
+which takes about 27 us to reach mid-rail at 12 nA (estimate). Only the block benches were run at the
+crossings. The whole-circuit benches (wake, loop, dc) and mismatch were not.
