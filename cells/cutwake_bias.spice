@@ -66,7 +66,7 @@ XM12 NREP   PD_HV      VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=
 * by a 60 nA bleed over about 3 us, slowly enough for the restored loop to
 * follow at zero load.
 XM13 SKGATE SPLIT_HV   NREP     VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ switch, carries only the bleed
-XM14 SINK   SKGATE     VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=20 ad=100 as=100 pd=201 ps=201 $ 50 replica units, 0.5 mA
+XM14 SINK   SKGATE     VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=50 as=50 pd=101 ps=101 $ about 0.5 mA; L = 0.5 keeps its gate off the replica line's start
 XM15 SKGATE NBIAS      VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.5 as=0.5 pd=2 ps=2 $ bleed, 1/84 of a bias unit, 60 nA
 XM16 SKGATE PD_HV      VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
 

@@ -61,10 +61,10 @@ XMS3P A SPLIT_HV   Y VIN sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd
 XMS4  GATE PREBIAS_HV_N VPRE_G VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=21 ps=21 $ PMOS alone, VPRE_G is 2.0 V or more
 
 * ---------------------------------------------------------------------------
-* Replica G, pass gate at the split sink's current
+* Replica G, pass gate at about 2 mA
 * ---------------------------------------------------------------------------
 
-XMRG  VPRE_G VPRE_G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=625 l=0.5 nf=25 ad=312.5 as=312.5 pd=626 ps=626 $ 128 uA per 1000 um, near 0.35 mA in the pass at VSD = VIN
+XMRG  VPRE_G VPRE_G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 nf=5 ad=62.5 as=62.5 pd=126 ps=126 $ 640 uA per 1000 um, near 2 mA in the pass at VSD = VIN, so the 20 mA dead time is short
 XMNG1  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ 8 x 10 uA, takes GATE from VIN within the pre-bias
 XMNG2  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG3  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5

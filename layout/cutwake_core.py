@@ -346,7 +346,7 @@ row("n", [
     unit(1, 0.5, 1, "SKGATE", "SPLIT_HV", "NREP"),
     unit(1, 12, 1, "SKGATE", "NBIAS", "VSS"),
     unit(1, 0.5, 1, "SKGATE", "PD_HV", "VSS"),
-    unit(200, 1, 20, "VOUT", "SKGATE", "VSS"),
+    unit(100, 0.5, 10, "VOUT", "SKGATE", "VSS"),
     unit(40, 0.5, 4, "A", "SPLIT_HV", "F"),
     unit(40, 0.5, 4, "A", "SPLIT_HV_N", "Y"),
 ], ["NBIAS", "PD_HV", "NREP", "SPLIT_HV_N", "ENABLE", "FEED", "PGATE", "PD_HV_N",
@@ -399,7 +399,7 @@ row("p", ends + [loads[key] for key in "FFFFFDYCFFFFF"] + ends + [
 ], ["PA", "PY", "NM", "F", "SPLIT_HV"])
 
 # pass-gate replica, 25 um fingers as in the pass device
-row("p", [unit(625, 0.5, 25, "VPRE_G", "VPRE_G", "VIN")], ["VPRE_G"], upper=True)
+row("p", [unit(125, 0.5, 5, "VPRE_G", "VPRE_G", "VIN")], ["VPRE_G"], upper=True)
 
 # thick-oxide marker over every device row
 device_right = max(one.right for one in rows)
