@@ -1,16 +1,12 @@
 * ---------------------------------------------------------------------------
 * cutwake.spice    Cutwake macro, analog blocks and sequencer
 * ---------------------------------------------------------------------------
-* The sequencer netlist is generated from rtl/cutwake_seq.sv by make seq.
-.include $ROOT/build/seq/cutwake_seq.spice
+.include cutwake_seq.spice
 .include cutwake_analog.spice
 
 .subckt cutwake VIN VCCD VSS VOUT VREF IBIAS CLK RST_N EN HOLD6 HOLD5 HOLD4 HOLD3 HOLD2 HOLD1 HOLD0 PGOOD
 
 * Clock input buffer
-* The synthesised netlist has no clock tree. Without this buffer the pin's
-* slow edge reaches the flip-flops at their own thresholds, and the counter
-* broke a hold race at tt (a jump from 39 to 56).
 xclkbuf CLK VSS VSS VCCD VCCD CLK_BUF sky130_fd_sc_hd__clkbuf_4
 
 xseq CLK_BUF RST_N EN HOLD6 HOLD5 HOLD4 HOLD3 HOLD2 HOLD1 HOLD0 PD SPLIT PREBIAS PGOOD VCCD VSS cutwake_seq

@@ -13,7 +13,7 @@ module cutwake_seq (
   output logic       pgood
 );
 
-  localparam logic [6:0] PREBIAS_CYCLES = 7'd12;
+  localparam logic [6:0] PREBIAS_CYCLES = 7'd15;
 
   logic       en_meta;
   logic       en_sync;
