@@ -94,6 +94,34 @@ and its fix. Figures come from schematic runs of the named bench with
    * - Guard trip at 0.85 to 1.05 V (guard)
      - A two-unit NMOS sense stack, too near the 0.8 V floor.
      - Six 0.42/20 units; 1.04 to 1.12 V.
+   * - FORCE fell 14 to 20 us after VCCD was lost, 7.88 uA of VIN current
+       15 us after VCCD reached 0 V at ss (guard)
+     - SENSE was charged by the 4 to 22 nA mirror copy into the 0.2 pF
+       bootstrap capacitor, so it stayed between the rails for tens of us.
+     - SENSE is now the output of an inverter on VCCD, supplied from a
+       clamped node REF, so its PMOS lifts SENSE within 0.1 us once VCCD is
+       lost. The clamp is a copy of the inverter's devices, so the trip
+       tracks the corner.
+   * - FORCE crossed mid-rail three times during the VIN ramp at ss (guard)
+     - The sense PMOS conducts only once REF passes about 1.2 V at -20 C,
+       and FORCE_N rose to 0.4 of VIN through coupling, so the output
+       stage switched just as VIN passed 1.5 V.
+     - A 0.29 pF MIM lifts REF with VIN, and 8 fF from REF to SENSE lets
+       the level-up NMOS (now 1/1) hold FORCE_N low from VIN near 1.1 V.
+   * - Guard VIN current 83 nA at ff with VCCD absent (guard)
+     - Three full copies of the reference (reference, REF feed and FORCE_N
+       pull-up) plus REF still settling through the 0.29 pF MIM.
+     - REF is fed by a half copy (two units in series); 69 nA, and 74 nA
+       at 3 sigma.
+   * - Rising trip 1.46 V at ss, FORCE released 14 us after VCCD returned
+       (guard)
+     - An 8 fF MIM on FORCE_N, tried against the ramp coupling, charged from
+       a half-copy pull-up of about 2.5 nA.
+     - The MIM was removed in favour of the SENSE bootstrap, and FORCE_N is
+       pulled up by a full copy again; 1.25 V.
+   * - Rising trip 1.37 V at ss with 18 fF from REF to SENSE (guard)
+     - The sense stack discharges the bootstrap on release from a few nA.
+     - Bootstrap cut to 8 fF, about twice the SENSE node.
 
 2. Open design problems
 =======================
@@ -299,59 +327,37 @@ mismatch) and at the bench's 200 pF load.
      - 477.6
      - 477.2
    * - VCCD at which FORCE releases, rising, V (guard)
-     - 1.479
-     - 1.579
-     - 1.406
-     - 1.429
-     - 1.567
+     - 1.272
+     - 1.307
+     - 1.115
+     - 1.215
+     - 1.231
    * - VCCD at which FORCE asserts, falling, V (guard)
-     - none
-     - none
-     - none
-     - none
-     - 0.755
-   * - FORCE 19 us after VCCD is lost, V (guard)
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 3.6
+     - 0.994
+     - 1.084
+     - 0.857
+     - 0.943
+     - 1.003
+   * - FORCE delay after VCCD falls through 0.5 V, us (guard)
+     - 0.101
+     - 0.072
+     - 0.082
+     - 0.093
+     - 0.071
    * - Guard VIN current 15 us after VCCD reaches 0 V, nA (guard)
-     - 2238
-     - 14.3
-     - 10.4
-     - 5.86
-     - 21.5
+     - 10.6
+     - 36.8
+     - 26.1
+     - 13.5
+     - 56.7
 
 The bias, amplifier, pass device, Miller network, shifters and sequencer
 keep working at every crossing. RZ stays above 1/gm of the pass device at
 40 uA, the amplifier's GATE range covers the pass gate from 40 uA to 20 mA,
 and the follower meets its offset, gain, margin, settling and sink rows
-everywhere. The guard misses at the crossings below. Its rows
-(guard_trip_rise, guard_trip_fall, guard_current_lost) miss at the ss, tt
-and ff corners too and stand in signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 28 32
-
-   * - Miss (guard bench)
-     - Crossings
-     - Limit
-   * - FORCE is not asserted within 19 us of losing VCCD
-     - every crossing but ff_rc_high
-     - FORCE high while VCCD is absent
-   * - No falling trip is measured, or 0.755 V
-     - every crossing but ff_rc_high, or ff_rc_high
-     - at least 0.8 V
-   * - Rising trip 1.579 V and 1.567 V
-     - ss_cold_3v6, ff_rc_high
-     - at most 1.5 V
-   * - VIN current 2238 nA after VCCD ramps down
-     - ss_cold_3v0
-     - at most 100 nA
-
-The slow loss response is consistent with SENSE being charged by the 4 to
-22 nA mirror copy of the reference into the 0.2 pF bootstrap capacitor,
-which takes about 27 us to reach mid-rail at 12 nA (estimate). Only the block benches were run at the
-crossings. The whole-circuit benches (wake, loop, dc) and mismatch were not.
+everywhere. The guard figures above were taken after the sense was rebuilt
+as an inverter on VCCD (section 1) and are within every guard row's limits.
+The lowest margin is the falling trip at ff_hot_3v0, 57 mV above the 0.8 V
+floor with no mismatch. The reference current falls with VIN, which is the
+likely cause, because REF sags further near the trip on a smaller clamp
+current.
