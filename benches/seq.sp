@@ -6,7 +6,7 @@
 
 .param tedge = 0.5n
 .param ten_on = 203n
-.param ten_off = 763n
+.param ten_off = 2u
 
 * Supply and drivers
 VVPWR vpwr 0 {vccd}
@@ -17,13 +17,13 @@ RCLK  clk_s   clk   500
 RRST  rst_s   rst_n 1k
 REN   en_s    en    1k
 
-* HOLD = 20
-RH6 hold6 0    1k
+* HOLD = 66
+RH6 hold6 vpwr 1k
 RH5 hold5 0    1k
-RH4 hold4 vpwr 1k
+RH4 hold4 0    1k
 RH3 hold3 0    1k
-RH2 hold2 vpwr 1k
-RH1 hold1 0    1k
+RH2 hold2 0    1k
+RH1 hold1 vpwr 1k
 RH0 hold0 0    1k
 
 XSEQ clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 pd split prebias pgood vpwr 0 cutwake_seq
@@ -34,7 +34,7 @@ CSPLIT   split   0 10f
 CPREBIAS prebias 0 10f
 CPGOOD   pgood   0 10f
 
-.tran 1n 880n
+.tran 1n 2.2u
 .save v(en) v(pd) v(split) v(prebias) v(pgood) i(VVPWR)
 
 * Reset state
@@ -65,7 +65,7 @@ CPGOOD   pgood   0 10f
 .meas tran t_off_pd_rise_ns    param='(t_pd_off - t_en_off)*1e9'
 .meas tran t_off_split_rise_ns param='(t_sp_off - t_en_off)*1e9'
 .meas tran t_off_pgood_fall_ns param='(t_pg_off - t_en_off)*1e9'
-.meas tran off_prebias_v find v(prebias) at=870n
+.meas tran off_prebias_v find v(prebias) at=2.19u
 
 * VCCD current, clock running
 .meas tran i_off avg i(VVPWR) from=100n to=200n

@@ -44,7 +44,7 @@ xload vout load_ref 0 lane_load cload={cload}
 
 .save v(vout) v(en) v(pgood) v(xdut.split) v(xdut.xanalog.xcore.a) v(xdut.xanalog.xcore.y) v(xdut.xanalog.gate)
 .control
-tran 0.5n 5u
+tran 0.5n 10u
 let split = v(xdut.split)
 let plate_a = v(xdut.xanalog.xcore.a)
 let node_y = v(xdut.xanalog.xcore.y)

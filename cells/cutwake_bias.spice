@@ -62,14 +62,14 @@ XM12 NREP   PD_HV      VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=
 * ---------------------------------------------------------------------------
 
 * The split loop has too little output gm at zero load, so VOUT carries an
-* extra 0.5 mA while SPLIT is high. After restore the sink's gate is let down
-* by a 15 nA bleed over about 3 us, slowly enough for the restored loop to
-* follow at zero load. The replica line is clamped slowly (XM11) and XM13
-* carries a half-size dummy, so that opening XM13 leaves SKGATE where it
+* extra 0.8 to 1.2 mA while SPLIT is high. After restore the sink's gate is
+* let down by a 15 nA bleed over about 5 us, slowly enough for the restored
+* loop to follow at zero load. The replica line is clamped slowly (XM11) and
+* XM13 carries a half-size dummy, so that opening XM13 leaves SKGATE where it
 * was. A plain switch took 70 mV off the gate and stepped VOUT by 40 mV.
 XM13 SKGATE SPLIT_HV   NREP     VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=1.84 ps=1.84 $ switch, carries only the bleed
 XM18 SKGATE SPLIT_HV_N SKGATE   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ half-size dummy, takes back XM13's channel charge
-XM14 SINK   SKGATE     VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=50 as=50 pd=101 ps=101 $ about 0.5 mA; L = 0.5 keeps its gate off the replica line's start
+XM14 SINK   SKGATE     VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=50 as=50 pd=101 ps=101 $ 0.8 to 1.2 mA over the corners; L = 0.5 keeps its gate small on the replica line
 XM15 SKGATE NBIAS      VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ bleed, 1/333 of a bias unit, 15 nA against the sink's small gate
 XM16 SKGATE PD_HV      VSS      VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
 

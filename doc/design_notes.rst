@@ -6,8 +6,8 @@
 Cutwake design notes
 =====================================
 
-1. Design failures
-==================
+1. Design failures of the first cut
+===================================
 
 Each failure met while the first cut was built is listed below with its cause
 and its fix. Figures come from schematic runs of the named bench with
@@ -123,46 +123,115 @@ and its fix. Figures come from schematic runs of the named bench with
      - The sense stack discharges the bootstrap on release from a few nA.
      - Bootstrap cut to 8 fF, about twice the SENSE node.
 
-2. Open design problems
-=======================
+2. Design failures of the follower revision
+===========================================
 
-The problems below are measured and not yet solved. Each stands in
-signoff/pending with its figure.
-
-Overshoot at ff, 200 pF, 1 mA is 93.3 mV against 90 mV. It is a slew-end
-overshoot in the split phase, before restore. Two attempts are recorded.
+The follower revision replaced replica C by a follower of Y on plate A, added
+a split-only sink on VOUT and drew the core. Each failure met on the way is
+listed below with its cause and its fix. Runs are named as in Section 1
+(``sim wake ss`` for ``signoff sim signoff/cutwake.toml wake --corner ss``),
+and each says whether it simulated the schematic (``--schematic``) or the
+extracted core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 22 38 40
 
-   * - Attempt
-     - Result (wake bench, schematic)
-   * - CS of 3 units (CP 11), HOLD 62
-     - ff, 200 pF: 38 mV and 1.03 us. ss, 200 pF: 2.29 us, because the slew
-       at ss had not ended at restore.
-   * - CS of 2.5 units (CP 11.5), HOLD 58
-     - ss, 200 pF: 1.61 us, still slew-limited at restore.
+   * - Failure
+     - Cause
+     - Fix
+   * - Split loop at 0 mA: 0.7 to 3.8 degrees at ss and ff, 50 and 200 pF
+       (``sim split``, schematic)
+     - With CP driven by the follower, CP feeds GATE forward onto VOUT, and
+       at 40 uA gm2 RZ is under CC/CS, so the loop has a right-half-plane
+       zero and an output pole far below the 3 MHz split crossover.
+     - A split-only sink of about 0.5 mA on VOUT (XM14, gate from the
+       replica line through XM13). The worst split margin is 47.8 degrees
+       (ff, 0 mA, 200 pF, schematic).
+   * - Pre-bias took GATE only to 2.63 V at ss before it ended, and the dead
+       time from EN was 0.45 us (``sim wake ss``, schematic)
+     - IBIAS starts with EN, so the bias lines are up 130 to 200 ns after
+       EN, while the eight-cycle pre-bias ended 160 ns after PD fell. The
+       40 uA replica G sink also needed 175 ns to move GATE by 1 V.
+     - Pre-bias of 15 cycles, replica G sink of 80 uA, and VOUT held down by
+       XMPB for the whole pre-bias. The 20 mA wake-up at ss fell from
+       2.8 us to 1.3 us.
+   * - VOUT at -0.24 V at tt, 0 mA, 50 pF as plate A left VIN (first cut)
+     - CP couples plate A's fall from VIN onto a VOUT held only by the
+       minimum load.
+     - XMPB holds VOUT during the pre-bias. The lowest VOUT is now -19 mV
+       (row vout_low).
+   * - Overshoot 97 mV at ff, 0 mA and 88 mV at 1 mA, 200 pF with CS of two
+       units (``sim wake ff``, schematic)
+     - A slew-end overshoot of the split phase. The excess pass current is
+       CL times ITAIL/CS, and the split loop turns it round only at ITAIL
+       over CS and the gate capacitance.
+     - CS of 6.2 pF as five half units (CP 23 half units), which slews at
+       3.2 V/us at ss and brings the ff overshoot to 45 to 50 mV. Three units
+       (41 mV) made the 1 mA wake-up at ss 1.57 us.
+   * - VOUT bumped by 55 mV and took 2.46 us to settle at ff, 0 mA after
+       restore (``sim wake ff``, schematic)
+     - The split sink was let down by a 180 nA bleed, faster than the
+       restored loop can follow at zero load.
+     - A slower bleed. The 0 mA wake-up at ff is 0.9 us.
+   * - VOUT stepped by 40 to 47 mV at restore at every load (``sim wake``,
+       extracted core)
+     - Opening XM13 together with the fast clamp of the replica line took
+       70 mV off the split sink's gate, about a third of its current.
+     - A half-size dummy on XM13 and a weak clamp of the replica line, so
+       the switch opens before the line falls.
+   * - PGOOD at 1.505 us at ff with HOLD 70 (``sim wake``, extracted core)
+     - The EN synchroniser takes two to four cycles, depending on where EN
+       falls in the clock period.
+     - HOLD 66, which still covers the 20 mA wake-up at ss.
+   * - PGOOD with a 20 mA lane 2.1 % low at ss with HOLD 64 (``sim wake ss``,
+       extracted core)
+     - SPLIT fell before the 20 mA slew had settled, and the restored loop
+       finished it at ITAIL over CC, so the wake-up took 1.40 us against
+       1.32 us at HOLD 66.
+     - The sequencer clamps HOLD to 66 to 69 cycles.
+   * - Counter jumped from 31 to 48 at tt and SPLIT fell after 48 of 70
+       cycles (``sim wake tt``, extracted core); at ff with a tighter
+       truncation tolerance it jumped at the first cycles
+     - The Yosys netlist has no clock tree and no hold fixing. As kit
+       transistors in ngspice, a 0.5 ns time step carried a flop through its
+       hold window when four lower bits fell together.
+     - The wake and supply benches run the same Yosys netlist in Icarus
+       through d_cosim, with the kit's functional cell models. A wake point
+       also fell from about 4 minutes to under one.
+   * - Core LVS failed on two capacitors in cutwake_miller (core sign-off)
+     - The wire estimates on Y and plate A are ideal capacitors.
+     - They were removed once the core was drawn; the extraction gives
+       those wires.
+   * - Follower gain 39.1 dB at ff and offset -14 mV (``sim follower``,
+       schematic)
+     - Short PMOS mirror devices, and NMOS mirror devices at a low
+       overdrive whose mismatch outweighed the pair.
+     - PMOS units at L = 1.2 um and NMOS mirror units at W/L = 2; 43.5 dB
+       and -9.5 mV at 3 sigma.
 
-The 1 mA replica leaves a restore step of -0.42 to -0.52 V at 20 mA and
-+0.04 to +0.13 V at 0 mA at every corner, so the wake-up at the ends of the
-load range takes 1.59 to 3.27 us and overshoots by up to 155 mV (whole
-sign-off run). Plate A has to follow the real gate voltage during the split
-to remove it.
+3. Open design problems
+=======================
 
-At 0 mA VOUT falls below ground early in the wake-up, to -244 mV at tt and
-50 pF and -124 mV at 200 pF. Plate A drops from VIN to VPRE_C through S2
-while only the minimum load holds VOUT, and CP couples that step onto VOUT.
+The wake-up has no open row on the extracted core. The problems below are
+measured and not yet solved.
 
-3. Run times
+The stretch row (wake-up within 1 us at 1 mA) is missed at ss, where the
+wake-up takes about 1.1 us, and met at tt and ff. The bias lines start only
+with IBIAS at EN, and the 15-cycle pre-bias waits for them. It gates nothing.
+
+At 0 mA VOUT sits up to about 10 mV above its final value while the split
+sink releases, for about 5 us after restore. The wake record is 10 us long,
+so that its final value is taken after the release.
+
+4. Run times
 ============
 
-The wake bench is the longest run. One point takes about 2.5 minutes on one
-thread, against the 3-minute target (six points at tt took 17.7 CPU minutes
-in ``make wake``). The spec check of the whole sign-off run took 706 to 772 s on
-8 cores, against the 20-minute target.
+The sequencer runs in co-simulation, so one wake point (10 us) takes about
+one minute on one thread, against about four minutes with the netlist as kit
+transistors. Times of the last whole sign-off run are in the README.
 
-4. Crossings
+5. Crossings
 ============
 
 The block benches were run once at the crossings of the process, supply and

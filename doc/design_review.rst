@@ -117,30 +117,147 @@ bench exists.
    * - S1
      - One replica at the 1 mA gate voltage: at 20 mA, joining CP lifts GATE
        and VOUT falls about 0.5 V; at 0 mA it jumps about 0.2 V.
-     - Open. Measured at every corner: a restore step of -0.42 to -0.52 V
-       at 20 mA and +0.04 to +0.13 V at 0 mA. Plate A must follow the real
-       gate during the split; listed in signoff/pending.
-     - rows wake_time_load_ends and overshoot_load_ends
+     - Replica C is replaced by a follower of Y (R13 to R16). The restore
+       step is now under 25 mV at 0, 1 and 20 mA at every corner.
+     - rows restore_step, wake_time_load_ends and overshoot_load_ends
    * - S2
      - IBIAS arriving 300 ns after PD falls makes the fixed HOLD expire
        with VOUT near 0 V.
-     - Open. The wake bench starts IBIAS with EN. A bench with late IBIAS
-       is listed in signoff/pending.
-     - not built yet
+     - IBIAS is specified as valid no later than EN rises. The wake bench
+       starts IBIAS at EN's edge, which is that latest case.
+     - ``sim wake`` at every corner
    * - S3
      - No bench runs the extracted core, and no schematic cell matches it.
-     - The core's three blocks are grouped in cutwake_core, the cell to be
-       drawn. Its extracted runs come with the layout.
-     - not built yet
+     - cutwake_core (bias, amplifier, Miller network, follower) is drawn,
+       clean in Magic DRC, matched in netgen LVS, and every macro bench
+       simulates its extraction.
+     - ``signoff run signoff/cutwake_core.toml`` (row core_regulation);
+       every row of signoff/cutwake.toml
    * - S4
      - PGOOD is a timer: a short HOLD raises it with VOUT far from final,
        a long one delays it.
-     - Rows of the project tie PGOOD to VOUT and to the wake-up time, with
-       HOLD = 50 at every corner. A clamp of HOLD to a validated range is
-       listed in signoff/pending.
+     - The sequencer clamps HOLD to 66 to 69 cycles. Rows of the project
+       tie PGOOD to the wake-up time at 69 and to VOUT at 66, at 0, 1 and
+       20 mA, 50 and 200 pF, every corner.
      - rows pgood_time and pgood_error
    * - S5
      - A 0 to 20 mA lane step after PGOOD drops VOUT by about 0.8 V.
      - Open. The step and its allowed dip are not specified, and no bench
-       exists yet.
+       exists yet (listed in signoff/pending).
      - not built yet
+
+3. Findings on the follower revision
+====================================
+
+The plan was revised to drive plate A from a follower of Y, and the revision
+was reviewed in the same way, by hand and without simulation. The findings
+are listed below with the fix that was built and the run that covers it.
+``sim split`` and the other short forms are as in Section 1, and every run
+of a macro bench simulates the extracted core unless it says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Split loop at 0 mA with the follower: CP feeds GATE forward onto
+       VOUT, and with gm2 RZ under CC/CS the loop has a right-half-plane
+       zero near its crossover. Measured 0.7 to 3.8 degrees at ss and ff
+       (schematic, before the fix).
+     - Blocks the 0 mA wake-up
+     - A split-only sink on VOUT (0.8 to 1.2 mA), released after restore by
+       a slow bleed of its gate. Switched degeneration was not needed.
+     - ``sim split`` at 0 and 1 mA, 50 and 200 pF, every corner; row
+       split_margin (at least 30 degrees)
+   * - R14
+     - Plate A's travel from VIN to Y at ss needs more than CP times the
+       slew rate, and the larger current can take VOUT below ground.
+     - Threatens overshoot and wake_time
+     - The follower sinks 406 to 433 uA, and XMPB holds VOUT down for the
+       whole pre-bias.
+     - ``sim follower``, row follower_sink; ``sim wake``, row vout_low
+   * - R15
+     - The 93.3 mV overshoot at ff, 1 mA, 200 pF is untouched by the
+       follower.
+     - Blocks overshoot
+     - CS raised to 6.2 pF (five half units) in place of switched
+       degeneration; the split sink also removes the slew-end excess
+       faster.
+     - ``sim wake``, rows overshoot and overshoot_load_ends
+   * - R16
+     - The restore-step budget needs the follower's gain, offset, settling
+       and the switches' injection together under 25 mV.
+     - Threatens the restore step
+     - Follower gain at least 40 dB over Y's range, offset within 15 mV at
+       3 sigma. The wake bench has not been run over mismatch seeds (listed
+       in signoff/pending).
+     - ``sim follower`` (rows follower_gain, follower_offset,
+       follower_settle); ``sim wake``, row restore_step
+   * - R17
+     - The wake-up table was short of the measured times, and a 20 mA lane
+       needs about 0.55 V more gate travel.
+     - Costs margin
+     - Pre-bias of 15 cycles to the 2 mA gate level, and HOLD clamped to
+       66 to 69 cycles from the slowest load at ss.
+     - rows wake_time, wake_time_load_ends, pgood_time, pgood_error
+
+4. Findings on the built revision
+=================================
+
+The circuit that was built departs from the plan in the split sink, the
+longer pre-bias at a lower gate level, CS of 0.18 CC and the co-simulated
+sequencer. One reviewer who had no part in it read the specification and
+the change and worked cases at the worst corner, with a few small
+simulations of its own. Its findings were made on the working tree before
+the last two fixes, and each is listed with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Restore drops the split sink's current by half within 2 ns: SKGATE
+       carries about 0.16 pF and loses 75 mV when SPLIT_HV falls, through
+       the switch and 4.2 fF of extracted coupling. Restore steps of 44 to
+       50 mV at 0 mA, 50 pF.
+     - Blocks restore_step
+     - XM13 carries a half-size dummy switch, and the replica line is
+       clamped through a weak device so that XM13 opens first. The
+       SKGATE route is kept local, away from the SPLIT_HV spine.
+     - ``sim wake``, row restore_step; planted fault skgate_spine
+   * - V2
+     - A tighter ngspice truncation tolerance in the wake bench broke the
+       gate-level counter at ff (SPLIT fell 166 ns after EN).
+     - Blocks function, wake_time and overshoot at ff
+     - The sequencer's Yosys netlist runs in Icarus through d_cosim behind
+       the kit buffers, as the plan allowed; the tolerance change was
+       dropped.
+     - ``sim wake`` at every corner (t_restore_us is 66 cycles after PD)
+   * - V3
+     - The usable HOLD window is about 64 to 69, and the RTL clamped HOLD
+       from below only.
+     - Costs margin
+     - The RTL clamps HOLD to 66 to 69. At 64 PGOOD rose with a 20 mA lane
+       at ss still 2.1 % low, so the bottom is 66. Each end is held where it
+       binds (PGOOD time at 69, PGOOD error at 66) at every corner, load
+       and capacitance.
+     - rows pgood_time (hold 69) and pgood_error (hold 66)
+   * - V4
+     - The split sink carries 0.8 to 1.2 mA (L = 0.5 against an L = 1
+       reference) and takes 4.5 to 6 us to release, so a 5 us record took
+       its final value during the release.
+     - Minor
+     - The wake record is 10 us. The sink's size is kept, since it holds
+       the split margin at 67 degrees or more, and its comment now gives
+       the real current.
+     - ``sim wake``, vout_final at 0 mA

@@ -14,6 +14,8 @@ module cutwake_seq (
 );
 
   localparam logic [6:0] PREBIAS_CYCLES = 7'd15;
+  localparam logic [6:0] HOLD_MIN       = 7'd66;
+  localparam logic [6:0] HOLD_MAX       = 7'd69;
 
   logic       en_meta;
   logic       en_sync;
@@ -31,7 +33,12 @@ module cutwake_seq (
     end
   end
 
-  assign hold_cycles = (hold < PREBIAS_CYCLES) ? PREBIAS_CYCLES : hold;
+  // HOLD clamp
+  // Below 66 cycles SPLIT falls before a 20 mA lane at ss has settled, and
+  // PGOOD rises with VOUT 2.1 % low; above 69 PGOOD can come later than
+  // 1.5 us after EN.
+  assign hold_cycles = (hold < HOLD_MIN) ? HOLD_MIN :
+                       (hold > HOLD_MAX) ? HOLD_MAX : hold;
 
   // Sequence and output registers
   // count holds the number of clock cycles since pd fell, and stops at the
