@@ -34,7 +34,7 @@ $(VENV)/.done: requirements.txt
 
 # signoff sim exits non-zero while a row it prints is missed; the plot is
 # still written and that status is kept.
-wake: venv seq
+wake: venv seq layout
 	status=0; signoff sim $(CONFIG) wake --corner tt || status=$$?; \
 	python3 -m cutwake.plots wake build/signoff/cutwake.sim.wake/spec/wake build/plots --match "tt_*" && exit $$status
 

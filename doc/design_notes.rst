@@ -227,9 +227,19 @@ so that its final value is taken after the release.
 4. Run times
 ============
 
-The sequencer runs in co-simulation, so one wake point (10 us) takes about
-one minute on one thread, against about four minutes with the netlist as kit
-transistors. Times of the last whole sign-off run are in the README.
+The sequencer runs in co-simulation, so one wake point (10 us of record)
+takes about one minute on one thread, against about four minutes with the
+netlist as kit transistors. In the whole sign-off run of this revision
+(``make signoff``, extracted core) the spec check took 862 s on 8 cores, the
+two planted faults 414 s and the core's own run about 15 s, 21 minutes in
+all, against the 30-minute target. The wake bench is the longest bench, with
+36 points.
+
+The dc and split benches note that some operating points converged only by
+ngspice's transient fallback, at 0 mA, where the lane load's reference
+carries no current. The split bench prints its operating point, and every
+such point has VOUT within 0.5 mV of 1.8 V and plate A within 6 mV of Y, so
+the AC runs start from the regulated state.
 
 5. Crossings
 ============

@@ -8,11 +8,14 @@ of its final value in at most 1.5 us, so a lane can sleep between bursts.
 The loop is a two-stage Miller regulator. A five-transistor error amplifier
 with an NMOS input pair drives the gate of a 1000 um PMOS pass device, and a
 res_high_po divider returns two thirds of VOUT. The Miller capacitor is split.
-During wake-up only CS (one seventh of CC) is in the loop, so VOUT slews at
-about ITAIL/CS, while CP waits on VOUT with its other plate held on a replica
-of the final gate voltage. At restore CP joins CS and the full CC holds the
-phase margin. A SystemVerilog sequencer on the 50 MHz clock times the
-pre-bias, the split and power good, and powers the macro down.
+During wake-up only CS (5 of 28 half units, 6.2 pF) is in the loop, so VOUT
+slews at about ITAIL/CS, while a unity-gain follower of the compensation node
+Y holds the other plate of CP (plate A) at Y. At restore CP joins CS with no
+voltage across the switch, so VOUT does not step at any load, and the full
+CC = CS + CP holds the phase margin. While the network is split, a sink of
+about 1 mA on VOUT keeps the split loop stable with an idle lane, and it is
+let down slowly after restore. A SystemVerilog sequencer on the 50 MHz clock
+times the pre-bias, the split and power good, and powers the macro down.
 
 ```
           VIN ─────────┬────────────────┬──────────────────┐
@@ -24,8 +27,9 @@ pre-bias, the split and power good, and powers the macro down.
     │          ITAIL   │        │    ┌─────────┐  │   │ DIVIDER  │
     │   IBIAS ►┌───────┴─┐      └───►│ MILLER  ├──┘   │ + MIN    │
     │          │  BIAS   ├──────────►│ RZ,CS,CP│      │   LOAD   │
-    │          └─────────┘ replica   │ replicas│      └────┬─────┘
-    │                      sinks     └────▲────┘           │
+    │          │ + SPLIT │ replica   │FOLLOWER │      └────┬─────┘
+    │          │   SINK  │ line      └────▲────┘           │
+    │          └─────────┘                │                │
     └──────────────────────────────────────┼───────────────┘ FB
    CLK,EN,RST_N,HOLD ►┌──────┐ PD,SPLIT,    ┌──────────┐
                       │ SEQ  │ PREBIAS      │ LEVEL    ├──► PD_HV, SPLIT_HV, PREBIAS_HV
@@ -34,86 +38,157 @@ pre-bias, the split and power good, and powers the macro down.
                                             └──────────┘
 ```
 
-## 1. Results
+## 1. Pins
 
-Every figure below comes from one whole sign-off run, `make test` on a clean
-clone (`signoff run signoff/cutwake.toml`, schematic netlists with estimated
-wire loads, no layout). Each is the worst over the corners tt (3.3 V, 27 C),
-ss (3.0 V, -20 C) and ff (3.6 V, 85 C) and the listed loads, and the
-accuracy rows are the mean and 3 sigma of 30 fixed-seed mismatch samples.
-The verdict was SIGNOFF OPEN: the rows marked missed and the parts not built
-stand in `signoff/pending`.
+The macro's pins are listed below. Logic pins are on VCCD levels.
 
-| Row | Limit | Worst (schematic) | Where | Status |
-|---|---|---|---|---|
-| Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8003 V | tt | met |
-| Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff | met |
-| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.030 us | ss, 200 pF | met |
-| Wake-up to 2%, stretch | at most 1.0 us | 1.030 us | ss, 200 pF | missed (stretch) |
-| Overshoot during wake-up, 1 mA | at most 90 mV | 93.3 mV | ff, 200 pF | missed |
-| Lowest output, 0 to 20 mA, 3 sigma | at least 1.746 V | 1.7926 V | ff, 3.0 V | met |
-| Highest output, 0 to 20 mA, 3 sigma | at most 1.854 V | 1.8059 V | ff, 3.6 V | met |
-| Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.3 deg | ff, 0 mA, 200 pF | met |
-| DC PSRR at 20 mA | at least 45 dB | 65.4 dB | ss | met |
-| Quiescent current enabled, tt | at most 80 uA | 67.2 uA | tt | met |
-| Quiescent current powered down, ff | at most 2 uA | 0.061 uA | ff | met |
-| Model wake-up error | at most 15% | not built | | pending |
-| Sequencer bench, reset test, flow | see the limits file | not built | | pending |
+| Pin       | Direction | Level         | Function                                                        |
+|-----------|-----------|---------------|-----------------------------------------------------------------|
+| VIN       | supply    | 3.0 to 3.6 V  | Input rail                                                      |
+| VCCD      | supply    | 1.6 to 1.95 V | Sequencer and level-shifter inputs                              |
+| VSS       | ground    | 0 V           | Common ground                                                   |
+| VOUT      | output    | 1.8 V         | Regulated output, 0 to 20 mA, 50 to 200 pF                      |
+| VREF      | input     | 1.2 V         | Reference from the system, gate load only                       |
+| IBIAS     | input     | 5 uA sunk     | Bias current; may be off in power-down, must be valid no later than EN rises |
+| CLK       | input     | 50 MHz        | Sequencer clock                                                 |
+| RST_N     | input     | VCCD          | Asynchronous reset, low forces power-down                       |
+| EN        | input     | VCCD, async   | Wake request, synchronised inside                               |
+| HOLD[6:0] | input     | VCCD, static  | Split hold in clock cycles, clamped to 66 to 69 by the sequencer |
+| PGOOD     | output    | VCCD          | Power good                                                      |
+
+The wake bench starts IBIAS at EN's edge, which is the latest arrival the
+pin allows, and every wake-up figure below includes that start.
+
+## 2. Results
+
+Every figure below comes from one whole sign-off run of this revision,
+`make signoff` (`signoff run signoff/cutwake.toml`, then
+`signoff run signoff/cutwake_core.toml`). The macro benches simulate the
+extracted core (bias, amplifier, Miller network and follower, drawn by
+`layout/cutwake_core.py`) with the pass device, divider, level shifters and
+guard from their schematics, and the sequencer's Yosys netlist in Icarus
+through d_cosim. Each figure is the worst over the corners tt (3.3 V, 27 C),
+ss (3.0 V, -20 C) and ff (3.6 V, 85 C) and the listed loads, and the accuracy
+rows are the mean and 3 sigma of 30 fixed-seed mismatch samples. The verdict
+was SIGNOFF OPEN, with only the parts not built yet (model, sequencer bench
+and flow) open in `signoff/pending`.
+
+The rows of the specification are listed below.
+
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8002 V | tt | extracted core | met |
+| Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff | extracted core | met |
+| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.096 us | ss, 200 pF | extracted core | met |
+| Wake-up to 2%, stretch | at most 1.0 us | 1.096 us | ss, 200 pF | extracted core | missed (stretch) |
+| Overshoot during wake-up, 1 mA | at most 90 mV | 51.2 mV | ff, 200 pF | extracted core | met |
+| Lowest output, 0 to 20 mA, 3 sigma | at least 1.746 V | 1.7919 V | ff, 3.0 V | extracted core | met |
+| Highest output, 0 to 20 mA, 3 sigma | at most 1.854 V | 1.8071 V | ff, 3.6 V | extracted core | met |
+| Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 57.2 deg | ff, 0 mA, 200 pF | extracted core | met |
+| DC PSRR at 20 mA | at least 45 dB | 65.4 dB | ss | extracted core | met |
+| Quiescent current enabled, tt | at most 80 uA | 67.2 uA | tt | extracted core | met |
+| Quiescent current powered down, ff | at most 2 uA | 0.090 uA | ff | extracted core | met |
+| Model wake-up error | at most 15% | not built | | | pending |
+| Sequencer bench, reset test, flow | see the limits file | not built | | | pending |
 
 The project adds rows of its own, judged in the same run.
 
-| Row | Limit | Worst (schematic) | Where | Status |
-|---|---|---|---|---|
-| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 3.27 us | ss, 20 mA, 200 pF | missed |
-| Overshoot at 0 and 20 mA | at most 90 mV | 155 mV | tt, 0 mA, 200 pF | missed |
-| PGOOD after EN, 1 mA | at most 1.5 us | 1.085 us | ff | met |
-| VOUT from PGOOD on, 1 mA | within 2% | 1.08% | ss, 200 pF | met |
-| VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.090 V | ff, VIN first | met |
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 1.320 us | ss, 20 mA, 200 pF | extracted core | met |
+| Overshoot at 0 and 20 mA | at most 90 mV | 57.9 mV | ff, 0 mA, 200 pF | extracted core | met |
+| Output step at restore, 0, 1 and 20 mA | at most 25 mV | 18.7 mV | ss, 20 mA, 200 pF | extracted core | met |
+| Lowest VOUT from EN to PGOOD | at least -0.1 V | -0.019 V | tt, 0 mA, 50 pF | extracted core | met |
+| PGOOD after EN, HOLD 69 | at most 1.5 us | 1.448 us | ss, 50 pF | extracted core | met |
+| VOUT from PGOOD on, HOLD 66 | within 2% | 1.05% | ff, 0 mA, 200 pF | extracted core | met |
+| VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.086 V | tt, VIN first | extracted core | met |
+| Split-loop phase margin, 0 and 1 mA | at least 30 deg | 67.0 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Follower offset, 3 sigma of 30 samples | within 15 mV | -9.5 mV | tt | schematic | met |
+| Follower gain over Y's range | at least 40 dB | 43.6 dB | ff | schematic | met |
+| Follower phase margin | at least 45 deg | 56.0 deg | ff, 50 pF | schematic | met |
+| Follower settling to 5 mV | at most 100 ns | 47.2 ns | ff, 50 pF | schematic | met |
+| Follower sink | at least 300 uA | 406 uA | ss | schematic | met |
+| Guard trip, VCCD rising, 3 sigma | 0.9 to 1.5 V | 1.279 V | ss | schematic | met |
+| Guard trip, VCCD falling, 3 sigma | 0.8 to 1.5 V | 0.931 V | ff | schematic | met |
+| Guard VIN current, VCCD present, absent, lost | at most 100 nA | 73.0 nA | ff, VCCD absent | schematic | met |
 
-The whole-circuit wake-up at tt from that run (schematic) is plotted below
-at 0, 1 and 20 mA, with `python3 -m cutwake.plots`. The steps at restore (1.25 us) at 0 and 20 mA are
-the open problem of the single 1 mA replica.
+The drawn core is clean in Magic DRC and the kit's KLayout deck, matches its
+schematic in netgen LVS, and its area from the LVS run is 49,872 um2. Its own
+row holds the regulator closed around the extracted core, awake, at both
+supply ends and at 0 and 20 mA.
+
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| Output regulated by the core | 1.746 to 1.854 V | 1.7975 V | ff, 20 mA, 3.0 V | extracted core | met |
+
+The whole-circuit wake-up at tt from that run is plotted below at 0, 1 and
+20 mA with 200 pF (extracted core, `python3 -m cutwake.plots`).
 
 ![Wake-up at tt](doc/wake_tt.png)
 
-The spec check took 706 and 772 s on 8 cores in the last two runs, which gave these same figures. One wake-up point takes
-about 2.5 minutes on one thread.
+The core's layout is shown below (`doc/core_layout.py`). The device rows are
+on the left, the routing spines and res_high_po units in the middle, and the
+28 MIM half units of CS and CP on the right.
 
-## 2. Set-up and use
+![Core layout](doc/core_layout.png)
 
-The project needs the tools of this machine image (ngspice, Yosys with
-read_slang, Icarus Verilog, the sky130A PDK in `$PDK_ROOT`) and the sign-off
-command `signoff`, which judges every figure against the specification. Only
-a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-that everything that failed is on the list in `signoff/pending`. Python
-packages are pinned in `requirements.txt` and installed into `build/venv` by
-the Makefile.
+The spec check of that run took 862 s on 8 cores, the two planted faults
+414 s, and the core's own run (DRC, LVS, extraction and its row) about 15 s;
+`make signoff` took 21 minutes in all. One wake-up point (10 us of record)
+takes about one minute on one thread.
+
+Note that signoff's own table labels the macro's rows "on the schematic",
+because the pass device, divider, shifters and guard have no layout. The
+netlist of every run (`cells.spice` in its folder) holds the extracted
+cutwake_core.
+
+Two faults are planted, each a patch that the sign-off applies to a copy
+(tests/faults): the follower's sink mirror repeated five times in place of
+ten, caught by the follower's sink row (203 uA at ss), and the split sink's gate routed on
+a spine beside SPLIT_HV in the layout script, which DRC and LVS pass and the
+extracted wake-up's restore-step row catches (47 mV). Both were caught in
+that run.
+
+## 3. Set-up and use
+
+The project needs the tools of this machine image (ngspice with d_cosim,
+Yosys with read_slang, Icarus Verilog, Magic, netgen, the sky130A PDK in
+`$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`) and the
+sign-off command `signoff`, which judges every figure against the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the list in
+`signoff/pending`. Python packages are pinned in `requirements.txt` and
+installed into `build/venv` by the Makefile.
 
 Two commands do all the set-up on a fresh machine. The first runs the main
-job, a wake-up of the whole macro at the typical corner, which prints its
-figures and writes `build/plots/wake_tt.png`:
+job, a wake-up of the whole macro at the typical corner on the extracted
+core, which prints its figures and writes `build/plots/wake_tt.png`:
 
     make wake
 
 The second runs the tests: pytest on the measurement code, then the whole
-sign-off (`signoff run signoff/cutwake.toml`), which prints the pending list
-first:
+sign-off of the macro (`signoff run signoff/cutwake.toml`) and of the drawn
+core (`signoff run signoff/cutwake_core.toml`), after printing the pending
+list:
 
     make test
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. `make crossings` runs the block benches at the
+crossings of the ranges, outside CI (results in the design notes).
 
-## 3. Files
+## 4. Files
 
 The tree is laid out as below.
 
 | Path | Contents |
 |---|---|
-| cells/ | One hand-written subcircuit a block, and the parents cutwake_core, cutwake_analog and cutwake |
-| rtl/ | Sequencer RTL |
-| scripts/, mk/ | Sequencer synthesis and its SPICE writer (the netlist is generated into build/seq) |
+| cells/ | One hand-written subcircuit a block, the sequencer's co-simulation cell, and the parents cutwake_core, cutwake_analog and cutwake |
+| rtl/ | Sequencer RTL and its scalar-port shell for co-simulation |
+| scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout and crossings targets |
+| layout/ | klayout.db script of the drawn core |
 | benches/ | ngspice decks and their shared stimulus |
 | cutwake/ | Raw-file reader, measurements, bench post-processing, plots |
-| signoff/ | cutwake.toml, the locked cutwake.limits.toml, pending |
-| tests/ | pytest, and the decks it simulates in tests/cases |
-| doc/ | Design review, design notes, plots |
+| signoff/ | cutwake.toml, cutwake_core.toml, the locked limits files, pending |
+| crossings/ | Configuration of the crossing runs |
+| tests/ | pytest, the decks it simulates in tests/cases, planted faults in tests/faults |
+| doc/ | Design review, design notes, plots and the layout picture |
