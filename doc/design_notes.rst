@@ -244,8 +244,9 @@ the AC runs start from the regulated state.
 5. Crossings
 ============
 
-The block benches were run once at the crossings of the process, supply and
-temperature ranges, outside CI, with ``make crossings``. It runs
+The block benches were run at the crossings of the process, supply and
+temperature ranges, outside CI, with ``make crossings``, last on this
+revision's blocks. It runs
 ``signoff sim crossings/cutwake_crossings.toml BENCH --schematic`` for each
 block bench, and every figure below is from the schematic. The crossings are
 listed in the table below. The passives-against-transistors cases keep their
@@ -316,11 +317,17 @@ mismatch) and at the bench's 200 pF load.
      - 19.25
      - 21.21
    * - Replica unit current, uA (bias)
-     - 9.84
-     - 10.60
-     - 10.06
-     - 9.66
-     - 10.92
+     - 9.87
+     - 10.64
+     - 10.09
+     - 9.70
+     - 10.96
+   * - Split sink current, uA (bias)
+     - 843
+     - 902
+     - 1081
+     - 816
+     - 1226
    * - Amplifier gain at 10 Hz, dB (ota)
      - 51.5
      - 51.8
@@ -351,12 +358,12 @@ mismatch) and at the bench's 200 pF load.
      - 5.48
      - 5.48
      - 6.97
-   * - VPRE_G above the 1 mA gate voltage, mV (miller)
-     - 115
-     - 101
-     - 133
-     - 126
-     - 104
+   * - Pass current at VPRE_G with VOUT at 0 V, uA (miller)
+     - 1124
+     - 1311
+     - 1270
+     - 1113
+     - 1514
    * - Follower offset, mV (follower)
      - -1.75
      - -1.45
@@ -399,12 +406,12 @@ mismatch) and at the bench's 200 pF load.
      - 2.02
      - 2.29
      - 1.53
-   * - PGOOD after EN, ns (seq)
-     - 477.6
+   * - PGOOD after EN with HOLD 66, ns (seq)
+     - 1397.6
      - not run
-     - 477.3
-     - 477.6
-     - 477.2
+     - 1397.2
+     - 1397.6
+     - 1397.2
    * - VCCD at which FORCE releases, rising, V (guard)
      - 1.272
      - 1.307
