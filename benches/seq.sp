@@ -17,13 +17,13 @@ RCLK  clk_s   clk   500
 RRST  rst_s   rst_n 1k
 REN   en_s    en    1k
 
-* HOLD = 66
+* HOLD = 68
 RH6 hold6 vpwr 1k
 RH5 hold5 0    1k
 RH4 hold4 0    1k
 RH3 hold3 0    1k
-RH2 hold2 0    1k
-RH1 hold1 vpwr 1k
+RH2 hold2 vpwr 1k
+RH1 hold1 0    1k
 RH0 hold0 0    1k
 
 XSEQ clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 pd split prebias pgood vpwr 0 cutwake_seq

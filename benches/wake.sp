@@ -5,7 +5,7 @@ wake-up of the whole macro from an EN edge
 .include ../cells/cutwake.spice
 .include lane_load.spice
 
-.param iload=1m cload=200p hold=66
+.param iload=1m cload=200p hold=68
 .param ten=200n
 
 * Supplies

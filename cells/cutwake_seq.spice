@@ -9,9 +9,11 @@
 .subckt cutwake_seq CLK RST_N EN HOLD6 HOLD5 HOLD4 HOLD3 HOLD2 HOLD1 HOLD0 PD SPLIT PREBIAS PGOOD VPWR VGND
 
 * VCCD inputs to logic levels
+* One threshold, with no unknown band: an unknown clock on an edge sets the
+* kit flop models to X, which a wake run met at ff.
 abridge_in [CLK RST_N EN HOLD6 HOLD5 HOLD4 HOLD3 HOLD2 HOLD1 HOLD0]
 +          [clk_d rst_n_d en_d hold6_d hold5_d hold4_d hold3_d hold2_d hold1_d hold0_d] seq_in
-.model seq_in adc_bridge(in_low=0.7 in_high=0.8 rise_delay=0.1n fall_delay=0.1n)
+.model seq_in adc_bridge(in_low=0.8 in_high=0.8 rise_delay=0.1n fall_delay=0.1n)
 
 aseq [clk_d rst_n_d en_d hold6_d hold5_d hold4_d hold3_d hold2_d hold1_d hold0_d]
 +    [pd_n_d split_n_d prebias_d pgood_d] seq_logic
@@ -24,7 +26,7 @@ aseq [clk_d rst_n_d en_d hold6_d hold5_d hold4_d hold3_d hold2_d hold1_d hold0_d
 * asynchronous reset leaves it in silicon.
 adac_inverted [pd_n_d split_n_d] [PD SPLIT]      seq_out_inverted
 adac          [prebias_d pgood_d] [PREBIAS PGOOD] seq_out
-.model seq_out_inverted dac_bridge(out_low={vccd} out_high=0 t_rise=0.2n t_fall=0.2n)
-.model seq_out          dac_bridge(out_low=0 out_high={vccd} t_rise=0.2n t_fall=0.2n)
+.model seq_out_inverted dac_bridge(out_low={vccd} out_high=0 out_undef={vccd} t_rise=0.2n t_fall=0.2n)
+.model seq_out          dac_bridge(out_low=0 out_high={vccd} out_undef=0 t_rise=0.2n t_fall=0.2n)
 
 .ends cutwake_seq

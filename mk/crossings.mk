@@ -32,3 +32,13 @@ crossings: venv seq
 	    > $(CROSSINGS_DIR)/seq_$$corner.txt || status=$$?; \
 	  cat $(CROSSINGS_DIR)/seq_$$corner.txt; \
 	done; exit $$status
+
+# ---------------------------------------------------------------------------
+# Wake-up over mismatch seeds, outside CI
+# ---------------------------------------------------------------------------
+
+.PHONY: wake-mismatch
+
+wake-mismatch: venv seq layout
+	signoff sim crossings/cutwake_wake_mismatch.toml wake -j $(CROSSINGS_CORES) \
+	  --out $(CROSSINGS_DIR)/wake_mismatch

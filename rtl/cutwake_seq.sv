@@ -14,7 +14,7 @@ module cutwake_seq (
 );
 
   localparam logic [6:0] PREBIAS_CYCLES = 7'd15;
-  localparam logic [6:0] HOLD_MIN       = 7'd66;
+  localparam logic [6:0] HOLD_MIN       = 7'd68;
   localparam logic [6:0] HOLD_MAX       = 7'd69;
 
   logic       en_meta;
@@ -34,9 +34,10 @@ module cutwake_seq (
   end
 
   // HOLD clamp
-  // Below 66 cycles SPLIT falls before a 20 mA lane at ss has settled, and
-  // PGOOD rises with VOUT 2.1 % low; above 69 PGOOD can come later than
-  // 1.5 us after EN.
+  // Below 68 cycles SPLIT can fall before a 20 mA lane at ss has settled,
+  // and PGOOD rose with VOUT 2.1 % low (HOLD 64) and, in one mismatch
+  // sample, 2.5 % low (HOLD 66); above 69 PGOOD can come later than 1.5 us
+  // after EN.
   assign hold_cycles = (hold < HOLD_MIN) ? HOLD_MIN :
                        (hold > HOLD_MAX) ? HOLD_MAX : hold;
 
