@@ -183,13 +183,26 @@ extracted core.
    * - PGOOD at 1.505 us at ff with HOLD 70 (``sim wake``, extracted core)
      - The EN synchroniser takes two to four cycles, depending on where EN
        falls in the clock period.
-     - HOLD 66, which still covers the 20 mA wake-up at ss.
+     - HOLD 66, which still covers the 20 mA wake-up at ss (raised to 68
+       below).
    * - PGOOD with a 20 mA lane 2.1 % low at ss with HOLD 64 (``sim wake ss``,
        extracted core)
      - SPLIT fell before the 20 mA slew had settled, and the restored loop
        finished it at ITAIL over CC, so the wake-up took 1.40 us against
        1.32 us at HOLD 66.
-     - The sequencer clamps HOLD to 66 to 69 cycles.
+     - The sequencer clamps HOLD to 66 to 69 cycles (raised to 68 below).
+   * - One of six mismatch samples at ss, 20 mA, 50 pF had VOUT 2.5 % off
+       after PGOOD with HOLD 66 (``make wake-mismatch``, extracted core)
+     - The follower's offset moved plate A by 12 mV, so the restore step
+       was -11 mV, and it came while the 20 mA slew was still within 1.5 %.
+     - HOLD clamped to 68 to 69. The same sample at 68 is 0.74 % off.
+   * - The sequencer's outputs went unknown in one mismatch sample at ff,
+       and SPLIT never fell (``make wake-mismatch``, extracted core)
+     - The input bridges had an unknown band from 0.7 to 0.8 V. A clock edge
+       crossing it reached the kit's flop models as an unknown edge, which
+       sets their outputs to X.
+     - One bridge threshold at 0.8 V, and unknown outputs mapped to the
+       power-down levels.
    * - Counter jumped from 31 to 48 at tt and SPLIT fell after 48 of 70
        cycles (``sim wake tt``, extracted core); at ff with a tighter
        truncation tolerance it jumped at the first cycles
@@ -406,7 +419,7 @@ mismatch) and at the bench's 200 pF load.
      - 2.02
      - 2.29
      - 1.53
-   * - PGOOD after EN with HOLD 66, ns (seq)
+   * - PGOOD after EN with HOLD 66, ns (seq, before the clamp rose to 68)
      - 1397.6
      - not run
      - 1397.2
@@ -447,3 +460,32 @@ The lowest margin is the falling trip at ff_hot_3v0, 57 mV above the 0.8 V
 floor with no mismatch. The reference current falls with VIN, which is the
 likely cause, because REF sags further near the trip on a smaller clamp
 current.
+
+6. Wake-up over mismatch
+========================
+
+The restore step rests on the follower's offset and the switches' charge,
+which the nominal wake runs do not draw. ``make wake-mismatch`` runs the wake
+bench on the extracted core over six fixed-seed mismatch samples at tt, ss
+and ff, at 0 and 20 mA with 50 pF, outside CI. Its two rows hold every
+sample, and the last run (HOLD 68) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Worst
+     - Where
+   * - Output step at restore (at most 25 mV)
+     - 16.8 mV
+     - ss, 20 mA, sample 6
+   * - Output error from PGOOD on (at most 2%)
+     - 1.07%
+     - ff, 0 mA, sample 4
+   * - Plate A against Y at restore
+     - -9.2 to 5.6 mV
+     - ff, 0 mA and ss, 20 mA
+
+The earlier runs of this target found the two failures listed last in
+section 2, the unknown sequencer outputs and the 2.5% sample at HOLD 66.

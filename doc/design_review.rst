@@ -136,8 +136,8 @@ bench exists.
    * - S4
      - PGOOD is a timer: a short HOLD raises it with VOUT far from final,
        a long one delays it.
-     - The sequencer clamps HOLD to 66 to 69 cycles. Rows of the project
-       tie PGOOD to the wake-up time at 69 and to VOUT at 66, at 0, 1 and
+     - The sequencer clamps HOLD to 68 to 69 cycles. Rows of the project
+       tie PGOOD to the wake-up time at 69 and to VOUT at 68, at 0, 1 and
        20 mA, 50 and 200 pF, every corner.
      - rows pgood_time and pgood_error
    * - S5
@@ -194,8 +194,8 @@ of a macro bench simulates the extracted core unless it says schematic.
        and the switches' injection together under 25 mV.
      - Threatens the restore step
      - Follower gain at least 40 dB over Y's range, offset within 15 mV at
-       3 sigma. The wake bench has not been run over mismatch seeds (listed
-       in signoff/pending).
+       3 sigma. The wake bench runs over six mismatch samples at every
+       corner outside CI (``make wake-mismatch``): worst step 16.8 mV.
      - ``sim follower`` (rows follower_gain, follower_offset,
        follower_settle); ``sim wake``, row restore_step
    * - R17
@@ -203,7 +203,7 @@ of a macro bench simulates the extracted core unless it says schematic.
        needs about 0.55 V more gate travel.
      - Costs margin
      - Pre-bias of 15 cycles to the 2 mA gate level, and HOLD clamped to
-       66 to 69 cycles from the slowest load at ss.
+       68 to 69 cycles from the slowest load at ss.
      - rows wake_time, wake_time_load_ends, pgood_time, pgood_error
 
 4. Findings on the built revision
@@ -242,16 +242,18 @@ the last two fixes, and each is listed with what was done.
      - The sequencer's Yosys netlist runs in Icarus through d_cosim behind
        the kit buffers, as the plan allowed; the tolerance change was
        dropped.
-     - ``sim wake`` at every corner (t_restore_us is 66 cycles after PD)
+     - ``sim wake`` at every corner (t_restore_us is 68 cycles after PD)
    * - V3
      - The usable HOLD window is about 64 to 69, and the RTL clamped HOLD
        from below only.
      - Costs margin
-     - The RTL clamps HOLD to 66 to 69. At 64 PGOOD rose with a 20 mA lane
-       at ss still 2.1 % low, so the bottom is 66. Each end is held where it
-       binds (PGOOD time at 69, PGOOD error at 66) at every corner, load
+     - The RTL clamps HOLD to 68 to 69. At 64 PGOOD rose with a 20 mA lane
+       at ss still 2.1 % low, and at 66 one of six mismatch samples there
+       was 2.5 % low, so the bottom is 68. Each end is held where it binds
+       (PGOOD time at 69, PGOOD error at 68) at every corner, load
        and capacitance.
-     - rows pgood_time (hold 69) and pgood_error (hold 66)
+     - rows pgood_time (hold 69) and pgood_error (hold 68);
+       ``make wake-mismatch``
    * - V4
      - The split sink carries 0.8 to 1.2 mA (L = 0.5 against an L = 1
        reference) and takes 4.5 to 6 us to release, so a 5 us record took

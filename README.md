@@ -53,7 +53,7 @@ The macro's pins are listed below. Logic pins are on VCCD levels.
 | CLK       | input     | 50 MHz        | Sequencer clock                                                 |
 | RST_N     | input     | VCCD          | Asynchronous reset, low forces power-down                       |
 | EN        | input     | VCCD, async   | Wake request, synchronised inside                               |
-| HOLD[6:0] | input     | VCCD, static  | Split hold in clock cycles, clamped to 66 to 69 by the sequencer |
+| HOLD[6:0] | input     | VCCD, static  | Split hold in clock cycles, clamped to 68 to 69 by the sequencer |
 | PGOOD     | output    | VCCD          | Power good                                                      |
 
 The wake bench starts IBIAS at EN's edge, which is the latest arrival the
@@ -61,9 +61,10 @@ pin allows, and every wake-up figure below includes that start.
 
 ## 2. Results
 
-Every figure below comes from one whole sign-off run of this revision,
-`make signoff` (`signoff run signoff/cutwake.toml`, then
-`signoff run signoff/cutwake_core.toml`). The macro benches simulate the
+Every figure below comes from one whole sign-off run of this revision's
+circuits, `.ci/run` (`make test`) on a clean clone with an empty HOME, which
+runs `signoff run signoff/cutwake.toml` and then
+`signoff run signoff/cutwake_core.toml`. The macro benches simulate the
 extracted core (bias, amplifier, Miller network and follower, drawn by
 `layout/cutwake_core.py`) with the pass device, divider, level shifters and
 guard from their schematics, and the sequencer's Yosys netlist in Icarus
@@ -97,10 +98,10 @@ The project adds rows of its own, judged in the same run.
 |---|---|---|---|---|---|
 | Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 1.320 us | ss, 20 mA, 200 pF | extracted core | met |
 | Overshoot at 0 and 20 mA | at most 90 mV | 57.9 mV | ff, 0 mA, 200 pF | extracted core | met |
-| Output step at restore, 0, 1 and 20 mA | at most 25 mV | 18.7 mV | ss, 20 mA, 200 pF | extracted core | met |
+| Output step at restore, 0, 1 and 20 mA | at most 25 mV | 13.7 mV | ff, 0 mA, 50 pF | extracted core | met |
 | Lowest VOUT from EN to PGOOD | at least -0.1 V | -0.019 V | tt, 0 mA, 50 pF | extracted core | met |
 | PGOOD after EN, HOLD 69 | at most 1.5 us | 1.448 us | ss, 50 pF | extracted core | met |
-| VOUT from PGOOD on, HOLD 66 | within 2% | 1.05% | ff, 0 mA, 200 pF | extracted core | met |
+| VOUT from PGOOD on, HOLD 68 | within 2% | 1.05% | ff, 0 mA, 200 pF | extracted core | met |
 | VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.086 V | tt, VIN first | extracted core | met |
 | Split-loop phase margin, 0 and 1 mA | at least 30 deg | 67.0 deg | ff, 0 mA, 200 pF | extracted core | met |
 | Follower offset, 3 sigma of 30 samples | within 15 mV | -9.5 mV | tt | schematic | met |
@@ -132,9 +133,9 @@ on the left, the routing spines and res_high_po units in the middle, and the
 
 ![Core layout](doc/core_layout.png)
 
-The spec check of that run took 862 s on 8 cores, the two planted faults
-414 s, and the core's own run (DRC, LVS, extraction and its row) about 15 s;
-`make signoff` took 21 minutes in all. One wake-up point (10 us of record)
+The spec check of that run took 757 s on 8 cores, the two planted faults
+364 s, and the core's own run (DRC, LVS, extraction and its row) about 10 s;
+`.ci/run` took 19 minutes in all. One wake-up point (10 us of record)
 takes about one minute on one thread.
 
 Note that signoff's own table labels the macro's rows "on the schematic",
@@ -173,8 +174,11 @@ list:
 
     make test
 
-`.ci/run` calls `make test`. `make crossings` runs the block benches at the
-crossings of the ranges, outside CI (results in the design notes).
+`.ci/run` calls `make test`. Two longer runs are kept outside CI, with their
+results in the design notes: `make crossings` runs the block benches at the
+crossings of the ranges, and `make wake-mismatch` runs the wake-up over six
+mismatch samples at every corner (worst restore step 16.8 mV, worst output
+error after PGOOD 1.07%, extracted core).
 
 ## 4. Files
 
