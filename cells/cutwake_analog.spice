@@ -21,7 +21,7 @@ xcore VREF FB GATE VOUT PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_
 xpass GATE VOUT PD_HV PD_HV_N PREBIAS_HV VIN VSS cutwake_pass
 xdiv  VOUT FB_TAP VSS                  cutwake_divider
 
-* Wire estimates, removed once the core is extracted
+* Wire estimates between the core and the schematic blocks
 cwire_gate GATE VSS 60f  $ estimate, 150 um route to the pass array
 cwire_vout VOUT VSS 120f $ estimate, output strap
 cwire_fb   FB   VSS 20f  $ estimate, divider tap to the pair

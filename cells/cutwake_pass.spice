@@ -14,6 +14,6 @@ XMPD  VOUT PD_HV VSS VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 
 * pre-bias hold
 * VOUT is held down while GATE and plate A fall from VIN, so that CS and CP
 * cannot couple it below ground.
-XMPB  VOUT PREBIAS_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ about 80 Ohm at ss, holds VOUT within 50 mV against 0.5 mA of plate and pre-bias current
+XMPB  VOUT PREBIAS_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ about 80 Ohm at ss; VOUT stays under 0.1 V as GATE reaches the 1 to 1.5 mA pre-bias level
 
 .ends cutwake_pass

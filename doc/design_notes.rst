@@ -250,8 +250,9 @@ all, against the 30-minute target. The wake bench is the longest bench, with
 
 The dc and split benches note that some operating points converged only by
 ngspice's transient fallback, at 0 mA, where the lane load's reference
-carries no current. The split bench prints its operating point, and every
-such point has VOUT within 0.5 mV of 1.8 V and plate A within 6 mV of Y, so
+carries no current. The loop and split benches print their operating point,
+and every split
+point has VOUT within 0.5 mV of 1.8 V and plate A within 6 mV of Y, so
 the AC runs start from the regulated state.
 
 5. Crossings
