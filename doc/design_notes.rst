@@ -242,10 +242,11 @@ so that its final value is taken after the release.
 
 The sequencer runs in co-simulation, so one wake point (10 us of record)
 takes about one minute on one thread, against about four minutes with the
-netlist as kit transistors. In the whole sign-off run of this revision
-(``make signoff``, extracted core) the spec check took 862 s on 8 cores, the
-two planted faults 414 s and the core's own run about 15 s, 21 minutes in
-all, against the 30-minute target. The wake bench is the longest bench, with
+netlist as kit transistors. In the last two runs of ``.ci/run`` on a clean
+clone (extracted core) the spec check took 757 and 1140 s on 8 cores, the
+two planted faults 364 and 447 s and the core's own run about 10 s, 19 and
+27 minutes in all, against the 30-minute target. The longest single wake
+point took 182 s in the slower run. The wake bench is the longest bench, with
 36 points.
 
 The dc and split benches note that some operating points converged only by

@@ -133,9 +133,10 @@ on the left, the routing spines and res_high_po units in the middle, and the
 
 ![Core layout](doc/core_layout.png)
 
-The spec check of that run took 757 s on 8 cores, the two planted faults
-364 s, and the core's own run (DRC, LVS, extraction and its row) about 10 s;
-`.ci/run` took 19 minutes in all. One wake-up point (10 us of record)
+In the last two such runs, which gave the same figures, the spec check took
+757 and 1140 s on 8 cores, the two planted faults 364 and 447 s, and the
+core's own run (DRC, LVS, extraction and its row) about 10 s; `.ci/run` took
+19 and 27 minutes in all, against the 30-minute target. One wake-up point (10 us of record)
 takes about one minute on one thread.
 
 Note that signoff's own table labels the macro's rows "on the schematic",
