@@ -1,0 +1,184 @@
+# ---------------------------------------------------------------------------
+# model.py    Error budget, output noise and wake-up time
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
+
+BOLTZMANN = 1.380649e-23
+SETTLE_BAND = 0.02
+
+
+class ModelError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Output error budget
+# ---------------------------------------------------------------------------
+
+def pelgrom_sigma(coefficient, areas):
+    """Threshold sigma of one side of a matched pair built from separately
+    drawn units, each of area W L (um2); coefficient in V um."""
+    return coefficient / math.sqrt(sum(areas))
+
+
+def offset_sigma(gm_pair, gm_mirror, sigma_pair, sigma_mirror):
+    """Input-referred offset sigma of a five-transistor amplifier: both
+    pair sides, and both mirror sides through gm_mirror / gm_pair."""
+    return math.sqrt(2 * sigma_pair ** 2 + 2 * (gm_mirror / gm_pair * sigma_mirror) ** 2)
+
+
+def divider_sigma(vout, upper, lower, sigma_upper, sigma_lower):
+    """Output sigma from resistor mismatch. upper and lower are the
+    resistances above and below FB, with relative sigmas of their own."""
+    ratio = upper / lower
+    return vout * ratio / (1 + ratio) * math.hypot(sigma_upper, sigma_lower)
+
+
+@dataclass
+class Budget:
+    systematic: float
+    line: float
+    load: float
+    offset: float
+    divider: float
+
+    @property
+    def random_3sigma(self):
+        return 3 * math.hypot(self.offset, self.divider)
+
+    @property
+    def total(self):
+        return abs(self.systematic) + abs(self.line) + abs(self.load) + self.random_3sigma
+
+
+def budget(target, vout_typical, vout_line, vout_load, gain_to_output, offset, divider):
+    """Worst-case output error. The systematic part is the awake output at
+    the bench's supply and 1 mA against the target, line and load are the
+    full swings over 3.0 to 3.6 V and 0 to 20 mA, and the random parts add
+    as 3 sigma of their root sum of squares."""
+    return Budget(systematic=vout_typical - target,
+                  line=max(vout_line) - min(vout_line),
+                  load=max(vout_load) - min(vout_load),
+                  offset=offset * gain_to_output,
+                  divider=divider)
+
+
+# ---------------------------------------------------------------------------
+# Output noise
+# ---------------------------------------------------------------------------
+
+def integrated_noise(frequency, density, low, high):
+    """RMS noise from a density in V/sqrt(Hz) over low to high, by the
+    trapezoid rule on the squared density."""
+    frequency, density = np.asarray(frequency), np.asarray(density)
+    if frequency.size < 2 or frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
+        raise ModelError(f"the spectrum does not cover {low:g} to {high:g} Hz")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ModelError("the noise density has negative or undefined points")
+    band = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
+    return math.sqrt(np.trapezoid(density[band] ** 2, frequency[band]))
+
+
+def resistor_density(resistance, temperature_c):
+    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance)
+
+
+# ---------------------------------------------------------------------------
+# Wake-up
+# ---------------------------------------------------------------------------
+
+def release_time(en_time, first_edge, period, sync_edges, prebias_cycles):
+    """Time from EN to the end of the pre-bias. The first clock edge after EN
+    samples it, PD falls on edge sync_edges, and PREBIAS falls
+    prebias_cycles later."""
+    edges_to_first = math.ceil((en_time - first_edge) / period)
+    first = first_edge + edges_to_first * period
+    return first + (sync_edges - 1 + prebias_cycles) * period - en_time
+
+
+@dataclass
+class SplitLoop:
+    """Large-signal split loop after the pre-bias: amplifier, RZ and CS on
+    the gate, the pass device and loads on VOUT, CP on a plate that follows
+    Y."""
+    tail: float
+    gm: float
+    vref: float
+    beta: float
+    rz: float
+    cs: float
+    cp: float
+    c_gate: float
+    c_out: float
+    pass_current: RegularGridInterpolator
+    load_current: callable
+
+    def slope(self, _time, state):
+        gate, charge, vout = state
+        error = self.vref - self.beta * vout
+        amplifier = -self.tail * math.tanh(self.gm * error / self.tail)
+        y = vout + charge
+        through_rz = (gate - y) / self.rz
+        d_gate = (amplifier - through_rz) / self.c_gate
+        d_charge = through_rz / self.cs
+        pass_current = float(self.pass_current((gate, max(vout, 0.0))))
+        d_vout = (pass_current - self.load_current(vout)
+                  + (self.cs + self.cp) * d_charge) / self.c_out
+        return [d_gate, d_charge, d_vout]
+
+    def slew_rate(self):
+        return self.tail / self.cs
+
+
+def settle_time(time, vout, final, band=SETTLE_BAND):
+    """Time after which VOUT stays within band of final."""
+    outside = np.nonzero(np.abs(vout - final) > band * final)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise ModelError("VOUT does not settle within the modelled time")
+    return float(time[last + 1])
+
+
+@dataclass
+class Wake:
+    dead: float
+    slew: float
+    settle: float
+    final: float
+    peak: float
+
+    @property
+    def total(self):
+        return self.dead + self.slew + self.settle
+
+
+def wake(loop, gate_start, vout_start, span):
+    """Integrates the split loop from the pre-bias state. Dead time lasts
+    until VOUT has risen by 2 % of its final value, the slew until it is
+    within the amplifier's linear range of final (ITAIL / gm at FB), and
+    settling until it stays within 2 %."""
+    y_start = gate_start
+    solution = solve_ivp(loop.slope, (0.0, span), [gate_start, y_start - vout_start, vout_start],
+                         method="LSODA", max_step=1e-9, rtol=1e-6, atol=[1e-6, 1e-6, 1e-7])
+    if not solution.success:
+        raise ModelError(f"the split loop did not integrate: {solution.message}")
+    time, vout = solution.t, solution.y[2]
+    final = float(vout[-1])
+    if abs(vout[-1] - vout[time >= 0.9 * span][0]) > 1e-3:
+        raise ModelError("VOUT is still moving at the end of the modelled time")
+    settled = settle_time(time, vout, final)
+    risen = time[np.argmax(vout > vout_start + SETTLE_BAND * final)]
+    linear = final - loop.tail / (loop.gm * loop.beta)
+    slewed = time[np.argmax(vout > linear)]
+    if not 0 < risen <= slewed <= settled:
+        raise ModelError("the wake-up phases are out of order")
+    return Wake(dead=float(risen), slew=float(slewed - risen), settle=float(settled - slewed),
+                final=final, peak=float(vout.max()))

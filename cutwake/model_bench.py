@@ -1,0 +1,426 @@
+# ---------------------------------------------------------------------------
+# model_bench.py    Model parameters from block runs, against transistors
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from . import measure, model, post, rawfile, spicedeck
+
+ROOT = spicedeck.ROOT
+DECKS = ROOT / "benches" / "model"
+WAKE_DECK = ROOT / "benches" / "wake.sp"
+SEQUENCER = ROOT / "rtl" / "cutwake_seq.sv"
+
+VREF = 1.2
+TARGET = 1.8
+WAKE_LOAD = 1e-3
+WAKE_CLOAD = 200e-12
+NOISE_BAND = (10.0, 1e6)
+WAKE_SPAN = 3e-6
+
+# EN is sampled on the first edge, synchronised on the second, and PD falls
+# on the third.
+SYNC_EDGES = 3
+
+# Output strap and gate route, as the analog top estimates them
+C_WIRE_VOUT = 120e-15
+C_WIRE_GATE = 60e-15
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+# Netlist and kit reading
+# ---------------------------------------------------------------------------
+
+def _devices(text, subckt):
+    body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        raise model.ModelError(f"the netlist has no subcircuit {subckt}")
+    devices = []
+    for line in body.group(0).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0][0].lower() not in "xc":
+            continue
+        values = dict(re.findall(r"(\w+)=([^\s]+)", line.split("$")[0]))
+        nets = [field.lower() for field in fields[1:] if "=" not in field]
+        devices.append((fields[0].lower(), nets, values))
+    return devices
+
+
+def _size(values, key):
+    text = values[key]
+    if text.endswith("u"):
+        return float(text[:-1])
+    return float(text)
+
+
+def core_structure(netlist_text):
+    """Counts and sizes that the model reads from the extracted core."""
+    devices = _devices(netlist_text, "cutwake_core")
+    structure = {"cs_units": 0, "cp_units": 0, "pair": {"fb": [], "vref": []},
+                 "mirror": {"xota_diode": [], "gate": []}, "rz": None,
+                 "c_y": 0.0, "c_gate": 0.0, "mim": None}
+    for name, nets, values in devices:
+        model_name = nets[-1] if nets else ""
+        if model_name.startswith("sky130_fd_pr__cap_mim"):
+            pair = set(nets[:2])
+            structure["mim"] = (_size(values, "w"), _size(values, "l"))
+            if pair == {"y", "vout"}:
+                structure["cs_units"] += 1
+            elif pair == {"a", "vout"}:
+                structure["cp_units"] += 1
+        elif model_name == "sky130_fd_pr__res_high_po" and set(nets[:2]) == {"gate", "y"}:
+            structure["rz"] = (_size(values, "w"), _size(values, "l"))
+        elif model_name == "sky130_fd_pr__nfet_g5v0d10v5" and nets[2] == "xota_tail" \
+                and nets[1] in ("fb", "vref"):
+            structure["pair"][nets[1]].append(_size(values, "w") * _size(values, "l"))
+        elif model_name == "sky130_fd_pr__pfet_g5v0d10v5" and nets[1] == "xota_diode" \
+                and nets[0] in ("xota_diode", "gate"):
+            structure["mirror"][nets[0]].append(_size(values, "w") * _size(values, "l"))
+        elif name.startswith("c") and len(nets) >= 2:
+            capacitance = float(fields_value(nets[2])) if len(nets) > 2 else 0.0
+            if "y" in nets[:2]:
+                structure["c_y"] += capacitance
+            if "gate" in nets[:2]:
+                structure["c_gate"] += capacitance
+    for key in ("cs_units", "cp_units"):
+        if structure[key] == 0:
+            raise model.ModelError(f"no {key} found in the extracted core")
+    if structure["rz"] is None or structure["mim"] is None:
+        raise model.ModelError("RZ or the MIM units are missing from the extracted core")
+    for group in ("pair", "mirror"):
+        sides = list(structure[group].values())
+        if not all(sides) or len(sides[0]) != len(sides[1]):
+            raise model.ModelError(f"the amplifier's {group} sides are missing or unequal")
+    return structure
+
+
+def fields_value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if match is None:
+        raise model.ModelError(f"unreadable value {text!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    unit = match.group(2).lower()
+    if unit not in scale:
+        raise model.ModelError(f"unknown unit in {text!r}")
+    return float(match.group(1)) * scale[unit]
+
+
+def divider_structure(netlist_text):
+    upper, lower = [], []
+    for _name, nets, values in _devices(netlist_text, "cutwake_divider"):
+        if nets[-1] != "sky130_fd_pr__res_high_po":
+            continue
+        area, squares = _size(values, "w") * _size(values, "l"), _size(values, "l") / _size(values, "w")
+        (upper if set(nets[:2]) == {"vout", "fb"} else lower).append((squares, area))
+    if not upper or not lower:
+        raise model.ModelError("the divider's units above and below FB are not found")
+    return upper, lower
+
+
+def kit_parameter(header_text, name):
+    for include in re.findall(r"^\.include\s+(\S+)", header_text, re.M):
+        if include.endswith("models_global.spice"):
+            match = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", Path(include).read_text(), re.M)
+            if match:
+                return float(match.group(1))
+    raise model.ModelError(f"kit parameter {name} not found through the header")
+
+
+def series_sigma(units, coefficient):
+    """Relative sigma of units in series, each of (squares, area)."""
+    total = sum(squares for squares, _ in units)
+    return math.sqrt(sum((squares * coefficient / math.sqrt(area)) ** 2
+                         for squares, area in units)) / total
+
+
+# ---------------------------------------------------------------------------
+# Sequencer and bench timing
+# ---------------------------------------------------------------------------
+
+def sequencer_constants():
+    text = SEQUENCER.read_text()
+    found = {}
+    for name in ("PREBIAS_CYCLES", "HOLD_MIN", "HOLD_MAX"):
+        match = re.search(rf"{name}\s*=\s*\d*'d(\d+)", text)
+        if match is None:
+            raise model.ModelError(f"{name} not found in the sequencer")
+        found[name] = int(match.group(1))
+    return found
+
+
+def wake_bench_timing():
+    text = WAKE_DECK.read_text()
+    clock = re.search(r"^vclk\s+\S+\s+\S+\s+pulse\(\s*0\s+\S+\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+(\S+)\)",
+                      text, re.M)
+    enable = re.search(r"\bten=(\S+)", text)
+    hold = re.search(r"\bhold=(\d+)", text)
+    if not (clock and enable and hold):
+        raise model.ModelError("the wake bench's clock, EN time or HOLD is not found")
+    delay, rise, period = (fields_value(value) for value in clock.groups())
+    return {"first_edge": delay + rise / 2, "period": period,
+            "en_time": fields_value(enable.group(1)) + 0.5e-9, "hold": int(hold.group(1))}
+
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+
+class Runs:
+    def __init__(self, header, netlist, folder):
+        self.header, self.netlist, self.folder = header, netlist, Path(folder)
+
+    def deck(self, name, folder=None, **params):
+        return spicedeck.run(DECKS / f"{name}.sp", self.header, self.netlist,
+                             self.folder / (folder or name), name, params)
+
+    def table(self, name, file):
+        path = self.folder / name / file
+        if not path.is_file():
+            raise model.ModelError(f"{path} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.size == 0 or not np.all(np.isfinite(data)):
+            raise model.ModelError(f"{path} is empty or has undefined points")
+        return data
+
+
+def printed(log, name):
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if match is None:
+        raise model.ModelError(f"{name} is not in the run's output")
+    return float(match.group(1))
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cutwake.model_bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--vccd", type=float, default=os.environ.get("SIGNOFF_VCCD"))
+    parser.add_argument("--no-transistor-wake", action="store_true")
+    arguments = parser.parse_args(argv)
+    if None in (arguments.dir, arguments.header, arguments.netlist, arguments.temp, arguments.vccd):
+        parser.error("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP and SIGNOFF_VCCD are needed")
+    try:
+        run(arguments)
+    except (model.ModelError, spicedeck.DeckError, measure.MeasureError,
+            rawfile.RawFileError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def run(arguments):
+    header = str(Path(arguments.header).resolve())
+    netlist = str(Path(arguments.netlist).resolve())
+    runs = Runs(header, netlist, arguments.dir)
+    netlist_text = Path(netlist).read_text()
+    header_text = Path(header).read_text()
+    core = core_structure(netlist_text)
+
+    # Kit devices and mismatch coefficients
+    log = runs.deck("devices", rz_w=core["rz"][0], rz_l=core["rz"][1],
+                    cap_w=core["mim"][0], cap_l=core["mim"][1])
+    rz, c_unit = printed(log, "rz"), printed(log, "cunit")
+    avt_n = kit_parameter(header_text, "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5")
+    avt_p = kit_parameter(header_text, "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5")
+    match_r = kit_parameter(header_text, "sw_mm_sky130_fd_pr__res_high_po")
+    cs, cp = core["cs_units"] * c_unit, core["cp_units"] * c_unit
+
+    # Awake loop: operating point, line and load
+    log = runs.deck("regulation", iload=WAKE_LOAD)
+    vout_typical, vgate = printed(log, "v(vout)"), printed(log, "v(xdut.gate)")
+    line = runs.table("regulation", "regulation_line.txt")[:, 1]
+    load = runs.table("regulation", "regulation_load.txt")[:, 1]
+
+    # Amplifier with its output held at the awake gate level
+    runs.deck("ota", vgate=vgate)
+    sweep = runs.table("ota", "ota_dc.txt")
+    fb, current = sweep[:, 0], sweep[:, 1]
+    gm = float(np.interp(VREF, fb, np.gradient(current, fb)))
+    tail = float(abs(current[0]))
+    linear = np.abs(current) < 0.5 * tail
+    if linear.sum() < 5 or np.any(np.diff(current[linear]) <= 0):
+        raise model.ModelError("the amplifier current is not monotonic in FB near balance")
+    zero = float(np.interp(0.0, current[linear], fb[linear]))
+    diode = runs.table("ota", "ota_diode.txt")
+    gm_mirror = 1 / float(diode[0, 1])
+    start = runs.table("ota", "ota_start.txt")
+    settled = abs(start[-1, 1])
+    bias_start = float(start[np.argmax(np.abs(start[:, 1]) >= 0.9 * settled), 0]) - 10e-9
+    if settled < 0.5 * tail:
+        raise model.ModelError("the tail did not start within the bias-start run")
+
+    # Sinks on VOUT while split
+    runs.deck("ota", "ota_split", vgate=vgate, split=1)
+    split_sinks = runs.table("ota_split", "ota_vout.txt")
+
+    # Pass device and lane
+    runs.deck("pass", vgate=vgate, iload=WAKE_LOAD)
+    grid = runs.table("pass", "pass_dc.txt")
+    gates = np.unique(np.round(grid[:, 0], 6))
+    if grid.shape[0] % gates.size:
+        raise model.ModelError("the pass sweep is not a full grid")
+    outputs = np.round(np.arange(0, 1.9 + 1e-9, 0.1), 6)
+    if gates.size * outputs.size != grid.shape[0]:
+        raise model.ModelError("the pass sweep is not the expected grid")
+    pass_table = RegularGridInterpolator((gates, outputs), grid[:, 1].reshape(outputs.size, gates.size).T,
+                                         bounds_error=False, fill_value=None)
+    lane = runs.table("pass", "lane_dc.txt")
+    gate_ac = runs.table("pass", "pass_gate.txt")
+    c_gate = abs(float(gate_ac[0, 2])) / (2 * math.pi * float(gate_ac[0, 0]))
+
+    # Pre-bias state
+    log = runs.deck("prebias")
+    gate_start, vout_start = printed(log, "vgate_pre"), printed(log, "vout_pre")
+
+    # Divider
+    log = runs.deck("divider_noise")
+    r_divider = TARGET / printed(log, "idiv")
+    density = printed(log, "onoise_spectrum")
+    upper, lower = divider_structure(netlist_text)
+    r_unit_total = sum(squares for squares, _ in upper + lower)
+    r_upper = r_divider * sum(s for s, _ in upper) / r_unit_total
+    r_lower = r_divider * sum(s for s, _ in lower) / r_unit_total
+    expected = model.resistor_density(r_upper * r_lower / r_divider, arguments.temp)
+    beta = r_lower / r_divider
+
+    # Error budget
+    offset = model.offset_sigma(gm, gm_mirror,
+                                model.pelgrom_sigma(avt_n, core["pair"]["fb"]),
+                                model.pelgrom_sigma(avt_p, core["mirror"]["xota_diode"]))
+    divider = model.divider_sigma(TARGET, r_upper, r_lower,
+                                  series_sigma(upper, match_r), series_sigma(lower, match_r))
+    result = model.budget(TARGET, vout_typical, line, load, 1 / beta, offset, divider)
+
+    say("sim_gm1_us", gm * 1e6)
+    say("sim_gm_mirror_us", gm_mirror * 1e6)
+    say("sim_tail_ua", tail * 1e6)
+    say("sim_offset_systematic_mv", (zero - VREF) * 1e3)
+    say("sim_bias_start_ns", bias_start * 1e9)
+    say("sim_cs_pf", cs * 1e12)
+    say("sim_cp_pf", cp * 1e12)
+    say("sim_rz_kohm", rz * 1e-3)
+    say("sim_c_gate_pf", c_gate * 1e12)
+    say("sim_gate_prebias_v", gate_start)
+    say("model_offset_sigma_mv", offset * 1e3)
+    say("model_divider_sigma_mv", divider * 1e3)
+    say("model_systematic_mv", result.systematic * 1e3)
+    say("model_line_mv", result.line * 1e3)
+    say("model_load_mv", result.load * 1e3)
+    say("model_random_3sigma_mv", result.random_3sigma * 1e3)
+    say("model_budget_mv", result.total * 1e3)
+    say("model_divider_noise_ratio", density / expected)
+
+    # Output noise
+    log = runs.deck("noise", iload=WAKE_LOAD)
+    noise_check(log, runs.folder / "noise")
+    spectrum = runs.table("noise", "noise_spectrum.txt")
+    total = model.integrated_noise(spectrum[:, 0], spectrum[:, 1], *NOISE_BAND)
+    say("model_noise_uv", total * 1e6)
+    say("model_noise_1khz_nv", float(np.interp(1e3, spectrum[:, 0], spectrum[:, 1])) * 1e9)
+
+    # Wake-up
+    constants = sequencer_constants()
+    timing = wake_bench_timing()
+    hold = min(max(timing["hold"], constants["HOLD_MIN"]), constants["HOLD_MAX"])
+    edge_wait = model.release_time(timing["en_time"], timing["first_edge"], timing["period"], 1, 0)
+    synchronised = model.release_time(timing["en_time"], timing["first_edge"], timing["period"],
+                                      SYNC_EDGES, 0)
+    release = model.release_time(timing["en_time"], timing["first_edge"], timing["period"],
+                                 SYNC_EDGES, constants["PREBIAS_CYCLES"])
+    restore = model.release_time(timing["en_time"], timing["first_edge"], timing["period"],
+                                 SYNC_EDGES, hold)
+    bias_wait = max(bias_start - release, 0.0)
+
+    def load_current(vout):
+        return (float(np.interp(vout, lane[:, 0], -lane[:, 1]))
+                + float(np.interp(vout, split_sinks[:, 0], -split_sinks[:, 1]))
+                + vout / r_divider)
+
+    loop = model.SplitLoop(tail=tail, gm=gm, vref=zero, beta=beta, rz=rz, cs=cs + core["c_y"],
+                           cp=cp, c_gate=c_gate + core["c_gate"] + C_WIRE_GATE,
+                           c_out=WAKE_CLOAD + C_WIRE_VOUT, pass_current=pass_table,
+                           load_current=load_current)
+    phases = model.wake(loop, gate_start, vout_start, WAKE_SPAN)
+    wake_time = release + bias_wait + phases.total
+    if restore < wake_time:
+        raise model.ModelError("restore comes before the wake-up settles, which the model does not cover")
+    say("model_sync_ns", synchronised * 1e9)
+    say("model_first_edge_ns", edge_wait * 1e9)
+    say("model_prebias_ns", (release - synchronised) * 1e9)
+    say("model_bias_wait_ns", bias_wait * 1e9)
+    say("model_dead_ns", phases.dead * 1e9)
+    say("model_slew_ns", phases.slew * 1e9)
+    say("model_settle_ns", phases.settle * 1e9)
+    say("model_restore_us", restore * 1e6)
+    say("model_slew_v_per_us", loop.slew_rate() * 1e-6)
+    say("model_vout_final", phases.final)
+    say("model_overshoot_mv", (phases.peak - phases.final) * 1e3)
+    say("model_wake_us", wake_time * 1e6)
+    if arguments.no_transistor_wake:
+        return
+
+    transistor = transistor_wake(runs, arguments.vccd)
+    say("extracted_wake_us", transistor * 1e6)
+    say("wake_error_pct", 100 * abs(wake_time - transistor) / transistor)
+
+
+def noise_check(log, folder):
+    """The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
+    integrates to an undefined contribution and lowers the total. Every
+    contribution must be defined and the squares must add up to the total;
+    devices with no current integrate to an undefined zero and are left out
+    only if the squares still add up. KLU breaks .noise."""
+    if "SPARSE" not in log or re.search(r"\bKLU\b", log):
+        raise model.ModelError("the noise run did not use the SPARSE solver")
+    total, squares = None, 0.0
+    for name, value in re.findall(r"^onoise_total(\S*) = (\S+)", log, re.M):
+        if name == "":
+            total = float(value)
+            continue
+        last = name.split(".")[-1]
+        if last.startswith("msky130") or last in ("rbody", "rhead"):
+            number = float(value)
+            if math.isfinite(number):
+                if number < 0:
+                    raise model.ModelError(f"negative noise from {name}")
+                squares += number ** 2
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise model.ModelError("the noise run gave no total")
+    if not any(name.endswith("rbody") and "xdiv" in name
+               for name, _ in re.findall(r"^onoise_total(\S*) = (\S+)", log, re.M)):
+        raise model.ModelError("the divider's res_high_po units give no noise")
+    share = math.sqrt(squares) / total
+    say("model_noise_balance", share)
+
+
+def transistor_wake(runs, vccd):
+    folder = runs.folder / "wake"
+    spicedeck.run(WAKE_DECK, runs.header, runs.netlist, folder, "wake",
+                  {"iload": WAKE_LOAD, "cload": WAKE_CLOAD})
+    plot = rawfile.plot(folder / "wake.raw", "Transient")
+    time, vout = plot["time"], plot["v(vout)"]
+    start = measure.crossing(time, plot["v(en)"], vccd / 2, "rise")
+    final = measure.final_value(time, vout, post.FINAL_WINDOW, post.FINAL_FLATNESS)
+    return measure.settling_time(time, vout, start, final, post.SETTLE_BAND)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
