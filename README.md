@@ -144,12 +144,16 @@ because the pass device, divider, shifters and guard have no layout. The
 netlist of every run (`cells.spice` in its folder) holds the extracted
 cutwake_core.
 
-Two faults are planted, each a patch that the sign-off applies to a copy
+Three faults are planted, each a patch that the sign-off applies to a copy
 (tests/faults): the follower's sink mirror repeated five times in place of
 ten, caught by the follower's sink row (203 uA at ss), and the split sink's gate routed on
 a spine beside SPLIT_HV in the layout script, which DRC and LVS pass and the
 extracted wake-up's restore-step row catches (47 mV). Both were caught in
-that run.
+that run. The third, added after that run, leaves pgood out of the
+sequencer's reset branch and is aimed at the reset test's row. Applied by
+hand to a copy, it gave 307 unknown output samples in the reset test and 21
+failed checks in the cocotb bench. It has not yet been through a whole
+sign-off run.
 
 ## 3. Set-up and use
 
@@ -175,6 +179,13 @@ list:
 
     make test
 
+The sequencer's RTL is verified by a self-checking cocotb bench, which
+compares every output at every clock edge with a reference model of the
+sequence, and by an Icarus reset test, which drives the inputs and the clock
+to X and random values under reset and counts unknown outputs. Both run in
+about a second under `make logic`, which prints `failures`, `checks` and
+`unknown_outputs`. The sign-off runs the same script as its `logic` bench.
+
 `.ci/run` calls `make test`. Two longer runs are kept outside CI, with their
 results in the design notes: `make crossings` runs the block benches at the
 crossings of the ranges, and `make wake-mismatch` runs the wake-up over six
@@ -189,10 +200,11 @@ The tree is laid out as below.
 |---|---|
 | cells/ | One hand-written subcircuit a block, the sequencer's co-simulation cell, and the parents cutwake_core, cutwake_analog and cutwake |
 | rtl/ | Sequencer RTL and its scalar-port shell for co-simulation |
-| scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout and crossings targets |
+| scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout, crossings and logic bench targets |
 | layout/ | klayout.db script of the drawn core |
 | benches/ | ngspice decks and their shared stimulus |
-| cutwake/ | Raw-file reader, measurements, bench post-processing, plots |
+| cutwake/ | Raw-file reader, measurements, bench post-processing, plots, the sequencer bench's runner |
+| tb/ | Sequencer cocotb bench and Icarus reset test |
 | signoff/ | cutwake.toml, cutwake_core.toml, the locked limits files, pending |
 | crossings/ | Configuration of the crossing runs |
 | tests/ | pytest, the decks it simulates in tests/cases, planted faults in tests/faults |
