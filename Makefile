@@ -16,6 +16,7 @@ all: seq
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 # ---------------------------------------------------------------------------
 # Python environment

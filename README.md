@@ -151,16 +151,38 @@ a spine beside SPLIT_HV in the layout script, which DRC and LVS pass and the
 extracted wake-up's restore-step row catches (47 mV). Both were caught in
 that run.
 
+The sequencer is placed and routed by OpenROAD-flow-scripts on
+sky130_fd_sc_hd at 50 MHz (`flow/run_flow.sh`, the bench `flow`). Its figures
+below come from `signoff sim signoff/cutwake.toml flow --corner tt`, not from
+the whole run above. The flow repairs timing at the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) Liberty corners, and OpenSTA then times the
+routed netlist with its extracted SPEF at each corner alone, with the 5%
+early and late derate of the SDC. The violations are those left by detailed
+routing plus the nets that break the antenna rule.
+
+| Figure | Limit | Slow | Fast | Worst | Status |
+|---|---|---|---|---|---|
+| Routing and antenna violations | at most 0 | | | 0 | met |
+| Setup slack | at least 0 | 12.311 ns | 13.960 ns | 12.311 ns | met |
+| Hold slack | at least 0 | 0.630 ns | 0.158 ns | 0.158 ns | met |
+
+The die is 60 um by 60 um around a 50 um by 50 um core, at 33% utilization.
+It holds 72 cells (13 registers, 4 clock buffers, 14 port and repair buffers
+and 41 gates) besides 30 tap cells and the fillers. The flow and both timing
+runs take about one minute on two cores. The flow's own `make lvs` fails as
+installed and is not run.
+
 ## 3. Set-up and use
 
 The project needs the tools of this machine image (ngspice with d_cosim,
-Yosys with read_slang, Icarus Verilog, Magic, netgen, the sky130A PDK in
-`$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`) and the
-sign-off command `signoff`, which judges every figure against the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the list in
-`signoff/pending`. Python packages are pinned in `requirements.txt` and
-installed into `build/venv` by the Makefile.
+Yosys with read_slang, Icarus Verilog, Magic, netgen, OpenROAD and OpenSTA,
+OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A PDK in `$PDK_ROOT`, and a
+Python with the klayout module in `$PYTHON_EXE`) and the sign-off command
+`signoff`, which judges every figure against the specification. Only a run
+whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the list in `signoff/pending`. Python packages
+are pinned in `requirements.txt` and installed into `build/venv` by the
+Makefile.
 
 Two commands do all the set-up on a fresh machine. The first runs the main
 job, a wake-up of the whole macro at the typical corner on the extracted
@@ -181,6 +203,11 @@ crossings of the ranges, and `make wake-mismatch` runs the wake-up over six
 mismatch samples at every corner (worst restore step 16.8 mV, worst output
 error after PGOOD 1.07%, extracted core).
 
+The sequencer's flow alone runs into `build/flow`, and prints its three
+figures:
+
+    make flow
+
 ## 4. Files
 
 The tree is laid out as below.
@@ -189,10 +216,11 @@ The tree is laid out as below.
 |---|---|
 | cells/ | One hand-written subcircuit a block, the sequencer's co-simulation cell, and the parents cutwake_core, cutwake_analog and cutwake |
 | rtl/ | Sequencer RTL and its scalar-port shell for co-simulation |
-| scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout and crossings targets |
+| scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout and crossings and flow targets |
+| flow/ | Design settings, SDC and timing script of the sequencer's OpenROAD flow, and its run script |
 | layout/ | klayout.db script of the drawn core |
 | benches/ | ngspice decks and their shared stimulus |
-| cutwake/ | Raw-file reader, measurements, bench post-processing, plots |
+| cutwake/ | Raw-file reader, measurements, bench post-processing, flow figures, plots |
 | signoff/ | cutwake.toml, cutwake_core.toml, the locked limits files, pending |
 | crossings/ | Configuration of the crossing runs |
 | tests/ | pytest, the decks it simulates in tests/cases, planted faults in tests/faults |
