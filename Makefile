@@ -17,6 +17,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/logic.mk
+include mk/flow.mk
 
 # ---------------------------------------------------------------------------
 # Python environment
