@@ -16,6 +16,8 @@ all: seq
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/load_step.mk
+include mk/curves.mk
 
 # ---------------------------------------------------------------------------
 # Python environment

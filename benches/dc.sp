@@ -16,6 +16,7 @@ xload vout load_ref 0 lane_load cload={cload}
 
 .control
 dc iload_ref 0 2m 0.1m
+write dc.raw v(vout)
 meas dc vout_min min v(vout)
 meas dc vout_max max v(vout)
 meas dc vout_0ma find v(vout) at=0

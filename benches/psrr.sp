@@ -16,6 +16,7 @@ xload vout load_ref 0 lane_load cload={cload}
 
 .control
 ac dec 10 10 10meg
+write psrr.raw v(vout)
 meas ac gain_10hz find vdb(vout) at=10
 let psrr_db = -gain_10hz
 print psrr_db

@@ -82,6 +82,45 @@ def lowest(time, wave, start, stop):
     return float(min(wave[inside].min(initial=np.inf), ends.min()))
 
 
+def excursion(time, wave, start, stop, sense):
+    """Largest move of wave below ('down') or above ('up') its value at start, from start to stop (never below zero)."""
+    time, wave = _window(time, wave, start, stop)
+    before = float(np.interp(start, time, wave))
+    inside = wave[(time >= start) & (time <= stop)]
+    if sense == "down":
+        return max(before - float(inside.min(initial=before)), 0.0)
+    if sense == "up":
+        return max(float(inside.max(initial=before)) - before, 0.0)
+    raise MeasureError(f"sense is 'up' or 'down', not {sense!r}")
+
+
+def recovery(time, wave, start, stop, tolerance, window, flatness):
+    """Time from start until wave stays within tolerance of the value it settles to by stop.
+
+    The final value is the mean of the last window seconds before stop, and must be flat to
+    flatness. A wave that never leaves the band recovers in zero time.
+    """
+    time, wave = _window(time, wave, start, stop)
+    first = np.searchsorted(time, start, side="right") - 1
+    last = np.searchsorted(time, stop, side="right")
+    time, wave = time[first:last], wave[first:last]
+    final = final_value(time, wave, window, flatness)
+    return settling_time(time, wave, start, final, tolerance)
+
+
+def ramp_start(time, wave, edge):
+    """Start of the first linear ramp of a two-level wave, from its 10, 50 and 90% crossings."""
+    time, wave = _pair(time, wave)
+    low, high = float(wave.min()), float(wave.max())
+    if not high > low:
+        raise MeasureError("the wave has no edge")
+    levels = [low + share * (high - low) for share in (0.1, 0.5, 0.9)]
+    ten, half, ninety = (crossing(time, wave, level, edge) for level in levels)
+    if edge == "fall":
+        ten, ninety = ninety, ten
+    return half - (ninety - ten) / 0.8 / 2
+
+
 def value_at(time, wave, when):
     time, wave = _pair(time, wave)
     if not time[0] <= when <= time[-1]:
@@ -143,6 +182,15 @@ def phase_margin(frequency, gain):
         crossovers.append(float(np.exp(log_f)))
     margin = worst(margins, "min")
     return margin, crossovers[margins.index(margin)]
+
+
+def _window(time, wave, start, stop):
+    time, wave = _pair(time, wave)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or outside the record")
+    if np.any(np.isnan(wave)):
+        raise MeasureError("the wave holds values that are not numbers")
+    return time, wave
 
 
 def _pair(time, wave):

@@ -76,6 +76,42 @@ def loop(folder):
     _say("loop_dc_db", 20 * math.log10(abs(gain[0])))
 
 
+def load_step(folder, vccd):
+    plot = rawfile.plot(folder / "load_step.raw", "Transient")
+    time, vout, lane = plot["time"], plot["v(vout)"], abs(plot["lane_ref"])
+    up = measure.ramp_start(time, lane, "rise")
+    down = measure.ramp_start(time, lane, "fall")
+    names = ("dip_mv", "recovery_up_ns", "peak_mv", "recovery_down_ns")
+
+    # Power good before the step
+    try:
+        good = measure.crossing(time, plot["v(pgood)"], vccd / 2, "rise")
+        start = measure.crossing(time, plot["v(en)"], vccd / 2, "rise")
+    except measure.MeasureError as error:
+        for name in names:
+            _fail(name, f"PGOOD or EN has no rising edge ({error})")
+        return False
+    _say("t_pgood_us", (good - start) * 1e6)
+    if good >= up:
+        for name in names:
+            _fail(name, f"PGOOD rose at {good * 1e6:.3f} us, after the step at {up * 1e6:.3f} us")
+        return False
+
+    # Both edges
+    settled = True
+    for figure, edge, begin, end, sense in (("dip_mv", "up", up, down, "down"),
+                                            ("peak_mv", "down", down, time[-1], "up")):
+        _say(figure, 1e3 * measure.excursion(time, vout, begin, end, sense))
+        # A recovery of 0 means VOUT never left the band after this edge.
+        try:
+            _say(f"recovery_{edge}_ns", 1e9 * measure.recovery(time, vout, begin, end, SETTLE_BAND,
+                                                                FINAL_WINDOW, FINAL_FLATNESS))
+        except measure.MeasureError as error:
+            _fail(f"recovery_{edge}_ns", error)
+            settled = False
+    return settled
+
+
 FOLLOWER_BAND = 5e-3
 FOLLOWER_STEPS = ((100e-9, 400e-9), (400e-9, 700e-9))
 FOLLOWER_FINAL = 20e-9
@@ -108,16 +144,19 @@ def follower(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cutwake.post")
-    parser.add_argument("bench", choices=("wake", "loop", "follower"))
+    parser.add_argument("bench", choices=("wake", "load_step", "loop", "follower"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vccd", type=float, default=os.environ.get("SIGNOFF_VCCD"))
     arguments = parser.parse_args(argv)
-    if arguments.dir is None or arguments.bench == "wake" and arguments.vccd is None:
-        parser.error("the run folder (SIGNOFF_DIR) and, for wake, the logic supply (SIGNOFF_VCCD) are needed")
+    if arguments.dir is None or arguments.bench in ("wake", "load_step") and arguments.vccd is None:
+        parser.error("the run folder (SIGNOFF_DIR) and, for wake and load_step, the logic supply (SIGNOFF_VCCD) are needed")
     folder = Path(arguments.dir)
     try:
         if arguments.bench == "wake":
             wake(folder, float(arguments.vccd))
+        elif arguments.bench == "load_step":
+            if not load_step(folder, float(arguments.vccd)):
+                return 1
         elif arguments.bench == "follower":
             follower(folder)
         else:

@@ -138,3 +138,82 @@ def test_lowest_refuses_a_window_outside_the_record():
         measure.lowest(time, np.zeros(11), 0.5e-6, 2e-6)
     with pytest.raises(measure.MeasureError):
         measure.lowest(time, np.zeros(11), 0.6e-6, 0.5e-6)
+
+
+# Load step: excursion, recovery and ramp start
+
+def _load_step(first_dip, second_dip):
+    """1.8 V with two dips of a microsecond each, then back to 1.8 V."""
+    time = np.linspace(0, 10e-6, 10001)
+    wave = np.full(time.size, 1.8)
+    wave[(time > 2e-6) & (time < 3e-6)] -= first_dip
+    wave[(time > 5e-6) & (time < 6e-6)] -= second_dip
+    return time, wave
+
+
+def test_excursion_known_dip_and_peak():
+    time = np.linspace(0, 4e-6, 4001)
+    wave = 1.8 - 0.05 * np.sin(np.pi * np.clip(time - 1e-6, 0, 1e-6) / 1e-6)
+    assert measure.excursion(time, wave, 1e-6, 4e-6, "down") == pytest.approx(0.05, rel=1e-4)
+    assert measure.excursion(time, wave, 1e-6, 4e-6, "up") == 0.0
+    assert measure.excursion(time, 3.6 - wave, 1e-6, 4e-6, "up") == pytest.approx(0.05, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.07), (0.07, 0.04)])
+def test_excursion_keeps_largest_dip_either_order(first, second):
+    time, wave = _load_step(first, second)
+    assert measure.excursion(time, wave, 1e-6, 9e-6, "down") == pytest.approx(max(first, second))
+
+
+def test_excursion_refuses_bad_input():
+    time, wave = _load_step(0.04, 0.07)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, wave, 1e-6, 12e-6, "down")
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, wave, 1e-6, 9e-6, "sideways")
+    wave[5000] = np.nan
+    with pytest.raises(measure.MeasureError, match="not numbers"):
+        measure.excursion(time, wave, 1e-6, 9e-6, "down")
+
+
+def test_recovery_of_first_order_step():
+    time = np.linspace(0, 10e-6, 20001)
+    start, tau = 2e-6, 0.5e-6
+    wave = 1.8 - 0.2 * np.where(time >= start, np.exp(-(time - start) / tau), 0.0)
+    settle = measure.recovery(time, wave, start, 10e-6, 0.02, 300e-9, 0.003)
+    assert settle == pytest.approx(tau * math.log(0.2 / (0.02 * 1.8)), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.07), (0.07, 0.04)])
+def test_recovery_counts_the_last_exit_either_order(first, second):
+    time, wave = _load_step(first, second)
+    settle = measure.recovery(time, wave, 1e-6, 9e-6, 0.02, 300e-9, 0.003)
+    assert settle == pytest.approx(5e-6, abs=2e-9)
+
+
+def test_recovery_inside_band_is_zero():
+    time, wave = _load_step(0.01, 0.02)
+    assert measure.recovery(time, wave, 1e-6, 9e-6, 0.02, 300e-9, 0.003) == 0.0
+
+
+def test_recovery_refuses_a_wave_that_never_settles():
+    time = np.linspace(0, 10e-6, 10001)
+    ramp = 1.8 - 0.02e6 * time
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.recovery(time, ramp, 1e-6, 9e-6, 0.02, 300e-9, 0.003)
+    ringing = 1.8 + 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery(time, ringing, 1e-6, 9e-6, 0.02, 300e-9, 0.003)
+
+
+def test_ramp_start_of_both_edges():
+    time = np.linspace(0, 10e-6, 10001)
+    wave = np.interp(time, [0, 3e-6, 3.1e-6, 6e-6, 6.1e-6, 10e-6], [0, 0, 2e-3, 2e-3, 0, 0])
+    assert measure.ramp_start(time, wave, "rise") == pytest.approx(3e-6, abs=1e-12)
+    assert measure.ramp_start(time, wave, "fall") == pytest.approx(6e-6, abs=1e-12)
+
+
+def test_ramp_start_refuses_a_flat_wave():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError, match="no edge"):
+        measure.ramp_start(time, np.zeros(101), "rise")

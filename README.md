@@ -151,7 +151,67 @@ a spine beside SPLIT_HV in the layout script, which DRC and LVS pass and the
 extracted wake-up's restore-step row catches (47 mV). Both were caught in
 that run.
 
-## 3. Set-up and use
+## 3. Lane load step and curves
+
+The load_step bench wakes the whole macro as the wake bench does, with an
+idle lane, then steps the lane from 0 to 20 mA at 8 us and back to 0 at
+12 us, each with a 100 ns edge. The step waits until the split sink has been
+let down, about 5 us after restore. The lane mirror of the other benches
+carries the step, fed by a PWL reference of a tenth of the lane current. The
+bench's post-processing (`python3 -m cutwake.post load_step`) checks that
+PGOOD rose before the step, and fails every figure if it did not. The dip and
+the peak are taken from VOUT's value at the start of their edge. Each
+recovery runs from the start of its edge until VOUT stays within 2% of the
+value it settles to before the next edge or the end of the record. It is 0
+if VOUT never leaves that band, and the figure fails if VOUT has not settled.
+The specification sets no limit on these figures, so no row holds the bench
+and `signoff run` does not run it.
+
+The figures below are from `make load-step` on the extracted core.
+
+| Corner | CLOAD | Dip (mV) | Peak (mV) | Recovery, step up (ns) | Recovery, step down (ns) |
+|---|---|---|---|---|---|
+| tt | 50 pF  | 648.6 | 616.7 | 1739 | 1581 |
+| tt | 200 pF | 647.8 | 580.8 | 1745 | 6018 |
+| ss | 50 pF  | 604.6 | 577.8 | 1797 | 1631 |
+| ss | 200 pF | 603.6 | 546.1 | 1802 | 6813 |
+| ff | 50 pF  | 696.2 | 658.3 | 1689 | 1530 |
+| ff | 200 pF | 695.8 | 617.3 | 1694 | 5256 |
+
+VOUT reaches its lowest point at the end of the 100 ns edge, near 1.15 V,
+and the dip is nearly the same at 50 and 200 pF. After the step down at
+200 pF, VOUT is pulled back from about 2.4 V by the idle load alone and then
+undershoots to 1.44 to 1.57 V before it settles, which sets the long
+recovery. At 50 pF it does not undershoot out of the band.
+
+`make curves` runs the benches below, one folder a run under
+`build/curves`, and then `python3 -m cutwake.curves build/curves doc` draws
+the PNGs in `doc`. The script refuses a run whose netlist does not hold the
+extracted core and fails when a raw file is missing. Every curve is from the
+extracted core.
+
+| Plot | Bench | Corners | Load | Run folder |
+|---|---|---|---|---|
+| doc/wake_corners.png | wake | tt, ss, ff | 1 mA, 200 pF | wake_corners |
+| doc/wake_loads.png | wake | tt | 0, 1 and 20 mA, 200 pF | wake_loads |
+| doc/loop_gain.png | loop | tt | 0 and 20 mA, 200 pF | loop |
+| doc/psrr.png | psrr | tt | 20 mA, 200 pF | psrr |
+| doc/load_regulation.png | dc, without mismatch | tt, ss, ff | 0 to 20 mA | dc |
+| doc/load_step.png | load_step | tt, ss, ff | 0 to 20 mA, 200 pF | load_step |
+
+![Wake-up at every corner](doc/wake_corners.png)
+
+![Wake-up at three loads](doc/wake_loads.png)
+
+![Loop gain](doc/loop_gain.png)
+
+![Supply rejection](doc/psrr.png)
+
+![Load regulation](doc/load_regulation.png)
+
+![Lane load step](doc/load_step.png)
+
+## 4. Set-up and use
 
 The project needs the tools of this machine image (ngspice with d_cosim,
 Yosys with read_slang, Icarus Verilog, Magic, netgen, the sky130A PDK in
@@ -181,7 +241,12 @@ crossings of the ranges, and `make wake-mismatch` runs the wake-up over six
 mismatch samples at every corner (worst restore step 16.8 mV, worst output
 error after PGOOD 1.07%, extracted core).
 
-## 4. Files
+Two more runs outside CI give the results of section 3. `make load-step`
+runs the load_step bench at tt, ss and ff with 50 and 200 pF into
+`build/load_step` (about 6 minutes on three threads), and `make curves`
+makes the datasheet curves (about 8 minutes on three threads).
+
+## 5. Files
 
 The tree is laid out as below.
 
@@ -192,7 +257,7 @@ The tree is laid out as below.
 | scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout and crossings targets |
 | layout/ | klayout.db script of the drawn core |
 | benches/ | ngspice decks and their shared stimulus |
-| cutwake/ | Raw-file reader, measurements, bench post-processing, plots |
+| cutwake/ | Raw-file reader, measurements, bench post-processing, plots and datasheet curves |
 | signoff/ | cutwake.toml, cutwake_core.toml, the locked limits files, pending |
 | crossings/ | Configuration of the crossing runs |
 | tests/ | pytest, the decks it simulates in tests/cases, planted faults in tests/faults |
