@@ -18,6 +18,8 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/load_step.mk
+include mk/curves.mk
 
 # ---------------------------------------------------------------------------
 # Python environment
