@@ -1,0 +1,210 @@
+# ---------------------------------------------------------------------------
+# test_model.py    Model equations, netlist reading and deck assembly
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.interpolate import RegularGridInterpolator
+
+from cutwake import model, model_bench, spicedeck
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Error budget
+# ---------------------------------------------------------------------------
+
+def test_pelgrom_sigma_of_four_units():
+    assert model.pelgrom_sigma(8.2e-3, [50, 50, 50, 50]) == pytest.approx(8.2e-3 / math.sqrt(200))
+
+
+def test_offset_sigma_weights_the_mirror_by_its_gm():
+    alone = model.offset_sigma(1e-4, 0.0, 1e-3, 5e-3)
+    half = model.offset_sigma(1e-4, 0.5e-4, 1e-3, 1e-3)
+    assert alone == pytest.approx(math.sqrt(2) * 1e-3)
+    assert half == pytest.approx(math.sqrt(2 * 1e-6 + 2 * 0.25e-6))
+
+
+def test_divider_sigma_known_answer():
+    # VOUT 1.8 V from 1.2 V: d(VOUT) = VOUT / 3 for a relative change of 1
+    assert model.divider_sigma(1.8, 1.0, 2.0, 1e-3, 0.0) == pytest.approx(0.6e-3)
+    assert model.divider_sigma(1.8, 1.0, 2.0, 3e-3, 4e-3) == pytest.approx(0.6 * 5e-3)
+
+
+def test_budget_adds_swings_in_either_order():
+    rising = model.budget(1.8, 1.801, [1.800, 1.802], [1.803, 1.799], 1.5, 1e-3, 0.5e-3)
+    falling = model.budget(1.8, 1.801, [1.802, 1.800], [1.799, 1.803], 1.5, 1e-3, 0.5e-3)
+    expected = 1e-3 + 2e-3 + 4e-3 + 3 * math.hypot(1.5e-3, 0.5e-3)
+    assert rising.total == pytest.approx(expected)
+    assert falling.total == pytest.approx(expected)
+
+
+def test_budget_takes_a_low_output_as_an_error():
+    low = model.budget(1.8, 1.7, [1.7], [1.7], 1.5, 0.0, 0.0)
+    assert low.total == pytest.approx(0.1)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def test_integrated_noise_of_a_flat_density():
+    frequency = np.logspace(1, 6, 101)
+    density = np.full_like(frequency, 100e-9)
+    expected = 100e-9 * math.sqrt(1e6 - 10)
+    assert model.integrated_noise(frequency, density, 10, 1e6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_integrated_noise_refuses_a_short_or_bad_spectrum():
+    frequency = np.logspace(1, 5, 41)
+    with pytest.raises(model.ModelError):
+        model.integrated_noise(frequency, np.ones_like(frequency), 10, 1e6)
+    frequency = np.logspace(1, 6, 51)
+    density = np.ones_like(frequency)
+    density[7] = np.nan
+    with pytest.raises(model.ModelError):
+        model.integrated_noise(frequency, density, 10, 1e6)
+    density[7] = -1
+    with pytest.raises(model.ModelError):
+        model.integrated_noise(frequency, density, 10, 1e6)
+
+
+def test_resistor_density_known_answer():
+    assert model.resistor_density(1e3, 26.85) == pytest.approx(4.0707e-9, rel=1e-4)
+
+
+def _noise_log(entries, solver="SPARSE 1.3"):
+    lines = [f"Using {solver} as Direct Linear Solver"]
+    lines += [f"onoise_total{name} = {value}" for name, value in entries]
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_check_balances_and_skips_zero_devices(capsys):
+    entries = [("", 5e-6), ("_r.xdut.xdiv.xrtop.rbody", 3e-6),
+               (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6),
+               (".m.xdut.xcore.x2.msky130_fd_pr__nfet_g5v0d10v5", "-nan"),
+               (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5.id", 4e-6)]
+    model_bench.noise_check(_noise_log(entries), None)
+    assert "model_noise_balance = 1" in capsys.readouterr().out
+
+
+def test_noise_check_shows_a_hidden_negative_device(capsys):
+    # a device whose negative density integrates to nan leaves the total low
+    entries = [("", 4e-6), ("_r.xdut.xdiv.xrtop.rbody", 3e-6),
+               (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6),
+               (".m.xdut.xcore.x2.msky130_fd_pr__nfet_g5v0d10v5", "-nan")]
+    model_bench.noise_check(_noise_log(entries), None)
+    assert "model_noise_balance = 1.25" in capsys.readouterr().out
+
+
+def test_noise_check_refuses_klu_negative_and_silent_divider():
+    good = [("", 5e-6), ("_r.xdut.xdiv.xrtop.rbody", 3e-6),
+            (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6)]
+    with pytest.raises(model.ModelError):
+        model_bench.noise_check(_noise_log(good, solver="KLU"), None)
+    with pytest.raises(model.ModelError):
+        model_bench.noise_check(_noise_log(good + [(".m.xdut.x3.msky130_fd_pr__pfet_g5v0d10v5", -1e-7)]), None)
+    with pytest.raises(model.ModelError):
+        model_bench.noise_check(_noise_log([("", 4e-6), (".m.xdut.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6)]), None)
+    with pytest.raises(model.ModelError):
+        model_bench.noise_check(_noise_log([("_r.xdut.xdiv.xrtop.rbody", 3e-6)]), None)
+
+
+# ---------------------------------------------------------------------------
+# Wake-up
+# ---------------------------------------------------------------------------
+
+def test_release_time_counts_edges_after_en():
+    # EN at 200.5 ns, edges at 5.5 + 20 k ns: first edge 205.5, third 245.5
+    assert model.release_time(200.5e-9, 5.5e-9, 20e-9, 3, 0) == pytest.approx(45e-9)
+    assert model.release_time(200.5e-9, 5.5e-9, 20e-9, 3, 15) == pytest.approx(345e-9)
+    assert model.release_time(206e-9, 5.5e-9, 20e-9, 3, 15) == pytest.approx(359.5e-9)
+
+
+def test_settle_time_takes_the_last_exit_from_the_band():
+    time = np.arange(10.0)
+    wave = np.array([0, 0.5, 0.9, 1.05, 0.97, 1.03, 1.01, 1.0, 1.0, 1.0])
+    assert model.settle_time(time, wave, 1.0, 0.02) == 6.0
+    with pytest.raises(model.ModelError):
+        model.settle_time(time, np.linspace(0, 0.9, 10), 1.0, 0.02)
+
+
+def _linear_loop(tail, cs):
+    gates = np.linspace(0.0, 3.3, 34)
+    outputs = np.linspace(0.0, 1.9, 20)
+    # pass current rises 10 mA per volt as the gate falls below 2.5 V
+    current = np.clip((2.5 - gates) * 10e-3, 0.0, None)[:, None] * np.ones(outputs.size)[None, :]
+    table = RegularGridInterpolator((gates, outputs), current, bounds_error=False, fill_value=None)
+    return model.SplitLoop(tail=tail, gm=200e-6, vref=1.2, beta=2 / 3, rz=2.5e3, cs=cs, cp=0.0,
+                           c_gate=1e-12, c_out=200e-12, pass_current=table,
+                           load_current=lambda vout: 1e-3 + vout / 90e3)
+
+
+def test_wake_slews_at_tail_over_cs():
+    loop = _linear_loop(20e-6, 6e-12)
+    phases = model.wake(loop, 2.3, 0.0, 3e-6)
+    assert phases.final == pytest.approx(1.8, abs=2e-3)
+    slewed = 1.8 - loop.tail / (loop.gm * loop.beta) - 0.036
+    assert phases.slew == pytest.approx(slewed / (20e-6 / 6e-12), rel=0.1)
+
+
+def test_wake_is_slower_with_twice_cs():
+    fast = model.wake(_linear_loop(20e-6, 6e-12), 2.3, 0.0, 3e-6)
+    slow = model.wake(_linear_loop(20e-6, 12e-12), 2.3, 0.0, 4e-6)
+    assert slow.slew == pytest.approx(2 * fast.slew, rel=0.1)
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading and deck assembly
+# ---------------------------------------------------------------------------
+
+def test_core_structure_of_a_small_netlist():
+    core = model_bench.core_structure((CASES / "model_core.spice").read_text())
+    assert core["cs_units"] == 2 and core["cp_units"] == 3
+    assert core["rz"] == (2.0, 14.5)
+    assert core["pair"]["fb"] == [50.0, 50.0] and core["mirror"]["xota_diode"] == [90.0, 90.0]
+    assert core["c_y"] == pytest.approx(3e-15) and core["c_gate"] == pytest.approx(5e-15)
+
+
+def test_core_structure_refuses_a_core_without_cs():
+    text = (CASES / "model_core.spice").read_text().replace("y VOUT sky130_fd_pr__cap_mim", "q VOUT sky130_fd_pr__cap_mim")
+    with pytest.raises(model.ModelError):
+        model_bench.core_structure(text)
+    with pytest.raises(model.ModelError):
+        model_bench.core_structure("* empty\n")
+
+
+def test_divider_structure_and_series_sigma():
+    upper, lower = model_bench.divider_structure((CASES / "model_core.spice").read_text())
+    assert len(upper) == 1 and len(lower) == 2
+    sigma = model_bench.series_sigma(lower, 0.02)
+    unit = 0.02 / math.sqrt(2.85 * 262)
+    assert sigma == pytest.approx(unit / math.sqrt(2))
+
+
+def test_set_params_changes_only_defined_parameters():
+    text = "title\n.param iload=1m cload=200p hold=68\n.end\n"
+    changed = spicedeck.set_params(text, {"cload": 5e-11, "hold": 69})
+    assert ".param iload=1m cload=5e-11 hold=69" in changed
+    with pytest.raises(spicedeck.DeckError):
+        spicedeck.set_params(text, {"vgate": 2.2})
+
+
+def test_assemble_drops_the_cells_that_the_netlist_provides(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "top.spice").write_text(".subckt inner a b\nr1 a b 1k\n.ends\n.subckt top a\nx1 a 0 inner\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("a title\n.include cells/top.spice\nx0 n top\n.end\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt inner a b\nr9 a b 2k\n.ends\n")
+    text = spicedeck.assemble(deck, "/header.spice", netlist, root=tmp_path)
+    assert text.splitlines()[0] == "a title"
+    assert "r1 a b 1k" not in text and ".subckt top a" in text
+    with pytest.raises(spicedeck.DeckError):
+        deck.write_text("a title\n.include cells/missing.spice\n.end\n")
+        spicedeck.assemble(deck, "/header.spice", netlist, root=tmp_path)
