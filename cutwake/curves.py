@@ -183,6 +183,27 @@ def load_step(runs, out):
     _save(figure, out, "load_step.png")
 
 
+# ---------------------------------------------------------------------------
+# Output noise
+# ---------------------------------------------------------------------------
+
+def noise(runs, out):
+    folder = runs / "model" / "spec" / "model" / "tt"
+    cells, spectrum = folder / "cells.spice", folder / "noise" / "noise_spectrum.txt"
+    if not cells.is_file() or EXTRACTED not in cells.read_text():
+        raise CurveError(f"{cells} does not hold the extracted cutwake_core")
+    if not spectrum.is_file():
+        raise CurveError(f"missing noise spectrum {spectrum}")
+    data = np.loadtxt(spectrum, ndmin=2)
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(data[:, 0], 1e9 * data[:, 1])
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT noise (nV/sqrt(Hz))")
+    axis.grid(True, which="both", alpha=0.3)
+    _title(axis, "Output noise density, .noise of the model bench at tt, 1 mA, 200 pF (extracted core)")
+    _save(figure, out, "noise.png")
+
+
 CURVES = {
     "wake_corners": wake_corners,
     "wake_loads": wake_loads,
@@ -190,6 +211,7 @@ CURVES = {
     "psrr": psrr,
     "load_regulation": load_regulation,
     "load_step": load_step,
+    "noise": noise,
 }
 
 

@@ -24,4 +24,5 @@ curves: venv seq layout
 	signoff sim $(CONFIG) psrr --corner tt -j 1 --out $(CURVES_DIR)/psrr || status=$$?; \
 	signoff sim $(CONFIG) dc --corner tt,ss,ff --samples 0 \
 	  -j $(CURVES_CORES) --out $(CURVES_DIR)/dc || status=$$?; \
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(CURVES_DIR)/model || status=$$?; \
 	python3 -m cutwake.curves $(CURVES_DIR) doc || status=$$?; exit $$status
