@@ -213,10 +213,14 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     parser.add_argument("--vccd", type=float, default=os.environ.get("SIGNOFF_VCCD"))
-    parser.add_argument("--no-transistor-wake", action="store_true")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--wake-corners", default="tt",
+                        help="corners at which the transistor wake-up is run, with commas, or all")
     arguments = parser.parse_args(argv)
-    if None in (arguments.dir, arguments.header, arguments.netlist, arguments.temp, arguments.vccd):
-        parser.error("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP and SIGNOFF_VCCD are needed")
+    if None in (arguments.dir, arguments.header, arguments.netlist, arguments.temp, arguments.vccd,
+                arguments.corner):
+        parser.error("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VCCD "
+                     "and SIGNOFF_CORNER are needed")
     try:
         run(arguments)
     except (model.ModelError, spicedeck.DeckError, measure.MeasureError,
@@ -374,7 +378,7 @@ def run(arguments):
     say("model_vout_final", phases.final)
     say("model_overshoot_mv", (phases.peak - phases.final) * 1e3)
     say("model_wake_us", wake_time * 1e6)
-    if arguments.no_transistor_wake:
+    if arguments.wake_corners != "all" and arguments.corner not in arguments.wake_corners.split(","):
         return
 
     transistor = transistor_wake(runs, arguments.vccd)

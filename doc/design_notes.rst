@@ -232,10 +232,31 @@ measured and not yet solved.
 The stretch row (wake-up within 1 us at 1 mA) is missed at ss, where the
 wake-up takes about 1.1 us, and met at tt and ff. The bias lines start only
 with IBIAS at EN, and the 15-cycle pre-bias waits for them. It gates nothing.
+The tail-current boost released by a comparator, planned for a later
+revision, is aimed at this row.
 
 At 0 mA VOUT sits up to about 10 mV above its final value while the split
 sink releases, for about 5 us after restore. The wake record is 10 us long,
 so that its final value is taken after the release.
+
+A lane step of 20 mA in 100 ns pulls VOUT down by 0.60 to 0.70 V and a step
+back to 0 lifts it by 0.55 to 0.66 V (``make load-step``, extracted core).
+The restored loop crosses over near 300 kHz with 20 uA of tail into 35 pF,
+so the gate cannot follow a 100 ns edge, and the output capacitor alone
+carries the step. After the step down, the gate is driven to VIN and only
+the 40 uA of divider and minimum load pull VOUT back from about 2.4 V. The
+integrator then winds the gate past its level, and at 200 pF VOUT undershoots
+to 1.44 to 1.57 V, about 6 us after the step. The specification sets no limit
+on the lane step. A lane with such edges needs its own decoupling, or a later
+revision needs a VOUT pull-down that acts on overshoot and more tail current
+in the restored loop.
+
+The model leaves out the slew-end overshoot of the split phase (37 to 51 mV
+in the transistor runs). Its split loop holds plate A exactly on Y, and the
+pass current follows the gate at once, so the loop leaves the slew with more
+damping than the circuit has. Its wake-up time still lies within 2 to 6% of
+the transistors at every corner (section 7), because the transistors enter
+the 2% band near the overshoot's peak and the model a little before it.
 
 4. Run times
 ============
@@ -491,3 +512,113 @@ sample, and the last run (HOLD 68) gave the figures below.
 
 The earlier runs of this target found the two failures listed last in
 section 2, the unknown sequencer outputs and the 2.5% sample at HOLD 66.
+
+
+7. Model, sequencer bench and flow
+==================================
+
+The model (``cutwake/model.py``) takes its parameters from block runs that
+its bench (``cutwake/model_bench.py``, the sign-off bench ``model``) makes at
+each corner through the corner's header and netlist, so every figure below
+is from the extracted core with the pass device, divider and shifters as
+schematics. The figures are from
+``signoff sim signoff/cutwake.toml model --corner tt,ss,ff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Tail current, uA (block run)
+     - 19.69
+     - 19.06
+     - 20.32
+   * - Amplifier gm at balance, uS (block run)
+     - 181.0
+     - 206.0
+     - 158.1
+   * - CS, pF (extracted units and kit MIM run)
+     - 6.20
+     - 6.97
+     - 5.48
+   * - Slew rate ITAIL / CS, V/us (model)
+     - 2.98
+     - 2.58
+     - 3.45
+   * - Wake-up, us (model)
+     - 0.994
+     - 1.074
+     - 0.916
+   * - Wake-up, us (extracted core)
+     - 1.035
+     - 1.096
+     - 0.975
+   * - Wake-up error, % (model against extracted core)
+     - 4.0
+     - 2.0
+     - 6.0
+   * - Error budget, mV (model)
+     - 10.4
+     - 9.7
+     - 11.4
+   * - Output noise 10 Hz to 1 MHz, uV rms (.noise, model)
+     - 31.0
+     - 28.4
+     - 34.1
+
+The model's wake-up is the sum of the wait for the first clock edge (5 ns at
+the bench's phase), the two synchroniser edges (40 ns), the pre-bias
+(300 ns), a wait for the bias lines if they start later than the pre-bias
+ends (none at any corner, as they settle 112 to 125 ns after IBIAS), and
+the dead time, slew and settling of a three-node large-signal model of the
+split loop (gate, Y and VOUT), integrated with scipy. Restore comes at
+1.405 us, after the wake-up at every corner, so it adds no recovery.
+
+Failures met while the model and its bench were built are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Amplifier block run gave a tail of 4 pA
+     - The bias current's PWL source is 0 at the operating point, so the DC
+       sweeps ran with no bias.
+     - The PWL starts at a parameter that is 5 uA for the DC runs and 0 for
+       the bias-start transient.
+   * - The .noise run gave no spectrum
+     - The reference source had no AC value, which ngspice takes as no input
+       and skips the analysis with only a warning.
+     - The source carries ``ac 1``, and the bench fails when the spectrum
+       file is missing.
+   * - Ten devices integrate to an undefined noise
+     - Fully-on nfet_g5v0d10v5 clamps and the split dummy carry no current
+       with VDS at 0, and ngspice integrates their zero density to NaN. A
+       negative density, which the kit gives such a switch with current,
+       would also integrate to NaN.
+     - The bench checks that the squares of the defined contributions add
+       up to the total (row model_noise_balance, 1.000 at every corner), so a
+       hidden negative contribution would show. The run uses SPARSE, not KLU.
+
+The divider's .noise density at FB equals 4kT R of its three res_high_po
+units to within 0.1% at every corner (row model_divider_noise), so the poly
+resistors make noise. The bench load is an ideal sink in the .noise run
+only, so that the lane's own noise stays out of the macro's figure.
+
+The cocotb bench of the sequencer (``make logic``) makes 28,254 checks with
+no failure, and the Icarus reset test finds no unknown output after reset.
+The bench found that EN falling in the last hold cycle still lets SPLIT fall
+and raises PGOOD for one clock (20 ns) before the macro powers down, because
+EN reaches the sequence through the two-flop synchroniser. The behaviour is
+kept and stated in the datasheet.
+
+The OpenROAD flow (``make flow``) routes the sequencer with no violation,
+with 12.31 ns of setup slack and 0.158 ns of hold slack at the slow and fast
+corners with the 5% derate. The flow's own ``make lvs`` fails as installed
+and is not run, so the routed netlist has no LVS.
+

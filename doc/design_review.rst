@@ -263,3 +263,14 @@ the last two fixes, and each is listed with what was done.
        the split margin at 67 degrees or more, and its comment now gives
        the real current.
      - ``sim wake``, vout_final at 0 mA
+
+5. Revision with the model, sequencer bench and flow
+====================================================
+
+This revision adds the Python model and its bench, the sequencer's cocotb
+bench, reset test and OpenROAD flow, the load-step bench and the datasheet.
+It changes no circuit, RTL or layout of the macro, so the architecture is
+the one reviewed in section 4, and no new review was held. The two
+behaviours that the new benches brought out, the PGOOD pulse when EN falls
+in the last hold cycle and the size of the lane-step excursions, are
+recorded in the design notes and the datasheet's open items.

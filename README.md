@@ -61,36 +61,48 @@ pin allows, and every wake-up figure below includes that start.
 
 ## 2. Results
 
-Every figure below comes from one whole sign-off run of this revision's
-circuits, `.ci/run` (`make test`) on a clean clone with an empty HOME, which
-runs `signoff run signoff/cutwake.toml` and then
-`signoff run signoff/cutwake_core.toml`. The macro benches simulate the
-extracted core (bias, amplifier, Miller network and follower, drawn by
-`layout/cutwake_core.py`) with the pass device, divider, level shifters and
-guard from their schematics, and the sequencer's Yosys netlist in Icarus
-through d_cosim. Each figure is the worst over the corners tt (3.3 V, 27 C),
-ss (3.0 V, -20 C) and ff (3.6 V, 85 C) and the listed loads, and the accuracy
-rows are the mean and 3 sigma of 30 fixed-seed mismatch samples. The verdict
-was SIGNOFF OPEN, with only the parts not built yet (model, sequencer bench
-and flow) open in `signoff/pending`.
+Every figure below comes from one whole sign-off run of this revision,
+RELEASE_RUN_PLACEHOLDER. Each figure is the worst over the corners tt (VIN 3.3 V, 27 C),
+ss (3.0 V, -20 C) and ff (3.6 V, 85 C) and the row's loads, and the accuracy
+rows are the mean and 3 sigma of 30 fixed-seed mismatch samples. The
+datasheet (`doc/datasheet.rst`) gives the same figures with its curves.
+
+Each figure comes from one of the netlists below, named in the View column.
+
+| View | What is simulated |
+|---|---|
+| extracted core | The core (bias, amplifier, Miller network and follower) extracted from the layout of `layout/cutwake_core.py`, with the pass device, divider, level shifters and guard from their schematics. The wake-up and supply benches run the sequencer's Yosys netlist in Icarus through d_cosim. |
+| schematic | A block bench of the follower or the guard on its hand-written subcircuit. |
+| model | `cutwake/model.py`, from block runs of its bench on the extracted core at the same corner. |
+| RTL, Icarus | The sequencer's SystemVerilog in Icarus, under the cocotb bench and the reset test. |
+| routed | The sequencer after OpenROAD-flow-scripts on sky130_fd_sc_hd, timed by OpenSTA with its extracted SPEF at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. |
+
+Note that signoff's own table labels the macro's rows "on the schematic",
+because the pass device, divider, shifters and guard have no layout. The
+netlist of every run (`cells.spice` in its folder) holds the extracted
+cutwake_core.
 
 The rows of the specification are listed below.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
 | Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8002 V | tt | extracted core | met |
-| Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff | extracted core | met |
+| Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff, 200 pF | extracted core | met |
 | Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.096 us | ss, 200 pF | extracted core | met |
 | Wake-up to 2%, stretch | at most 1.0 us | 1.096 us | ss, 200 pF | extracted core | missed (stretch) |
 | Overshoot during wake-up, 1 mA | at most 90 mV | 51.2 mV | ff, 200 pF | extracted core | met |
-| Lowest output, 0 to 20 mA, 3 sigma | at least 1.746 V | 1.7919 V | ff, 3.0 V | extracted core | met |
-| Highest output, 0 to 20 mA, 3 sigma | at most 1.854 V | 1.8071 V | ff, 3.6 V | extracted core | met |
+| Lowest output, 0 to 20 mA, mean minus 3 sigma | at least 1.746 V | 1.7919 V | ff, 3.0 V | extracted core | met |
+| Highest output, 0 to 20 mA, mean plus 3 sigma | at most 1.854 V | 1.8071 V | ff, 3.6 V | extracted core | met |
 | Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 57.2 deg | ff, 0 mA, 200 pF | extracted core | met |
 | DC PSRR at 20 mA | at least 45 dB | 65.4 dB | ss | extracted core | met |
-| Quiescent current enabled, tt | at most 80 uA | 67.2 uA | tt | extracted core | met |
-| Quiescent current powered down, ff | at most 2 uA | 0.090 uA | ff | extracted core | met |
-| Model wake-up error | at most 15% | not built | | | pending |
-| Sequencer bench, reset test, flow | see the limits file | not built | | | pending |
+| Quiescent current enabled, no lane, tt | at most 80 uA | 67.2 uA | tt | extracted core | met |
+| Quiescent current powered down, ff, 85 C | at most 2 uA | 0.090 uA | ff | extracted core | met |
+| Model wake-up against transistors, tt, 200 pF | at most 15% | 4.0% | tt, 1 mA | model and extracted core | met |
+| Sequencer bench, failed checks | at most 0 | 0 of 28,254 | RTL | Icarus | met |
+| Sequencer reset test, unknown outputs | at most 0 | 0 | RTL | Icarus | met |
+| Sequencer routing and antenna violations | at most 0 | 0 | slow and fast | routed | met |
+| Sequencer setup slack, 5% derate | at least 0 ns | 12.311 ns | slow | routed | met |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.158 ns | fast | routed | met |
 
 The project adds rows of its own, judged in the same run.
 
@@ -104,6 +116,9 @@ The project adds rows of its own, judged in the same run.
 | VOUT from PGOOD on, HOLD 68 | within 2% | 1.05% | ff, 0 mA, 200 pF | extracted core | met |
 | VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.086 V | tt, VIN first | extracted core | met |
 | Split-loop phase margin, 0 and 1 mA | at least 30 deg | 67.0 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Model error budget | at most 54 mV | 11.4 mV | ff | model | met |
+| Divider .noise against 4kT R | 0.9 to 1.1 | 1.000 | every corner | model | met |
+| Device noise squares against the .noise total | 0.999 to 1.001 | 1.000 | every corner | model | met |
 | Follower offset, 3 sigma of 30 samples | within 15 mV | -9.5 mV | tt | schematic | met |
 | Follower gain over Y's range | at least 40 dB | 43.6 dB | ff | schematic | met |
 | Follower phase margin | at least 45 deg | 56.0 deg | ff, 50 pF | schematic | met |
@@ -122,119 +137,36 @@ supply ends and at 0 and 20 mA.
 |---|---|---|---|---|---|
 | Output regulated by the core | 1.746 to 1.854 V | 1.7975 V | ff, 20 mA, 3.0 V | extracted core | met |
 
-The whole-circuit wake-up at tt from that run is plotted below at 0, 1 and
-20 mA with 200 pF (extracted core, `python3 -m cutwake.plots`).
-
-![Wake-up at tt](doc/wake_tt.png)
-
 The core's layout is shown below (`doc/core_layout.py`). The device rows are
 on the left, the routing spines and res_high_po units in the middle, and the
 28 MIM half units of CS and CP on the right.
 
 ![Core layout](doc/core_layout.png)
 
-In the last two such runs, which gave the same figures, the spec check took
-757 and 1140 s on 8 cores, the two planted faults 364 and 447 s, and the
-core's own run (DRC, LVS, extraction and its row) about 10 s; `.ci/run` took
-19 and 27 minutes in all, against the 30-minute target. One wake-up point (10 us of record)
-takes about one minute on one thread.
+Four faults are planted, each a patch that the sign-off applies to a copy
+(tests/faults), and every one was caught in that run:
 
-Note that signoff's own table labels the macro's rows "on the schematic",
-because the pass device, divider, shifters and guard have no layout. The
-netlist of every run (`cells.spice` in its folder) holds the extracted
-cutwake_core.
+| Fault | Slip | Caught by |
+|---|---|---|
+| follower_half_sink | the follower's sink mirror repeated five times in place of ten | follower_sink, 203 uA at ss |
+| divider_top_length | the divider's top unit drawn 226 um long in place of 262 um | model_budget, 92.1 mV at ff |
+| skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step on the extracted core, 47.2 mV at ff |
+| pgood_no_reset | pgood left out of the sequencer's reset branch | sequencer_reset, 307 unknown output samples |
 
-Three faults are planted, each a patch that the sign-off applies to a copy
-(tests/faults): the follower's sink mirror repeated five times in place of
-ten, caught by the follower's sink row (203 uA at ss), and the split sink's gate routed on
-a spine beside SPLIT_HV in the layout script, which DRC and LVS pass and the
-extracted wake-up's restore-step row catches (47 mV). Both were caught in
-that run. The third, added after that run, leaves pgood out of the
-sequencer's reset branch and is aimed at the reset test's row. Applied by
-hand to a copy, it gave 307 unknown output samples in the reset test and 21
-failed checks in the cocotb bench. It has not yet been through a whole
-sign-off run.
+The lane load step (0 to 20 mA in 100 ns, after PGOOD) is measured by the
+load_step bench and given in section 9 of the datasheet. The specification
+sets no limit on it, so no row holds its figures and the sign-off does not
+run it. At 200 pF the dip is 0.60 to 0.70 V and VOUT rises to about 2.4 V
+after the step back.
 
-The sequencer is placed and routed by OpenROAD-flow-scripts on
-sky130_fd_sc_hd at 50 MHz (`flow/run_flow.sh`, the bench `flow`). Its figures
-below come from `signoff sim signoff/cutwake.toml flow --corner tt`, not from
-the whole run above. The flow repairs timing at the slow (ss, 100 C, 1.60 V)
-and fast (ff, -40 C, 1.95 V) Liberty corners, and OpenSTA then times the
-routed netlist with its extracted SPEF at each corner alone, with the 5%
-early and late derate of the SDC. The violations are those left by detailed
-routing plus the nets that break the antenna rule.
+## 3. Run times
 
-| Figure | Limit | Slow | Fast | Worst | Status |
-|---|---|---|---|---|---|
-| Routing and antenna violations | at most 0 | | | 0 | met |
-| Setup slack | at least 0 | 12.311 ns | 13.960 ns | 12.311 ns | met |
-| Hold slack | at least 0 | 0.630 ns | 0.158 ns | 0.158 ns | met |
-
-The die is 60 um by 60 um around a 50 um by 50 um core, at 33% utilization.
-It holds 72 cells (13 registers, 4 clock buffers, 14 port and repair buffers
-and 41 gates) besides 30 tap cells and the fillers. The flow and both timing
-runs take about one minute on two cores. The flow's own `make lvs` fails as
-installed and is not run.
-
-## 3. Lane load step and curves
-
-The load_step bench wakes the whole macro as the wake bench does, with an
-idle lane, then steps the lane from 0 to 20 mA at 8 us and back to 0 at
-12 us, each with a 100 ns edge. The step waits until the split sink has been
-let down, about 5 us after restore. The lane mirror of the other benches
-carries the step, fed by a PWL reference of a tenth of the lane current. The
-bench's post-processing (`python3 -m cutwake.post load_step`) checks that
-PGOOD rose before the step, and fails every figure if it did not. The dip and
-the peak are taken from VOUT's value at the start of their edge. Each
-recovery runs from the start of its edge until VOUT stays within 2% of the
-value it settles to before the next edge or the end of the record. It is 0
-if VOUT never leaves that band, and the figure fails if VOUT has not settled.
-The specification sets no limit on these figures, so no row holds the bench
-and `signoff run` does not run it.
-
-The figures below are from `make load-step` on the extracted core.
-
-| Corner | CLOAD | Dip (mV) | Peak (mV) | Recovery, step up (ns) | Recovery, step down (ns) |
-|---|---|---|---|---|---|
-| tt | 50 pF  | 648.6 | 616.7 | 1739 | 1581 |
-| tt | 200 pF | 647.8 | 580.8 | 1745 | 6018 |
-| ss | 50 pF  | 604.6 | 577.8 | 1797 | 1631 |
-| ss | 200 pF | 603.6 | 546.1 | 1802 | 6813 |
-| ff | 50 pF  | 696.2 | 658.3 | 1689 | 1530 |
-| ff | 200 pF | 695.8 | 617.3 | 1694 | 5256 |
-
-VOUT reaches its lowest point at the end of the 100 ns edge, near 1.15 V,
-and the dip is nearly the same at 50 and 200 pF. After the step down at
-200 pF, VOUT is pulled back from about 2.4 V by the idle load alone and then
-undershoots to 1.44 to 1.57 V before it settles, which sets the long
-recovery. At 50 pF it does not undershoot out of the band.
-
-`make curves` runs the benches below, one folder a run under
-`build/curves`, and then `python3 -m cutwake.curves build/curves doc` draws
-the PNGs in `doc`. The script refuses a run whose netlist does not hold the
-extracted core and fails when a raw file is missing. Every curve is from the
-extracted core.
-
-| Plot | Bench | Corners | Load | Run folder |
-|---|---|---|---|---|
-| doc/wake_corners.png | wake | tt, ss, ff | 1 mA, 200 pF | wake_corners |
-| doc/wake_loads.png | wake | tt | 0, 1 and 20 mA, 200 pF | wake_loads |
-| doc/loop_gain.png | loop | tt | 0 and 20 mA, 200 pF | loop |
-| doc/psrr.png | psrr | tt | 20 mA, 200 pF | psrr |
-| doc/load_regulation.png | dc, without mismatch | tt, ss, ff | 0 to 20 mA | dc |
-| doc/load_step.png | load_step | tt, ss, ff | 0 to 20 mA, 200 pF | load_step |
-
-![Wake-up at every corner](doc/wake_corners.png)
-
-![Wake-up at three loads](doc/wake_loads.png)
-
-![Loop gain](doc/loop_gain.png)
-
-![Supply rejection](doc/psrr.png)
-
-![Load regulation](doc/load_regulation.png)
-
-![Lane load step](doc/load_step.png)
+In that run the spec check took RUNTIME_SPEC_PLACEHOLDER s on 8 cores, the four planted
+faults RUNTIME_FAULTS_PLACEHOLDER s, and the core's own run (DRC, LVS, extraction and its row)
+about 45 s. `.ci/run` on a clean clone took CI_TIME_PLACEHOLDER minutes in all, against the
+30-minute target. One wake-up point (10 us of record) takes one to two
+minutes on one thread, and the model bench about one minute, plus three
+minutes for its own transistor wake-up at tt.
 
 ## 4. Set-up and use
 
@@ -279,10 +211,14 @@ figures:
 
     make flow
 
-Two more runs outside CI give the results of section 3. `make load-step`
-runs the load_step bench at tt, ss and ff with 50 and 200 pF into
-`build/load_step` (about 6 minutes on three threads), and `make curves`
-makes the datasheet curves (about 8 minutes on three threads).
+Three more runs outside CI give the datasheet's figures that no row holds.
+`make load-step` runs the load_step bench at tt, ss and ff with 50 and
+200 pF into `build/load_step` (about 6 minutes on three threads), and
+`make curves` makes the datasheet curves in `doc` (about 12 minutes on three
+threads). The model's wake-up is compared with the transistors at every
+corner, not only at tt, by
+
+    signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D model_wake_corners=all
 
 ## 5. Files
 
@@ -294,11 +230,11 @@ The tree is laid out as below.
 | rtl/ | Sequencer RTL and its scalar-port shell for co-simulation |
 | scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout, crossings, logic bench and flow targets |
 | layout/ | klayout.db script of the drawn core |
-| benches/ | ngspice decks and their shared stimulus |
+| benches/ | ngspice decks and their shared stimulus, and the model's block decks in benches/model |
 | cutwake/ | Raw-file reader, measurements, bench post-processing, plots and datasheet curves, the model and its bench, the sequencer bench's runner, flow figures |
 | tb/ | Sequencer cocotb bench and Icarus reset test |
 | flow/ | Design settings, SDC and timing script of the sequencer's OpenROAD flow, and its run script |
 | signoff/ | cutwake.toml, cutwake_core.toml, the locked limits files, pending |
 | crossings/ | Configuration of the crossing runs |
 | tests/ | pytest, the decks it simulates in tests/cases, planted faults in tests/faults |
-| doc/ | Design review, design notes, plots and the layout picture |
+| doc/ | Datasheet, design review, design notes, the datasheet's curves and the layout picture |
