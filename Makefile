@@ -54,7 +54,7 @@ pytest: venv
 # The core run goes ahead when the first run fails, and either failure is kept.
 signoff: venv seq layout
 	@echo "Pending items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "  none"
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	signoff run signoff/cutwake_core.toml || status=$$?; exit $$status
 

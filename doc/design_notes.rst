@@ -522,7 +522,9 @@ its bench (``cutwake/model_bench.py``, the sign-off bench ``model``) makes at
 each corner through the corner's header and netlist, so every figure below
 is from the extracted core with the pass device, divider and shifters as
 schematics. The figures are from
-``signoff sim signoff/cutwake.toml model --corner tt,ss,ff``.
+``signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D model_wake_corners=all``,
+which runs the transistor wake-up at every corner. The sign-off runs it at
+tt alone, where the locked row compares it.
 
 .. list-table::
    :header-rows: 1
