@@ -331,6 +331,12 @@ The project holds its own rows in the same run, listed below.
      - ff, 0 mA, 50 pF
      - extracted core
      - met
+   * - Output step at restore, its largest point
+     - at most 25 mV
+     - 13.7 mV
+     - ff, 0 mA, 50 pF
+     - extracted core
+     - met
    * - Lowest VOUT from EN to PGOOD
      - at least -0.1 V
      - -0.019 V
@@ -701,8 +707,9 @@ the budget, which adds its terms linearly, is conservative by about 3 mV.
 
 The output noise is estimated from ngspice's .noise of the awake regulator
 at 1 mA and 200 pF, with quiet reference, bias and load, and integrated from
-10 Hz to 1 MHz. The regulator is not clocked once awake, so no periodic
-noise analysis is needed. Every device's integrated contribution was checked
+10 Hz to 1 MHz. It is an estimate from .noise at the operating point.
+No analog node is switched once the macro is awake, and coupling from the
+sequencer's clock is not included. Every device's integrated contribution was checked
 against the total, and the divider's res_high_po units make their thermal
 noise. The density at tt is plotted below (``make curves``, model bench,
 extracted core).

@@ -111,6 +111,7 @@ The project adds rows of its own, judged in the same run.
 | Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 1.320 us | ss, 20 mA, 200 pF | extracted core | met |
 | Overshoot at 0 and 20 mA | at most 90 mV | 57.9 mV | ff, 0 mA, 200 pF | extracted core | met |
 | Output step at restore, 0, 1 and 20 mA | at most 25 mV | 13.7 mV | ff, 0 mA, 50 pF | extracted core | met |
+| Output step at restore, its largest point (layout fault row) | at most 25 mV | 13.7 mV | ff, 0 mA, 50 pF | extracted core | met |
 | Lowest VOUT from EN to PGOOD | at least -0.1 V | -0.019 V | tt, 0 mA, 50 pF | extracted core | met |
 | PGOOD after EN, HOLD 69 | at most 1.5 us | 1.448 us | ss, 50 pF | extracted core | met |
 | VOUT from PGOOD on, HOLD 68 | within 2% | 1.05% | ff, 0 mA, 200 pF | extracted core | met |
@@ -150,7 +151,7 @@ Four faults are planted, each a patch that the sign-off applies to a copy
 |---|---|---|
 | follower_half_sink | the follower's sink mirror repeated five times in place of ten | follower_sink, 203 uA at ss |
 | divider_top_length | the divider's top unit drawn 226 um long in place of 262 um | model_budget, 92.1 mV at ff |
-| skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step on the extracted core, 47.2 mV at ff |
+| skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step_idle on the extracted core (ff, 0 mA, 50 pF) |
 | pgood_no_reset | pgood left out of the sequencer's reset branch | sequencer_reset, 307 unknown output samples |
 
 The lane load step (0 to 20 mA in 100 ns, after PGOOD) is measured by the
@@ -186,7 +187,7 @@ core, which prints its figures and writes `build/plots/wake_tt.png`:
 
     make wake
 
-The second runs the tests: pytest on the measurement code, then the whole
+The second runs the tests: pytest on the project's Python code, then the whole
 sign-off of the macro (`signoff run signoff/cutwake.toml`) and of the drawn
 core (`signoff run signoff/cutwake_core.toml`), after printing the pending
 list:
