@@ -174,8 +174,9 @@ wake-up figure includes the bias start.
 =============================
 
 The figures below come from the last whole sign-off run, ``signoff run
-signoff/cutwake.toml`` and ``signoff run signoff/cutwake_core.toml`` on this
-revision (SIGNOFF_RUN_PLACEHOLDER). The macro benches simulate the extracted
+--release signoff/cutwake.toml`` and ``signoff run --release
+signoff/cutwake_core.toml`` on this revision's circuits, which both ended in
+SIGNOFF PASS with nothing open. The macro benches simulate the extracted
 core (bias, amplifier, Miller network and follower, drawn by
 ``layout/cutwake_core.py`` and extracted by Magic) with the pass device,
 divider, level shifters and guard from their schematics, and the

@@ -262,13 +262,18 @@ the 2% band near the overshoot's peak and the model a little before it.
 ============
 
 The sequencer runs in co-simulation, so one wake point (10 us of record)
-takes about one minute on one thread, against about four minutes with the
-netlist as kit transistors. In the last two runs of ``.ci/run`` on a clean
-clone (extracted core) the spec check took 757 and 1140 s on 8 cores, the
-two planted faults 364 and 447 s and the core's own run about 10 s, 19 and
-27 minutes in all, against the 30-minute target. The longest single wake
-point took 182 s in the slower run. The wake bench is the longest bench, with
-36 points.
+takes one to two minutes on one thread, against about four minutes with the
+netlist as kit transistors. The wake bench is the longest bench, with 36
+points, and the model bench takes about one minute a corner, plus three
+minutes for its transistor wake-up at tt.
+
+With four planted faults, the sign-off ran them side by side on two cores
+each, and the layout fault's 18 wake points (its row restore_step at every
+corner and load) took 12.8 minutes of a 29.5-minute sign-off (spec check
+995 s, faults 772 s). The fault is now judged by the row restore_step_idle,
+the one point where the restore step is largest (ff, 0 mA, 50 pF), and
+reruns a single wake point. In the release run that
+followed, the spec check took 1231 s and the faults 133 s on 8 cores.
 
 The dc and split benches note that some operating points converged only by
 ngspice's transient fallback, at 0 mA, where the lane load's reference

@@ -61,8 +61,14 @@ pin allows, and every wake-up figure below includes that start.
 
 ## 2. Results
 
-Every figure below comes from one whole sign-off run of this revision,
-RELEASE_RUN_PLACEHOLDER. Each figure is the worst over the corners tt (VIN 3.3 V, 27 C),
+Every figure below comes from one whole sign-off run of this revision with
+the release bars, `signoff run --release signoff/cutwake.toml` and
+`signoff run --release signoff/cutwake_core.toml` on commit ffaf9d0, whose
+circuits, benches and configuration are those of this revision (the commits
+after it change documents only). Both ended in SIGNOFF PASS, with nothing
+open in `signoff/pending`. Every row of the specification and of the project
+is met at every corner, and the stretch row, which gates nothing, is missed
+at ss. Each figure is the worst over the corners tt (VIN 3.3 V, 27 C),
 ss (3.0 V, -20 C) and ff (3.6 V, 85 C) and the row's loads, and the accuracy
 rows are the mean and 3 sigma of 30 fixed-seed mismatch samples. The
 datasheet (`doc/datasheet.rst`) gives the same figures with its curves.
@@ -162,9 +168,10 @@ after the step back.
 
 ## 3. Run times
 
-In that run the spec check took RUNTIME_SPEC_PLACEHOLDER s on 8 cores, the four planted
-faults RUNTIME_FAULTS_PLACEHOLDER s, and the core's own run (DRC, LVS, extraction and its row)
-about 45 s. `.ci/run` on a clean clone took CI_TIME_PLACEHOLDER minutes in all, against the
+In that run the spec check took 1231 s on 8 cores, the four planted faults
+133 s, and the core's own run (DRC, LVS, extraction and its row) 6 s. An
+earlier whole run of the same benches took 995 s for the spec check, so its
+time moves by about a quarter with the order in which the points are placed. `.ci/run` on a clean clone took CI_TIME_PLACEHOLDER minutes in all, against the
 30-minute target. One wake-up point (10 us of record) takes one to two
 minutes on one thread, and the model bench about one minute, plus three
 minutes for its own transistor wake-up at tt.
