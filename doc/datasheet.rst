@@ -274,14 +274,14 @@ The specification's rows are listed below.
    * - Sequencer bench, failed checks
      - at most 0
      - 0 of 28,254
-     - RTL
-     - Icarus
+     - every test
+     - RTL, Icarus
      - met
    * - Sequencer reset test, unknown outputs
      - at most 0
      - 0
-     - RTL
-     - Icarus
+     - every sample
+     - RTL, Icarus
      - met
    * - Sequencer routing and antenna violations
      - at most 0

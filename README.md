@@ -104,8 +104,8 @@ The rows of the specification are listed below.
 | Quiescent current enabled, no lane, tt | at most 80 uA | 67.2 uA | tt | extracted core | met |
 | Quiescent current powered down, ff, 85 C | at most 2 uA | 0.090 uA | ff | extracted core | met |
 | Model wake-up against transistors, tt, 200 pF | at most 15% | 4.0% | tt, 1 mA | model and extracted core | met |
-| Sequencer bench, failed checks | at most 0 | 0 of 28,254 | RTL | Icarus | met |
-| Sequencer reset test, unknown outputs | at most 0 | 0 | RTL | Icarus | met |
+| Sequencer bench, failed checks | at most 0 | 0 of 28,254 | every test | RTL, Icarus | met |
+| Sequencer reset test, unknown outputs | at most 0 | 0 | every sample | RTL, Icarus | met |
 | Sequencer routing and antenna violations | at most 0 | 0 | slow and fast | routed | met |
 | Sequencer setup slack, 5% derate | at least 0 ns | 12.311 ns | slow | routed | met |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.158 ns | fast | routed | met |
@@ -171,10 +171,12 @@ after the step back.
 In that run the spec check took 1231 s on 8 cores, the four planted faults
 133 s, and the core's own run (DRC, LVS, extraction and its row) 6 s. An
 earlier whole run of the same benches took 995 s for the spec check, so its
-time moves by about a quarter with the order in which the points are placed. `.ci/run` on a clean clone took CI_TIME_PLACEHOLDER minutes in all, against the
-30-minute target. One wake-up point (10 us of record) takes one to two
-minutes on one thread, and the model bench about one minute, plus three
-minutes for its own transistor wake-up at tt.
+time moves by about a quarter with the order in which the points are placed.
+`.ci/run` on a clean clone of 9fec929, with an empty HOME, exited 0 in 18.5
+minutes in all against the 30-minute target (spec check 943 s, faults 136 s,
+both configurations SIGNOFF PASS). One wake-up point (10 us of record) takes
+one to two minutes on one thread, and the model bench about one minute a
+corner, plus three minutes for its own transistor wake-up at tt.
 
 ## 4. Set-up and use
 
