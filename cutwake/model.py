@@ -9,6 +9,8 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import RegularGridInterpolator
 
+from . import measure
+
 BOLTZMANN = 1.380649e-23
 SETTLE_BAND = 0.02
 
@@ -136,17 +138,6 @@ class SplitLoop:
         return self.tail / self.cs
 
 
-def settle_time(time, vout, final, band=SETTLE_BAND):
-    """Time after which VOUT stays within band of final."""
-    outside = np.nonzero(np.abs(vout - final) > band * final)[0]
-    if outside.size == 0:
-        return float(time[0])
-    last = outside[-1]
-    if last + 1 >= time.size:
-        raise ModelError("VOUT does not settle within the modelled time")
-    return float(time[last + 1])
-
-
 @dataclass
 class Wake:
     dead: float
@@ -174,7 +165,10 @@ def wake(loop, gate_start, vout_start, span):
     final = float(vout[-1])
     if abs(vout[-1] - vout[time >= 0.9 * span][0]) > 1e-3:
         raise ModelError("VOUT is still moving at the end of the modelled time")
-    settled = settle_time(time, vout, final)
+    try:
+        settled = measure.settling_time(time, vout, 0.0, final, SETTLE_BAND)
+    except measure.MeasureError as error:
+        raise ModelError(f"VOUT does not settle within the modelled time: {error}") from None
     risen = time[np.argmax(vout > vout_start + SETTLE_BAND * final)]
     linear = final - loop.tail / (loop.gm * loop.beta)
     slewed = time[np.argmax(vout > linear)]

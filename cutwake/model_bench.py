@@ -75,7 +75,10 @@ def core_structure(netlist_text):
         model_name = nets[-1] if nets else ""
         if model_name.startswith("sky130_fd_pr__cap_mim"):
             pair = set(nets[:2])
-            structure["mim"] = (_size(values, "w"), _size(values, "l"))
+            size = (_size(values, "w"), _size(values, "l"))
+            if structure["mim"] not in (None, size):
+                raise model.ModelError("the MIM units of CS and CP are not all of one size")
+            structure["mim"] = size
             if pair == {"y", "vout"}:
                 structure["cs_units"] += 1
             elif pair == {"a", "vout"}:
@@ -89,7 +92,7 @@ def core_structure(netlist_text):
                 and nets[0] in ("xota_diode", "gate"):
             structure["mirror"][nets[0]].append(_size(values, "w") * _size(values, "l"))
         elif name.startswith("c") and len(nets) >= 2:
-            capacitance = float(fields_value(nets[2])) if len(nets) > 2 else 0.0
+            capacitance = fields_value(nets[2]) if len(nets) > 2 else 0.0
             if "y" in nets[:2]:
                 structure["c_y"] += capacitance
             if "gate" in nets[:2]:
@@ -334,7 +337,7 @@ def run(arguments):
 
     # Output noise
     log = runs.deck("noise", iload=WAKE_LOAD)
-    noise_check(log, runs.folder / "noise")
+    noise_check(log)
     spectrum = runs.table("noise", "noise_spectrum.txt")
     total = model.integrated_noise(spectrum[:, 0], spectrum[:, 1], *NOISE_BAND)
     say("model_noise_uv", total * 1e6)
@@ -386,15 +389,16 @@ def run(arguments):
     say("wake_error_pct", 100 * abs(wake_time - transistor) / transistor)
 
 
-def noise_check(log, folder):
+def noise_check(log):
     """The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
-    integrates to an undefined contribution and lowers the total. Every
-    contribution must be defined and the squares must add up to the total;
-    devices with no current integrate to an undefined zero and are left out
-    only if the squares still add up. KLU breaks .noise."""
+    integrates to an undefined contribution and lowers the total. A device
+    with no current integrates to an undefined zero, which is harmless. The
+    two are told apart by the squares of the defined contributions, which
+    must add up to the total (printed as model_noise_balance). The divider's
+    res_high_po units must make noise, and KLU breaks .noise."""
     if "SPARSE" not in log or re.search(r"\bKLU\b", log):
         raise model.ModelError("the noise run did not use the SPARSE solver")
-    total, squares = None, 0.0
+    total, squares, divider = None, 0.0, 0.0
     for name, value in re.findall(r"^onoise_total(\S*) = (\S+)", log, re.M):
         if name == "":
             total = float(value)
@@ -406,13 +410,13 @@ def noise_check(log, folder):
                 if number < 0:
                     raise model.ModelError(f"negative noise from {name}")
                 squares += number ** 2
+                if last == "rbody" and ".xdiv." in name:
+                    divider += number
     if total is None or not math.isfinite(total) or total <= 0:
         raise model.ModelError("the noise run gave no total")
-    if not any(name.endswith("rbody") and "xdiv" in name
-               for name, _ in re.findall(r"^onoise_total(\S*) = (\S+)", log, re.M)):
+    if divider <= 0:
         raise model.ModelError("the divider's res_high_po units give no noise")
-    share = math.sqrt(squares) / total
-    say("model_noise_balance", share)
+    say("model_noise_balance", math.sqrt(squares) / total)
 
 
 def transistor_wake(runs, vccd):

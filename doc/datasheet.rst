@@ -498,7 +498,7 @@ given below. The locked row holds the typical corner to 15%.
      - ff
    * - Wake-up, model (us)
      - 0.994
-     - 1.074
+     - 1.073
      - 0.916
    * - Wake-up, extracted core (us)
      - 1.035
@@ -506,7 +506,7 @@ given below. The locked row holds the typical corner to 15%.
      - 0.975
    * - Error (%)
      - 4.0
-     - 2.0
+     - 2.1
      - 6.0
    * - Slew rate ITAIL / CS, model (V/us)
      - 2.98

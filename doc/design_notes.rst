@@ -559,7 +559,7 @@ tt alone, where the locked row compares it.
      - 3.45
    * - Wake-up, us (model)
      - 0.994
-     - 1.074
+     - 1.073
      - 0.916
    * - Wake-up, us (extracted core)
      - 1.035
@@ -567,7 +567,7 @@ tt alone, where the locked row compares it.
      - 0.975
    * - Wake-up error, % (model against extracted core)
      - 4.0
-     - 2.0
+     - 2.1
      - 6.0
    * - Error budget, mV (model)
      - 10.4

@@ -88,7 +88,7 @@ def test_noise_check_balances_and_skips_zero_devices(capsys):
                (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6),
                (".m.xdut.xcore.x2.msky130_fd_pr__nfet_g5v0d10v5", "-nan"),
                (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5.id", 4e-6)]
-    model_bench.noise_check(_noise_log(entries), None)
+    model_bench.noise_check(_noise_log(entries))
     assert "model_noise_balance = 1" in capsys.readouterr().out
 
 
@@ -97,7 +97,7 @@ def test_noise_check_shows_a_hidden_negative_device(capsys):
     entries = [("", 4e-6), ("_r.xdut.xdiv.xrtop.rbody", 3e-6),
                (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6),
                (".m.xdut.xcore.x2.msky130_fd_pr__nfet_g5v0d10v5", "-nan")]
-    model_bench.noise_check(_noise_log(entries), None)
+    model_bench.noise_check(_noise_log(entries))
     assert "model_noise_balance = 1.25" in capsys.readouterr().out
 
 
@@ -105,13 +105,16 @@ def test_noise_check_refuses_klu_negative_and_silent_divider():
     good = [("", 5e-6), ("_r.xdut.xdiv.xrtop.rbody", 3e-6),
             (".m.xdut.xcore.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6)]
     with pytest.raises(model.ModelError):
-        model_bench.noise_check(_noise_log(good, solver="KLU"), None)
+        model_bench.noise_check(_noise_log(good, solver="KLU"))
     with pytest.raises(model.ModelError):
-        model_bench.noise_check(_noise_log(good + [(".m.xdut.x3.msky130_fd_pr__pfet_g5v0d10v5", -1e-7)]), None)
+        model_bench.noise_check(_noise_log(good + [(".m.xdut.x3.msky130_fd_pr__pfet_g5v0d10v5", -1e-7)]))
     with pytest.raises(model.ModelError):
-        model_bench.noise_check(_noise_log([("", 4e-6), (".m.xdut.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6)]), None)
+        model_bench.noise_check(_noise_log([("", 4e-6), (".m.xdut.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6)]))
     with pytest.raises(model.ModelError):
-        model_bench.noise_check(_noise_log([("_r.xdut.xdiv.xrtop.rbody", 3e-6)]), None)
+        model_bench.noise_check(_noise_log([("_r.xdut.xdiv.xrtop.rbody", 3e-6)]))
+    with pytest.raises(model.ModelError):
+        model_bench.noise_check(_noise_log([("", 4e-6), ("_r.xdut.xdiv.xrtop.rbody", "-nan"),
+                                            (".m.xdut.x1.msky130_fd_pr__nfet_g5v0d10v5", 4e-6)]))
 
 
 # ---------------------------------------------------------------------------
@@ -125,12 +128,10 @@ def test_release_time_counts_edges_after_en():
     assert model.release_time(206e-9, 5.5e-9, 20e-9, 3, 15) == pytest.approx(359.5e-9)
 
 
-def test_settle_time_takes_the_last_exit_from_the_band():
-    time = np.arange(10.0)
-    wave = np.array([0, 0.5, 0.9, 1.05, 0.97, 1.03, 1.01, 1.0, 1.0, 1.0])
-    assert model.settle_time(time, wave, 1.0, 0.02) == 6.0
+def test_wake_refuses_a_loop_that_never_settles():
+    loop = _linear_loop(20e-6, 6e-12)
     with pytest.raises(model.ModelError):
-        model.settle_time(time, np.linspace(0, 0.9, 10), 1.0, 0.02)
+        model.wake(loop, 2.3, 0.0, 0.3e-6)
 
 
 def _linear_loop(tail, cs):
@@ -168,6 +169,13 @@ def test_core_structure_of_a_small_netlist():
     assert core["rz"] == (2.0, 14.5)
     assert core["pair"]["fb"] == [50.0, 50.0] and core["mirror"]["xota_diode"] == [90.0, 90.0]
     assert core["c_y"] == pytest.approx(3e-15) and core["c_gate"] == pytest.approx(5e-15)
+
+
+def test_core_structure_refuses_mim_units_of_two_sizes():
+    text = (CASES / "model_core.spice").read_text().replace(
+        "X13 a VOUT sky130_fd_pr__cap_mim_m3_1 l=17.5 w=35", "X13 a VOUT sky130_fd_pr__cap_mim_m3_1 l=35 w=35")
+    with pytest.raises(model.ModelError):
+        model_bench.core_structure(text)
 
 
 def test_core_structure_refuses_a_core_without_cs():
