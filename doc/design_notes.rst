@@ -272,8 +272,9 @@ each, and the layout fault's 18 wake points (its row restore_step at every
 corner and load) took 12.8 minutes of a 29.5-minute sign-off (spec check
 995 s, faults 772 s). The fault is now judged by the row restore_step_idle,
 the one point where the restore step is largest (ff, 0 mA, 50 pF), and
-reruns a single wake point. In the release run that
-followed, the spec check took 1231 s and the faults 133 s on 8 cores, and
+reruns a single wake point. In the release runs that
+followed, the spec check took 1231 s and then 1086 s, and the faults 133 s
+and then 161 s on 8 cores, and
 ``.ci/run`` on a clean clone took 18.5 minutes in all (spec check 943 s,
 faults 136 s).
 

@@ -68,8 +68,11 @@ the project root; ``sim wake ss`` stands for
      - The model omits synchronisation, bias start and restore recovery,
        and reads 17 to 26% low against the transistors.
      - Blocks model_wake_error
-     - The model adds each term from block benches.
-     - row model_wake_error (model not built yet, listed in pending)
+     - The model adds synchronisation, bias start, dead time, slew,
+       settling and restore recovery, each from block benches at the same
+       corner.
+     - bench ``model``, row model_wake_error: 4.0% at tt, 1 mA, 200 pF,
+       model against the extracted core, in the release run on d685738
    * - R8
      - Idle lane (0 mA): the gate sits above VPRE_C and restore overshoots
        by 0.10 to 0.18 V. At 20 mA VOUT dips by about 0.5 V.
@@ -142,9 +145,12 @@ bench exists.
      - rows pgood_time and pgood_error
    * - S5
      - A 0 to 20 mA lane step after PGOOD drops VOUT by about 0.8 V.
-     - Open. The step and its allowed dip are not specified, and no bench
-       exists yet (listed in signoff/pending).
-     - not built yet
+     - No fix: the specification sets no limit for the step, so no row
+       holds it. The bench measures it, and the datasheet gives the dip
+       (0.60 to 0.70 V at 200 pF) and the peak after the step back (about
+       2.4 V) as open items.
+     - ``make load-step`` (bench load_step at tt, ss and ff, 50 and
+       200 pF, extracted core; outside CI)
 
 3. Findings on the follower revision
 ====================================

@@ -63,7 +63,7 @@ pin allows, and every wake-up figure below includes that start.
 
 Every figure below comes from one whole sign-off run of this revision with
 the release bars, `signoff run --release signoff/cutwake.toml` and
-`signoff run --release signoff/cutwake_core.toml` on commit ffaf9d0, whose
+`signoff run --release signoff/cutwake_core.toml` on commit d685738, whose
 circuits, benches and configuration are those of this revision (the commits
 after it change documents only). Both ended in SIGNOFF PASS, with nothing
 open in `signoff/pending`. Every row of the specification and of the project
@@ -168,10 +168,11 @@ after the step back.
 
 ## 3. Run times
 
-In that run the spec check took 1231 s on 8 cores, the four planted faults
-133 s, and the core's own run (DRC, LVS, extraction and its row) 6 s. An
-earlier whole run of the same benches took 995 s for the spec check, so its
-time moves by about a quarter with the order in which the points are placed.
+In that run the spec check took 1086 s on 8 cores, the four planted faults
+161 s, and the core's own run (DRC, LVS, extraction and its row) 6 s.
+Earlier whole runs of the same benches took 995 s and 1231 s for the spec
+check, so its time moves by about a quarter with the order in which the
+points are placed.
 `.ci/run` on a clean clone of 9fec929, with an empty HOME, exited 0 in 18.5
 minutes in all against the 30-minute target (spec check 943 s, faults 136 s,
 both configurations SIGNOFF PASS). One wake-up point (10 us of record) takes
