@@ -275,8 +275,8 @@ the one point where the restore step is largest (ff, 0 mA, 50 pF), and
 reruns a single wake point. In the release runs that
 followed, the spec check took 1231 s and then 1086 s, and the faults 133 s
 and then 161 s on 8 cores, and
-``.ci/run`` on a clean clone took 18.5 minutes in all (spec check 943 s,
-faults 136 s).
+``.ci/run`` on clean clones took 18.5 minutes and then 22.0 minutes in all
+(spec check 943 s and 1112 s, faults 136 s and 171 s).
 
 The dc and split benches note that some operating points converged only by
 ngspice's transient fallback, at 0 mA, where the lane load's reference
