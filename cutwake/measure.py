@@ -4,6 +4,9 @@
 
 import numpy as np
 
+# The specification's settling band: a fraction of the final value
+SETTLE_BAND = 0.02
+
 
 class MeasureError(ValueError):
     pass

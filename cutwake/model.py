@@ -12,7 +12,6 @@ from scipy.interpolate import RegularGridInterpolator
 from . import measure
 
 BOLTZMANN = 1.380649e-23
-SETTLE_BAND = 0.02
 
 
 class ModelError(Exception):
@@ -166,10 +165,10 @@ def wake(loop, gate_start, vout_start, span):
     if abs(vout[-1] - vout[time >= 0.9 * span][0]) > 1e-3:
         raise ModelError("VOUT is still moving at the end of the modelled time")
     try:
-        settled = measure.settling_time(time, vout, 0.0, final, SETTLE_BAND)
+        settled = measure.settling_time(time, vout, 0.0, final, measure.SETTLE_BAND)
     except measure.MeasureError as error:
         raise ModelError(f"VOUT does not settle within the modelled time: {error}") from None
-    risen = time[np.argmax(vout > vout_start + SETTLE_BAND * final)]
+    risen = time[np.argmax(vout > vout_start + measure.SETTLE_BAND * final)]
     linear = final - loop.tail / (loop.gm * loop.beta)
     slewed = time[np.argmax(vout > linear)]
     if not 0 < risen <= slewed <= settled:

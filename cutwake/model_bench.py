@@ -427,7 +427,7 @@ def transistor_wake(runs, vccd):
     time, vout = plot["time"], plot["v(vout)"]
     start = measure.crossing(time, plot["v(en)"], vccd / 2, "rise")
     final = measure.final_value(time, vout, post.FINAL_WINDOW, post.FINAL_FLATNESS)
-    return measure.settling_time(time, vout, start, final, post.SETTLE_BAND)
+    return measure.settling_time(time, vout, start, final, measure.SETTLE_BAND)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ from pathlib import Path
 
 from . import measure, rawfile
 
-SETTLE_BAND = 0.02
 FINAL_WINDOW = 300e-9
 FINAL_FLATNESS = 0.003
 STEP_WINDOW = 300e-9
@@ -51,7 +50,7 @@ def wake(folder, vccd):
         return
     _say("vout_final", final)
     try:
-        _say("t_wake_us", 1e6 * measure.settling_time(time, vout, start, final, SETTLE_BAND))
+        _say("t_wake_us", 1e6 * measure.settling_time(time, vout, start, final, measure.SETTLE_BAND))
     except measure.MeasureError as error:
         _fail("t_wake_us", error)
     _say("overshoot_mv", 1e3 * measure.overshoot(time, vout, start, final))
@@ -104,7 +103,7 @@ def load_step(folder, vccd):
         _say(figure, 1e3 * measure.excursion(time, vout, begin, end, sense))
         # A recovery of 0 means VOUT never left the band after this edge.
         try:
-            _say(f"recovery_{edge}_ns", 1e9 * measure.recovery(time, vout, begin, end, SETTLE_BAND,
+            _say(f"recovery_{edge}_ns", 1e9 * measure.recovery(time, vout, begin, end, measure.SETTLE_BAND,
                                                                 FINAL_WINDOW, FINAL_FLATNESS))
         except measure.MeasureError as error:
             _fail(f"recovery_{edge}_ns", error)
