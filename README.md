@@ -65,7 +65,9 @@ Every figure below comes from one whole sign-off run of this revision with
 the release bars, `signoff run --release signoff/cutwake.toml` and
 `signoff run --release signoff/cutwake_core.toml` on commit d685738, whose
 circuits, benches and configuration are those of this revision (the commits
-after it change documents only). Both ended in SIGNOFF PASS, with nothing
+after it change documents, and one of them moves the 2% settling band into a
+single definition without changing its value; the clean-clone CI run below
+is on that commit). Both ended in SIGNOFF PASS, with nothing
 open in `signoff/pending`. Every row of the specification and of the project
 is met at every corner, and the stretch row, which gates nothing, is missed
 at ss. Each figure is the worst over the corners tt (VIN 3.3 V, 27 C),
