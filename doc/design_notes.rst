@@ -275,8 +275,8 @@ the one point where the restore step is largest (ff, 0 mA, 50 pF), and
 reruns a single wake point. In the release runs that
 followed, the spec check took 1231 s and then 1086 s, and the faults 133 s
 and then 161 s on 8 cores, and
-``.ci/run`` on clean clones took 18.5 minutes and then 22.0 minutes in all
-(spec check 943 s and 1112 s, faults 136 s and 171 s).
+``.ci/run`` on clean clones took 18.5, 22.0 and 20.0 minutes in all
+(spec check 943, 1112 and 1018 s, faults 136, 171 and 151 s).
 
 The dc and split benches note that some operating points converged only by
 ngspice's transient fallback, at 0 mA, where the lane load's reference

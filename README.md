@@ -175,10 +175,11 @@ In that run the spec check took 1086 s on 8 cores, the four planted faults
 Earlier whole runs of the same benches took 995 s and 1231 s for the spec
 check, so its time moves by about a quarter with the order in which the
 points are placed.
-`.ci/run` on a clean clone of bbc98a0, with an empty HOME, exited 0 in 22.0
+`.ci/run` on a clean clone of 5d1f954, with an empty HOME, exited 0 in 20.0
 minutes in all against the 30-minute target (pytest 93 passed, spec check
-1112 s, faults 171 s, both configurations SIGNOFF PASS); an earlier clean
-clone, of 9fec929, took 18.5 minutes. One wake-up point (10 us of record) takes
+1018 s, faults 151 s, both configurations SIGNOFF PASS), and its 40 figures
+equal those of the release run; earlier clean clones, of 9fec929 and
+bbc98a0, took 18.5 and 22.0 minutes. One wake-up point (10 us of record) takes
 one to two minutes on one thread, and the model bench about one minute a
 corner, plus three minutes for its own transistor wake-up at tt.
 
