@@ -36,11 +36,17 @@ $(VENV)/.done: requirements.txt
 # Main job: wake-up at the typical corner, figures and plot
 # ---------------------------------------------------------------------------
 
-# signoff sim exits non-zero while a row it prints is missed; the plot is
-# still written and that status is kept.
+# One wake-up at 1 mA and 200 pF in the mode BOOST selects; WAKE_POINT=
+# (empty) runs every point of the wake rows at tt instead. signoff sim exits
+# non-zero while a row it prints is missed; the plots are still written and
+# that status is kept.
+BOOST      ?= 0
+WAKE_POINT ?= --at iload=0.001 --at cload=200p --at hold=68 --at boost=$(BOOST)
+
 wake: venv seq layout
-	status=0; signoff sim $(CONFIG) wake --corner tt || status=$$?; \
-	python3 -m cutwake.plots wake build/signoff/cutwake.sim.wake/spec/wake build/plots --match "tt_*" && exit $$status
+	status=0; signoff sim $(CONFIG) wake --corner tt $(WAKE_POINT) -j $(if $(WAKE_POINT),1,8) \
+	  --out build/wake || status=$$?; \
+	python3 -m cutwake.plots wake build/wake/spec/wake build/plots && exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -26,11 +26,12 @@ rsplit  low  split_hv     1k
 rsplitn high split_hv_n   1k
 rpre    low  prebias_hv   1k
 rpren   high prebias_hv_n 1k
+rboost  low  boost_on     1k
 
 * core, pass device, divider and lane load
-xcore vref fb gate vout pd_hv pd_hv_n split_hv split_hv_n prebias_hv prebias_hv_n ibias vin 0 cutwake_core
+xcore vref fb gate vout pd_hv pd_hv_n split_hv split_hv_n prebias_hv prebias_hv_n boost_on wbias ibias vin 0 cutwake_core
 xpass gate vout pd_hv pd_hv_n prebias_hv vin 0 cutwake_pass
-xdiv  vout fb 0 cutwake_divider
+xdiv  vout fb tap 0 cutwake_divider
 iload_ref 0 load_ref {iload/10}
 xload vout load_ref 0 lane_load cload=200p
 

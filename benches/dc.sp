@@ -7,7 +7,7 @@ output against load, awake
 .include lane_load.spice
 .include analog_run.spice
 
-.param iload=0 cload=200p split_held=0
+.param iload=0 cload=200p split_held=0 boost_held=0
 
 vvin vin 0 {vdd}
 vfb fb fb_tap dc 0

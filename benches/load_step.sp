@@ -5,7 +5,7 @@ lane load step of the whole macro after power good
 .include ../cells/cutwake.spice
 .include lane_load.spice
 
-.param istep=20m cload=200p hold=68
+.param istep=20m cload=200p hold=68 boost=0
 .param ten=200n tedge=100n
 
 * Supplies
@@ -37,7 +37,11 @@ vh2 hold2 0 {vccd*(floor(hold/4)-2*floor(hold/8))}
 vh1 hold1 0 {vccd*(floor(hold/2)-2*floor(hold/4))}
 vh0 hold0 0 {vccd*(hold-2*floor(hold/2))}
 
-xdut vin vccd 0 vout vref ibias clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 pgood cutwake
+* BOOST pin, static: 0 runs the count sequence, 1 the boost mode
+vboost boost_src 0 {boost*vccd}
+rboost boost_src boost 100
+
+xdut vin vccd 0 vout vref ibias clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 boost pgood cutwake
 
 * Lane load, idle until the step. The step waits until the split sink has
 * been let down (about 5 us after restore), because VOUT sits above its final

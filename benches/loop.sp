@@ -8,7 +8,7 @@ loop gain by Tian's probe at FB
 .include analog_run.spice
 .include tian_probe.spice
 
-.param iload=0 cload=200p split_held=0
+.param iload=0 cload=200p split_held=0 boost_held=0
 
 vvin vin 0 {vdd}
 iload_ref 0 load_ref {iload/10}

@@ -7,7 +7,7 @@ supply rejection at 20 mA
 .include lane_load.spice
 .include analog_run.spice
 
-.param iload=20m cload=200p split_held=0
+.param iload=20m cload=200p split_held=0 boost_held=0
 
 vvin vin 0 dc {vdd} ac 1
 vfb fb fb_tap dc 0

@@ -26,13 +26,20 @@ RH2 hold2 vpwr 1k
 RH1 hold1 0    1k
 RH0 hold0 0    1k
 
-XSEQ clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 pd split prebias pgood vpwr 0 cutwake_seq
+* Count mode, window outputs low
+RBOOST   boost   0 1k
+RRELEASE release 0 1k
+RLOW     low     0 1k
+
+XSEQ clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 boost release low pd split prebias pgood boost_mode
++    vpwr 0 cutwake_seq
 
 * Shifter input load, estimate
 CPD      pd      0 10f
 CSPLIT   split   0 10f
 CPREBIAS prebias 0 10f
 CPGOOD   pgood   0 10f
+CBOOST   boost_mode 0 10f
 
 .tran 1n 2.2u
 .save v(en) v(pd) v(split) v(prebias) v(pgood) i(VVPWR)

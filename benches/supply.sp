@@ -26,8 +26,9 @@ rrst rst_src rst_n 100
 ven en_src 0 0
 ren en_src en 100
 vhold hold 0 0
+vboost boost 0 0
 
-xdut vin vccd 0 vout vref ibias clk rst_n en hold hold hold hold hold hold hold pgood cutwake
+xdut vin vccd 0 vout vref ibias clk rst_n en hold hold hold hold hold hold hold boost pgood cutwake
 iload_ref 0 load_ref 0
 xload vout load_ref 0 lane_load cload=50p
 

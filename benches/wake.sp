@@ -5,8 +5,12 @@ wake-up of the whole macro from an EN edge
 .include ../cells/cutwake.spice
 .include lane_load.spice
 
-.param iload=1m cload=200p hold=68
-.param ten=200n
+.param iload=1m cload=200p hold=68 boost=0 tstop=10u
+.csparam iq_from={tstop-1u}
+.csparam iq_to={tstop-0.1u}
+* EN rises 1 ns after a clock edge, so the first flop misses it by almost a
+* period and every timing row is judged at the worst phase.
+.param ten=206n
 
 * Supplies
 vvin  vin  0 {vdd}
@@ -17,7 +21,8 @@ vvref vref_src 0 1.2
 rvref vref_src vref 10k
 cvref vref 0 0.2p
 * The system's bias generator starts with EN
-iibias 0 ibias pwl(0 0 {ten} 0 {ten+20n} 5u)
+iibias 0 ibias_src pwl(0 0 {ten} 0 {ten+20n} 5u)
+vibias ibias_src ibias dc 0
 ribias ibias 0 20meg
 cibias ibias 0 0.2p
 
@@ -38,17 +43,31 @@ vh2 hold2 0 {vccd*(floor(hold/4)-2*floor(hold/8))}
 vh1 hold1 0 {vccd*(floor(hold/2)-2*floor(hold/4))}
 vh0 hold0 0 {vccd*(hold-2*floor(hold/2))}
 
-xdut vin vccd 0 vout vref ibias clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 pgood cutwake
+* BOOST pin, static: 0 runs the count sequence, 1 the boost mode
+vboost boost_src 0 {boost*vccd}
+rboost boost_src boost 100
+
+xdut vin vccd 0 vout vref ibias clk rst_n en hold6 hold5 hold4 hold3 hold2 hold1 hold0 boost pgood cutwake
 iload_ref 0 load_ref {iload/10}
 xload vout load_ref 0 lane_load cload={cload}
 
 .save v(vout) v(en) v(pgood) v(xdut.split) v(xdut.xanalog.xcore.a) v(xdut.xanalog.xcore.y) v(xdut.xanalog.gate)
+.save v(xdut.xanalog.boost_on) v(xdut.release) i(vvin) i(vibias)
+.tran 0.5n {tstop}
 .control
-tran 0.5n 10u
+run
 let split = v(xdut.split)
 let plate_a = v(xdut.xanalog.xcore.a)
 let node_y = v(xdut.xanalog.xcore.y)
 let gate = v(xdut.xanalog.gate)
-write wake.raw v(vout) v(en) v(pgood) split plate_a node_y gate
+let boost_on = v(xdut.xanalog.boost_on)
+let release = v(xdut.release)
+write wake.raw v(vout) v(en) v(pgood) split plate_a node_y gate boost_on release
+
+* Enabled current over the last microsecond, VIN and IBIAS
+meas tran ivin_end avg i(vvin) from=$&iq_from to=$&iq_to
+meas tran ibias_end avg i(vibias) from=$&iq_from to=$&iq_to
+let iq_end_ua = (-ivin_end + ibias_end) * 1e6
+print iq_end_ua
 .endc
 .end

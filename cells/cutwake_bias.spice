@@ -2,7 +2,7 @@
 * cutwake_bias.spice    Tail, minimum-load, replica and split-sink bias
 * ---------------------------------------------------------------------------
 
-.subckt cutwake_bias IBIAS NBIAS SINK NREP PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS
+.subckt cutwake_bias IBIAS NBIAS SINK NREP WBIAS PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS
 
 * ---------------------------------------------------------------------------
 * Tail line
@@ -28,6 +28,11 @@ XM2A SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd
 XM2B SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
 XM2C SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
 XM2D SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+
+* window feed
+* The window's own diode sets whether this leg conducts, so it needs no
+* switch here; outside boost mode its drain floats down to VSS.
+XM17 WBIAS  NBIAS  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=1 ad=1.75 as=1.75 pd=4.5 ps=4.5 $ half a bias unit, 2.5 uA; half the width keeps its gate off the line's start
 
 * ---------------------------------------------------------------------------
 * Replica line

@@ -2,7 +2,7 @@
 * cutwake_follower.spice    Unity-gain follower of Y onto plate A
 * ---------------------------------------------------------------------------
 
-.subckt cutwake_follower Y A F NREP SPLIT_HV SPLIT_HV_N VIN VSS
+.subckt cutwake_follower Y A F NREP SPLIT_HV SPLIT_HV_N PREBIAS_HV_N BOOST_ON VIN VSS
 
 * input pair, A on the side mirrored to the sink
 XM1A PA   A    TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=41 ps=41 $ W/L 80 a side; at ss -20 C, Y = 1.28 V still leaves the tail 0.27 V
@@ -15,6 +15,19 @@ XM3A TAIL NREP VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XM3B TAIL NREP VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XM3C TAIL NREP VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XM3D TAIL NREP VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+
+* tail boost, four replica units behind two switches
+* The boost waits for PREBIAS to fall, so that the larger sink cannot pull
+* VOUT below ground through CP while XMPB alone holds it. The drain
+* switches turn it off at release; the gate switch is only there to keep the
+* replica line's start as fast as before in count mode.
+XM13A BT1 BGATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ replica unit, doubles the tail to 80 uA for plate A at the boosted slew
+XM13B BT1 BGATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XM13C BT1 BGATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XM13D BT1 BGATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XM14  BT2  PREBIAS_HV_N BT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
+XM15  TAIL BOOST_ON     BT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
+XM16  BGATE BOOST_ON    NREP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ gate switch, keeps the four gates off the replica line in count mode
 
 * PMOS loads, A side copied to the NMOS mirror
 XM4  PA   PA   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1.2 ad=12 as=12 pd=25 ps=25 $ PMOS unit, 20 uA; L 1.2 holds the gain with 0.7 V across the source devices

@@ -2,7 +2,7 @@
 * cutwake_miller.spice    Split Miller network, switches and gate replica
 * ---------------------------------------------------------------------------
 
-.subckt cutwake_miller GATE VOUT Y A F NREP SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N PD_HV PD_HV_N VIN VSS
+.subckt cutwake_miller GATE VOUT Y A F NREP SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_N PD_HV PD_HV_N BOOST_ON VIN VSS
 
 * ---------------------------------------------------------------------------
 * Compensation
@@ -11,7 +11,7 @@
 XRZ   GATE Y VSS sky130_fd_pr__res_high_po w=2 l=14.5 $ 2.5 kOhm, over 1/gm2 at 40 uA (1.53 kOhm at ff), beta gm1 RZ 0.38 at ss with gm1 200 uS
 
 * CS, 5 half units
-XCS1  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5 $ 1.25 pF unit; CS of 6.2 pF slews 3.2 V/us at ss and keeps the ff overshoot near 60 mV
+XCS1  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5 $ 1.25 pF unit; CS of 6.2 pF slews 2.7 V/us at ss and holds the overshoot to 51 mV at ff, 200 pF
 XCS2  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
 XCS3  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
 XCS4  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
@@ -64,7 +64,7 @@ XMS4  GATE PREBIAS_HV_N VPRE_G VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10
 * Replica G, pass gate at about 2 mA
 * ---------------------------------------------------------------------------
 
-XMRG  VPRE_G VPRE_G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 nf=5 ad=62.5 as=62.5 pd=126 ps=126 $ 640 uA per 1000 um, near 2 mA in the pass at VSD = VIN, so the 20 mA dead time is short
+XMRG  VPRE_G VPRE_G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 nf=5 ad=62.5 as=62.5 pd=126 ps=126 $ 640 uA per 1000 um, 1.1 to 1.5 mA in the pass at VSD = VIN over the corners, so the 20 mA dead time is short
 XMNG1  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ 8 x 10 uA, takes GATE from VIN within the pre-bias
 XMNG2  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG3  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
@@ -73,5 +73,16 @@ XMNG5  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 p
 XMNG6  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG7  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XMNG8  VPRE_G NREP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+
+
+* boost sinks, on only through the pre-bias in boost mode
+* The shorter boost-mode pre-bias must take GATE from VIN to VPRE_G sooner.
+XMNG9  GB1    BGATE       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5 $ 4 x 10 uA more during the pre-bias
+XMNG10 GB1    BGATE       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XMNG11 GB1    BGATE       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XMNG12 GB1    BGATE       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
+XMGB1  GB2    PREBIAS_HV GB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
+XMGB2  VPRE_G BOOST_ON   GB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
+XMGB3  BGATE  BOOST_ON   NREP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ gate switch, keeps the four gates off the replica line in count mode
 
 .ends cutwake_miller

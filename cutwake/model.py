@@ -150,17 +150,15 @@ class Wake:
         return self.dead + self.slew + self.settle
 
 
-def wake(loop, gate_start, vout_start, span):
-    """Integrates the split loop from the pre-bias state. Dead time lasts
-    until VOUT has risen by 2 % of its final value, the slew until it is
-    within the amplifier's linear range of final (ITAIL / gm at FB), and
-    settling until it stays within 2 %."""
-    y_start = gate_start
-    solution = solve_ivp(loop.slope, (0.0, span), [gate_start, y_start - vout_start, vout_start],
-                         method="LSODA", max_step=1e-9, rtol=1e-6, atol=[1e-6, 1e-6, 1e-7])
+def _integrate(loop, state, start, stop, events=None):
+    solution = solve_ivp(loop.slope, (start, stop), state, method="LSODA", max_step=1e-9,
+                         rtol=1e-6, atol=[1e-6, 1e-6, 1e-7], events=events)
     if not solution.success:
         raise ModelError(f"the split loop did not integrate: {solution.message}")
-    time, vout = solution.t, solution.y[2]
+    return solution
+
+
+def _settled(time, vout, span):
     final = float(vout[-1])
     if abs(vout[-1] - vout[time >= 0.9 * span][0]) > 1e-3:
         raise ModelError("VOUT is still moving at the end of the modelled time")
@@ -168,10 +166,48 @@ def wake(loop, gate_start, vout_start, span):
         settled = measure.settling_time(time, vout, 0.0, final, measure.SETTLE_BAND)
     except measure.MeasureError as error:
         raise ModelError(f"VOUT does not settle within the modelled time: {error}") from None
+    return final, settled
+
+
+def wake(loop, gate_start, vout_start, span):
+    """Integrates the split loop from the pre-bias state. Dead time lasts
+    until VOUT has risen by 2 % of its final value, the slew until it is
+    within the amplifier's linear range of final (ITAIL / gm at FB), and
+    settling until it stays within 2 %."""
+    y_start = gate_start
+    solution = _integrate(loop, [gate_start, y_start - vout_start, vout_start], 0.0, span)
+    time, vout = solution.t, solution.y[2]
+    final, settled = _settled(time, vout, span)
     risen = time[np.argmax(vout > vout_start + measure.SETTLE_BAND * final)]
     linear = final - loop.tail / (loop.gm * loop.beta)
     slewed = time[np.argmax(vout > linear)]
     if not 0 < risen <= slewed <= settled:
         raise ModelError("the wake-up phases are out of order")
     return Wake(dead=float(risen), slew=float(slewed - risen), settle=float(settled - slewed),
+                final=final, peak=float(vout.max()))
+
+
+def boosted_wake(boosted, loop, release_level, release_delay, gate_start, vout_start, span):
+    """Boost mode: the boosted split loop runs from the pre-bias state until
+    VOUT crosses the RELEASE level and the comparator's delay has passed,
+    then the normal loop settles. The slew phase ends at release."""
+    def crossing(_time, state):
+        return state[2] - release_level
+    crossing.terminal, crossing.direction = True, 1
+
+    first = _integrate(boosted, [gate_start, gate_start - vout_start, vout_start], 0.0, span,
+                       events=[crossing])
+    if first.t_events[0].size == 0:
+        raise ModelError("VOUT never reaches the RELEASE level on the boosted loop")
+    crossed = float(first.t_events[0][0])
+    released = crossed + release_delay
+    second = _integrate(boosted, first.y[:, -1], crossed, released)
+    third = _integrate(loop, second.y[:, -1], released, span)
+    time = np.concatenate([first.t, second.t[1:], third.t[1:]])
+    vout = np.concatenate([first.y[2], second.y[2][1:], third.y[2][1:]])
+    final, settled = _settled(time, vout, span)
+    risen = time[np.argmax(vout > vout_start + measure.SETTLE_BAND * final)]
+    if not 0 < risen <= released <= settled:
+        raise ModelError("the boosted wake-up phases are out of order")
+    return Wake(dead=float(risen), slew=float(released - risen), settle=float(settled - released),
                 final=final, peak=float(vout.max()))

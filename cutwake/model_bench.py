@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -17,6 +18,7 @@ from . import measure, model, post, rawfile, spicedeck
 ROOT = spicedeck.ROOT
 DECKS = ROOT / "benches" / "model"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
+WINDOW_DECK = ROOT / "benches" / "window.sp"
 SEQUENCER = ROOT / "rtl" / "cutwake_seq.sv"
 
 VREF = 1.2
@@ -25,6 +27,9 @@ WAKE_LOAD = 1e-3
 WAKE_CLOAD = 200e-12
 NOISE_BAND = (10.0, 1e6)
 WAKE_SPAN = 3e-6
+
+# The boost-mode wake rows' record, as in signoff/cutwake.toml
+BOOST_RECORD = 6e-6
 
 # EN is sampled on the first edge, synchronised on the second, and PD falls
 # on the third.
@@ -121,14 +126,30 @@ def fields_value(text):
 
 
 def divider_structure(netlist_text):
-    upper, lower = [], []
-    for _name, nets, values in _devices(netlist_text, "cutwake_divider"):
+    """Units of the divider's string from VOUT to FB and from FB to VSS, each
+    as (squares, area). Taps inside either part are passed through."""
+    units = []
+    for name, nets, values in _devices(netlist_text, "cutwake_divider"):
         if nets[-1] != "sky130_fd_pr__res_high_po":
             continue
-        area, squares = _size(values, "w") * _size(values, "l"), _size(values, "l") / _size(values, "w")
-        (upper if set(nets[:2]) == {"vout", "fb"} else lower).append((squares, area))
-    if not upper or not lower:
-        raise model.ModelError("the divider's units above and below FB are not found")
+        squares, area = _size(values, "l") / _size(values, "w"), _size(values, "w") * _size(values, "l")
+        units.append((name, set(nets[:2]), (squares, area)))
+    remaining = list(units)
+
+    def walk(start, end):
+        path, node = [], start
+        while node != end:
+            found = [unit for unit in remaining if node in unit[1]]
+            if len(found) != 1 or len(found[0][1]) != 2:
+                raise model.ModelError(f"the divider is not one string of units at {node}")
+            remaining.remove(found[0])
+            path.append(found[0][2])
+            (node,) = found[0][1] - {node}
+        return path
+
+    upper, lower = walk("vout", "fb"), walk("fb", "vss")
+    if remaining:
+        raise model.ModelError(f"divider units off the string: {', '.join(unit[0] for unit in remaining)}")
     return upper, lower
 
 
@@ -155,7 +176,7 @@ def series_sigma(units, coefficient):
 def sequencer_constants():
     text = SEQUENCER.read_text()
     found = {}
-    for name in ("PREBIAS_CYCLES", "HOLD_MIN", "HOLD_MAX"):
+    for name in ("PREBIAS_CYCLES", "PREBIAS_BOOST", "SETTLE_CYCLES", "HOLD_MIN", "HOLD_MAX"):
         match = re.search(rf"{name}\s*=\s*\d*'d(\d+)", text)
         if match is None:
             raise model.ModelError(f"{name} not found in the sequencer")
@@ -293,10 +314,6 @@ def run(arguments):
     gate_ac = runs.table("pass", "pass_gate.txt")
     c_gate = abs(float(gate_ac[0, 2])) / (2 * math.pi * float(gate_ac[0, 0]))
 
-    # Pre-bias state
-    log = runs.deck("prebias")
-    gate_start, vout_start = printed(log, "vgate_pre"), printed(log, "vout_pre")
-
     # Divider
     log = runs.deck("divider_noise")
     r_divider = TARGET / printed(log, "idiv")
@@ -325,7 +342,6 @@ def run(arguments):
     say("extracted_cp_pf", cp * 1e12)
     say("extracted_rz_kohm", rz * 1e-3)
     say("schematic_pass_c_gate_pf", c_gate * 1e12)
-    say("extracted_gate_prebias_v", gate_start)
     say("model_offset_sigma_mv", offset * 1e3)
     say("model_divider_sigma_mv", divider * 1e3)
     say("model_systematic_mv", result.systematic * 1e3)
@@ -343,18 +359,24 @@ def run(arguments):
     say("model_noise_uv", total * 1e6)
     say("model_noise_1khz_nv", float(np.interp(1e3, spectrum[:, 0], spectrum[:, 1])) * 1e9)
 
-    # Wake-up
+    # Wake-up timing from EN
     constants = sequencer_constants()
     timing = wake_bench_timing()
+
+    def from_en(edges, cycles):
+        return model.release_time(timing["en_time"], timing["first_edge"], timing["period"], edges, cycles)
+
     hold = min(max(timing["hold"], constants["HOLD_MIN"]), constants["HOLD_MAX"])
-    edge_wait = model.release_time(timing["en_time"], timing["first_edge"], timing["period"], 1, 0)
-    synchronised = model.release_time(timing["en_time"], timing["first_edge"], timing["period"],
-                                      SYNC_EDGES, 0)
-    release = model.release_time(timing["en_time"], timing["first_edge"], timing["period"],
-                                 SYNC_EDGES, constants["PREBIAS_CYCLES"])
-    restore = model.release_time(timing["en_time"], timing["first_edge"], timing["period"],
-                                 SYNC_EDGES, hold)
+    edge_wait = from_en(1, 0)
+    synchronised = from_en(SYNC_EDGES, 0)
+    release = from_en(SYNC_EDGES, constants["PREBIAS_CYCLES"])
+    restore = from_en(SYNC_EDGES, hold)
     bias_wait = max(bias_start - release, 0.0)
+
+    # Pre-bias state at its end, from EN
+    log = runs.deck("prebias", tpd=synchronised, tprebias=release - synchronised)
+    gate_start, vout_start = printed(log, "vgate_pre"), printed(log, "vout_pre")
+    say("extracted_gate_prebias_v", gate_start)
 
     def load_current(vout):
         return (float(np.interp(vout, lane[:, 0], -lane[:, 1]))
@@ -381,12 +403,54 @@ def run(arguments):
     say("model_vout_final", phases.final)
     say("model_overshoot_mv", (phases.peak - phases.final) * 1e3)
     say("model_wake_us", wake_time * 1e6)
+
+    # Boost mode: boosted amplifier, shorter pre-bias, release by the window
+    runs.deck("ota", "ota_boost", vgate=vgate, boost=1)
+    sweep = runs.table("ota_boost", "ota_dc.txt")
+    gm_boost = float(np.interp(VREF, sweep[:, 0], np.gradient(sweep[:, 1], sweep[:, 0])))
+    tail_boost = float(abs(sweep[0, 1]))
+    start = runs.table("ota_boost", "ota_start.txt")
+    settled = abs(start[-1, 1])
+    if settled < 0.5 * tail_boost:
+        raise model.ModelError("the boosted tail did not start within the bias-start run")
+    bias_start_boost = float(start[np.argmax(np.abs(start[:, 1]) >= 0.9 * settled), 0]) - 10e-9
+    release_boost = from_en(SYNC_EDGES, constants["PREBIAS_BOOST"])
+    bias_wait_boost = max(bias_start_boost - release_boost, 0.0)
+    log = runs.deck("prebias", "prebias_boost", boost=1, tpd=synchronised,
+                    tprebias=release_boost - synchronised)
+    gate_boost, vout_boost = printed(log, "vgate_pre"), printed(log, "vout_pre")
+
+    folder = runs.folder / "window"
+    log = spicedeck.run(WINDOW_DECK, runs.header, runs.netlist, folder, "window", {})
+    release_level = printed(log, "release_threshold_pct") / 100 * TARGET
+    release_delay = printed(log, "release_delay_ns") * 1e-9
+
+    boosted = dataclasses.replace(loop, tail=tail_boost, gm=gm_boost)
+    boost_phases = model.boosted_wake(boosted, loop, release_level, release_delay,
+                                      gate_boost, vout_boost, WAKE_SPAN)
+    boost_wake = release_boost + bias_wait_boost + boost_phases.total
+    say("extracted_boost_tail_ua", tail_boost * 1e6)
+    say("extracted_boost_gm1_us", gm_boost * 1e6)
+    say("extracted_gate_prebias_boost_v", gate_boost)
+    say("schematic_release_v", release_level)
+    say("schematic_release_delay_ns", release_delay * 1e9)
+    say("model_boost_prebias_ns", (release_boost - synchronised) * 1e9)
+    say("model_boost_bias_wait_ns", bias_wait_boost * 1e9)
+    say("model_boost_dead_ns", boost_phases.dead * 1e9)
+    say("model_boost_slew_ns", boost_phases.slew * 1e9)
+    say("model_boost_settle_ns", boost_phases.settle * 1e9)
+    say("model_boost_slew_v_per_us", boosted.slew_rate() * 1e-6)
+    say("model_boost_overshoot_mv", (boost_phases.peak - boost_phases.final) * 1e3)
+    say("model_boost_wake_us", boost_wake * 1e6)
     if arguments.wake_corners != "all" and arguments.corner not in arguments.wake_corners.split(","):
         return
 
-    transistor = transistor_wake(runs, arguments.vccd)
+    transistor = transistor_wake(runs, arguments.vccd, boost=0)
     say("extracted_wake_us", transistor * 1e6)
     say("wake_error_pct", 100 * abs(wake_time - transistor) / transistor)
+    transistor = transistor_wake(runs, arguments.vccd, boost=1)
+    say("extracted_boost_wake_us", transistor * 1e6)
+    say("boost_wake_error_pct", 100 * abs(boost_wake - transistor) / transistor)
 
 
 def noise_check(log):
@@ -419,10 +483,12 @@ def noise_check(log):
     say("model_noise_balance", math.sqrt(squares) / total)
 
 
-def transistor_wake(runs, vccd):
-    folder = runs.folder / "wake"
-    spicedeck.run(WAKE_DECK, runs.header, runs.netlist, folder, "wake",
-                  {"iload": WAKE_LOAD, "cload": WAKE_CLOAD})
+def transistor_wake(runs, vccd, boost):
+    folder = runs.folder / f"wake_boost_{boost}"
+    params = {"iload": WAKE_LOAD, "cload": WAKE_CLOAD, "boost": boost}
+    if boost:
+        params["tstop"] = BOOST_RECORD
+    spicedeck.run(WAKE_DECK, runs.header, runs.netlist, folder, "wake", params)
     plot = rawfile.plot(folder / "wake.raw", "Transient")
     time, vout = plot["time"], plot["v(vout)"]
     start = measure.crossing(time, plot["v(en)"], vccd / 2, "rise")

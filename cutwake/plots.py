@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# plots.py    Datasheet plots from bench raw files
+# plots.py    Wake-up plot of the main job
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -11,43 +11,58 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import rawfile  # noqa: E402
+from . import measure, rawfile  # noqa: E402
+
+SPAN_BEFORE = 0.2e-6
+SPAN_AFTER = 2.3e-6
 
 
-def wake(runs, out, match="*"):
-    """VOUT, GATE and plate A against time for every wake run whose folder matches."""
-    files = sorted(Path(runs).glob(f"{match}/wake.raw"))
-    if not files:
-        raise SystemExit(f"no wake.raw under {runs}")
-    out.mkdir(parents=True, exist_ok=True)
-    figure, axes = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
-    for path in files:
-        plot = rawfile.plot(path, "Transient")
-        time = plot["time"] * 1e6
-        label = path.parent.name
-        axes[0].plot(time, plot["v(vout)"], label=label)
-        axes[1].plot(time, plot["gate"], label=f"GATE {label}")
-        axes[1].plot(time, plot["plate_a"], linestyle="--", label=f"plate A {label}")
-    axes[0].set_ylabel("VOUT (V)")
-    axes[1].set_ylabel("V")
-    axes[1].set_xlabel("time (us)")
-    for axis in axes:
+def wake(path, target, vccd):
+    """One wake-up: VOUT and PGOOD above, GATE, Y and plate A below, EN's edge marked."""
+    plot = rawfile.plot(path, "Transient")
+    time = plot["time"]
+    start = measure.crossing(time, plot["v(en)"], vccd / 2, "rise")
+    shown = (time >= start - SPAN_BEFORE) & (time <= start + SPAN_AFTER)
+    micro = (time[shown] - start) * 1e6
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    upper.plot(micro, plot["v(vout)"][shown], color="C0", label="VOUT")
+    upper.plot(micro, plot["v(pgood)"][shown], color="C2", label="PGOOD")
+    upper.axhspan(1.8 * (1 - measure.SETTLE_BAND), 1.8 * (1 + measure.SETTLE_BAND),
+                  color="C0", alpha=0.12, label="1.8 V within 2%")
+    lower.plot(micro, plot["gate"][shown], color="C3", label="GATE")
+    lower.plot(micro, plot["node_y"][shown], color="C1", label="Y")
+    lower.plot(micro, plot["plate_a"][shown], color="C4", linestyle="--", label="plate A")
+    for axis in (upper, lower):
+        axis.axvline(0.0, color="k", linewidth=0.8)
         axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
+        axis.legend(fontsize=8, loc="lower right")
+    upper.annotate("EN", (0.0, 1.0), xycoords=("data", "axes fraction"),
+                   xytext=(3, -12), textcoords="offset points")
+    upper.set_ylabel("V")
+    lower.set_ylabel("V")
+    lower.set_xlabel("time from EN (us)")
+    upper.set_title(path.parent.name, fontsize=9)
     figure.tight_layout()
-    target = out / f"wake{'' if match == '*' else '_' + match.strip('*_')}.png"
+    target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=110)
+    plt.close(figure)
     print(f"wrote {target}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cutwake.plots")
     parser.add_argument("kind", choices=("wake",))
-    parser.add_argument("runs")
-    parser.add_argument("out")
-    parser.add_argument("--match", default="*", help="run folders to plot, as a glob (tt_*)")
+    parser.add_argument("runs", help="folder of the bench's runs")
+    parser.add_argument("out", help="folder for the plots")
+    parser.add_argument("--vccd", type=float, default=1.8)
     arguments = parser.parse_args(argv)
-    wake(Path(arguments.runs), Path(arguments.out), arguments.match)
+    files = sorted(Path(arguments.runs).glob("*/wake.raw"))
+    if not files:
+        raise SystemExit(f"no wake.raw under {arguments.runs}")
+    for path in files:
+        wake(path, Path(arguments.out) / f"wake_{path.parent.name}.png", arguments.vccd)
     return 0
 
 

@@ -15,10 +15,14 @@ module cutwake_seq_cosim (
   input  logic hold2,
   input  logic hold1,
   input  logic hold0,
+  input  logic boost,
+  input  logic window_release,
+  input  logic window_low,
   output logic pd_n,
   output logic split_n,
   output logic prebias,
-  output logic pgood
+  output logic pgood,
+  output logic boost_mode
 );
 
   logic pd;
@@ -29,14 +33,18 @@ module cutwake_seq_cosim (
   assign split_n = ~split;
 
   cutwake_seq seq (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .en      (en),
-    .hold    ({hold6, hold5, hold4, hold3, hold2, hold1, hold0}),
-    .pd      (pd),
-    .split   (split),
-    .prebias (prebias),
-    .pgood   (pgood)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .en             (en),
+    .hold           ({hold6, hold5, hold4, hold3, hold2, hold1, hold0}),
+    .boost          (boost),
+    .window_release (window_release),
+    .window_low     (window_low),
+    .pd             (pd),
+    .split          (split),
+    .prebias        (prebias),
+    .pgood          (pgood),
+    .boost_mode     (boost_mode)
   );
 
 endmodule

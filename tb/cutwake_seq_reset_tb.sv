@@ -16,10 +16,14 @@ module cutwake_seq_reset_tb;
   logic       rst_n;
   logic       en;
   logic [6:0] hold;
+  logic       boost;
+  logic       window_release;
+  logic       window_low;
   logic       pd;
   logic       split;
   logic       prebias;
   logic       pgood;
+  logic       boost_mode;
 
   integer seed = 1;
   bit     checking = 1'b0;
@@ -27,14 +31,18 @@ module cutwake_seq_reset_tb;
   int     unknown = 0;
 
   cutwake_seq dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .en      (en),
-    .hold    (hold),
-    .pd      (pd),
-    .split   (split),
-    .prebias (prebias),
-    .pgood   (pgood)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .en             (en),
+    .hold           (hold),
+    .boost          (boost),
+    .window_release (window_release),
+    .window_low     (window_low),
+    .pd             (pd),
+    .split          (split),
+    .prebias        (prebias),
+    .pgood          (pgood),
+    .boost_mode     (boost_mode)
   );
 
   // Clock, forced to X while clk_x is set
@@ -54,14 +62,15 @@ module cutwake_seq_reset_tb;
   end
 
   task automatic check_outputs();
-    logic [3:0] value;
-    value = {pd, split, prebias, pgood};
-    for (int index = 0; index < 4; index++) begin
+    logic [4:0] value;
+    value = {pd, split, prebias, pgood, boost_mode};
+    for (int index = 0; index < 5; index++) begin
       samples++;
       if ($isunknown(value[index])) unknown++;
     end
     if ($isunknown(value) && unknown <= REPORTED)
-      $display("note: at %0.1f ns pd %b split %b prebias %b pgood %b", $realtime, pd, split, prebias, pgood);
+      $display("note: at %0.1f ns pd %b split %b prebias %b pgood %b boost_mode %b",
+               $realtime, pd, split, prebias, pgood, boost_mode);
   endtask
 
   // Stimulus draws
@@ -89,21 +98,45 @@ module cutwake_seq_reset_tb;
     clk_x = stop_clock;
     repeat (cycles) begin
       @(negedge clk_run);
-      en   = draw_bit_or_x();
-      hold = draw_hold_or_x();
+      en             = draw_bit_or_x();
+      hold           = draw_hold_or_x();
+      boost          = draw_bit_or_x();
+      window_release = draw_bit_or_x();
+      window_low     = draw_bit_or_x();
     end
     clk_x = 1'b0;
     @(negedge clk_run);
-    en   = draw(2);
-    hold = draw(128);
+    en    = draw(2);
+    hold  = draw(128);
+    boost = draw(2);
   endtask
+
+  // Window outputs
+  // Outside reset they are unknown while the sequence is powered down or in
+  // pre-bias, where it ignores them, and random after that.
+  always @(negedge clk_run) begin
+    if (rst_n === 1'b1) begin
+      if (pd !== 1'b0 || prebias !== 1'b0) begin
+        window_release = 1'bx;
+        window_low     = 1'bx;
+      end else begin
+        if (draw(8) == 0) window_release = ~window_release;
+        if (draw(8) == 0) window_low     = ~window_low;
+        if ($isunknown(window_release)) window_release = draw(2);
+        if ($isunknown(window_low))     window_low     = draw(2);
+      end
+    end
+  end
 
   // Sequence
   initial begin
-    clk_x = 1'b1;
-    rst_n = 1'bx;
-    en    = 1'bx;
-    hold  = 'x;
+    clk_x          = 1'b1;
+    rst_n          = 1'bx;
+    en             = 1'bx;
+    hold           = 'x;
+    boost          = 1'bx;
+    window_release = 1'bx;
+    window_low     = 1'bx;
 
     // Reset asserted with every input unknown
     #3;
@@ -117,17 +150,22 @@ module cutwake_seq_reset_tb;
     // Reset asserted at a random point of a wake-up
     for (int round = 0; round < ROUNDS; round++) begin
       @(negedge clk_run);
-      en   = 1'b1;
-      hold = draw(128);
+      en    = 1'b1;
+      hold  = draw(128);
+      boost = draw(2);
       repeat (draw(90)) begin
         @(negedge clk_run);
         if (draw(16) == 0) en = ~en;
+        if (draw(32) == 0) boost = ~boost;
       end
       #(1 + draw(HALF_PERIOD_NS - 2));
       rst_n = 1'b0;
       @(negedge clk_run);
-      en   = 1'bx;
-      hold = 'x;
+      en             = 1'bx;
+      hold           = 'x;
+      boost          = 1'bx;
+      window_release = 1'bx;
+      window_low     = 1'bx;
       scramble_in_reset(1 + draw(8), round % 3 == 0);
       #(HALF_PERIOD_NS / 2);
       rst_n = 1'b1;
@@ -135,8 +173,9 @@ module cutwake_seq_reset_tb;
 
     // A last full wake-up
     @(negedge clk_run);
-    en   = 1'b1;
-    hold = draw(128);
+    en    = 1'b1;
+    hold  = draw(128);
+    boost = 1'b1;
     repeat (100) @(negedge clk_run);
 
     $display("reset_samples = %0d", samples);

@@ -159,6 +159,30 @@ def test_wake_is_slower_with_twice_cs():
     assert slow.slew == pytest.approx(2 * fast.slew, rel=0.1)
 
 
+def test_boosted_wake_slews_at_the_boosted_rate_up_to_release():
+    loop = _linear_loop(20e-6, 6e-12)
+    boosted = _linear_loop(80e-6, 6e-12)
+    phases = model.boosted_wake(boosted, loop, 1.2, 0.0, 2.3, 0.0, 3e-6)
+    assert phases.final == pytest.approx(1.8, abs=2e-3)
+    # 2 % of final is reached in the dead time, then 1.2 V at four times the rate
+    assert phases.slew == pytest.approx((1.2 - 0.036) / (80e-6 / 6e-12), rel=0.1)
+    normal = model.wake(loop, 2.3, 0.0, 3e-6)
+    assert phases.total < 0.7 * normal.total
+
+
+def test_boosted_wake_counts_the_release_delay():
+    loop, boosted = _linear_loop(20e-6, 6e-12), _linear_loop(80e-6, 6e-12)
+    prompt = model.boosted_wake(boosted, loop, 1.2, 0.0, 2.3, 0.0, 3e-6)
+    late = model.boosted_wake(boosted, loop, 1.2, 20e-9, 2.3, 0.0, 3e-6)
+    assert late.slew == pytest.approx(prompt.slew + 20e-9, abs=1e-9)
+
+
+def test_boosted_wake_refuses_a_release_level_never_reached():
+    loop, boosted = _linear_loop(20e-6, 6e-12), _linear_loop(80e-6, 6e-12)
+    with pytest.raises(model.ModelError):
+        model.boosted_wake(boosted, loop, 1.9, 0.0, 2.3, 0.0, 3e-6)
+
+
 # ---------------------------------------------------------------------------
 # Netlist reading and deck assembly
 # ---------------------------------------------------------------------------
@@ -188,10 +212,50 @@ def test_core_structure_refuses_a_core_without_cs():
 
 def test_divider_structure_and_series_sigma():
     upper, lower = model_bench.divider_structure((CASES / "model_core.spice").read_text())
-    assert len(upper) == 1 and len(lower) == 2
+    assert len(upper) == 12 and len(lower) == 24
+    squares = 20.68 / 2.85
+    assert sum(s for s, _ in upper) == pytest.approx(12 * squares)
+    assert sum(s for s, _ in lower) == pytest.approx(24 * squares)
     sigma = model_bench.series_sigma(lower, 0.02)
-    unit = 0.02 / math.sqrt(2.85 * 262)
-    assert sigma == pytest.approx(unit / math.sqrt(2))
+    unit = 0.02 / math.sqrt(2.85 * 20.68)
+    assert sigma == pytest.approx(unit / math.sqrt(24))
+
+
+DIVIDER_OF_THREE = """
+.subckt cutwake_divider VOUT FB VSS
+XRTOP    VOUT   FB     VSS sky130_fd_pr__res_high_po w=2.85 l=262
+XRMID    FB     LOWER  VSS sky130_fd_pr__res_high_po w=2.85 l=262
+XRBOTTOM LOWER  VSS    VSS sky130_fd_pr__res_high_po w=2.85 l=200
+.ends cutwake_divider
+"""
+
+
+def test_divider_structure_follows_the_string_however_units_are_written():
+    upper, lower = model_bench.divider_structure(DIVIDER_OF_THREE)
+    assert [s for s, _ in upper] == [pytest.approx(262 / 2.85)]
+    assert [s for s, _ in lower] == [pytest.approx(262 / 2.85), pytest.approx(200 / 2.85)]
+    reversed_text = DIVIDER_OF_THREE.replace("VOUT   FB", "FB   VOUT").replace("LOWER  VSS    VSS", "VSS  LOWER  VSS")
+    assert model_bench.divider_structure(reversed_text) == (upper, lower)
+
+
+def test_divider_structure_moves_with_the_fb_tap():
+    text = (CASES / "model_core.spice").read_text()
+    moved = text.replace("XR12 TAP  FB ", "XR12 TAP  N12 ").replace("XR13 FB   N13", "XR13 N12  FB  ") \
+                .replace("XR14 N13 ", "XR14 FB  ")
+    upper, lower = model_bench.divider_structure(moved)
+    assert len(upper) == 13 and len(lower) == 23
+
+
+def test_divider_structure_refuses_a_broken_or_branched_string():
+    text = (CASES / "model_core.spice").read_text()
+    with pytest.raises(model.ModelError):
+        model_bench.divider_structure(text.replace("XR20 N19  N20", "XR20 N19  N99"))
+    with pytest.raises(model.ModelError):
+        model_bench.divider_structure(text.replace(".ends cutwake_divider",
+                                                   "XR37 N05 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=20.68\n"
+                                                   ".ends cutwake_divider"))
+    with pytest.raises(model.ModelError):
+        model_bench.divider_structure(DIVIDER_OF_THREE.replace("VOUT   FB", "VOUT   TOP"))
 
 
 def test_set_params_changes_only_defined_parameters():

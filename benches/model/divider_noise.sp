@@ -5,7 +5,7 @@ feedback divider noise from its own units
 .include ../../cells/cutwake_divider.spice
 
 vvout vout 0 dc 1.8 ac 1
-xdiv  vout fb 0 cutwake_divider
+xdiv  vout fb tap 0 cutwake_divider
 
 .control
 op

@@ -25,8 +25,10 @@ vlow  low  0 0
 xdrive_pd    low pd      pd_n      vccd 0 logic_drive
 xdrive_split low split   split_n   vccd 0 logic_drive
 xdrive_pre   low prebias prebias_n vccd 0 logic_drive
+xdrive_boost low boost   boost_n   vccd 0 logic_drive
 
-xdut vin vccd 0 vout vref ibias pd pd_n split split_n prebias prebias_n fb fb cutwake_analog
+xdut vin vccd 0 vout vref ibias pd pd_n split split_n prebias prebias_n boost boost_n release low_flag
++ fb fb cutwake_analog
 
 .control
 op

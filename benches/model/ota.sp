@@ -4,7 +4,7 @@ error amplifier of the drawn core, output held
 * ---------------------------------------------------------------------------
 .include ../../cells/cutwake_core.spice
 
-.param vgate=2.2 split=0 ibias_dc=5u fb_dc=1.2
+.param vgate=2.2 split=0 boost=0 ibias_dc=5u fb_dc=1.2
 
 vvin  vin  0 {vdd}
 vvref vref 0 1.2
@@ -14,15 +14,17 @@ vvout vout 0 1.8
 iibias 0 ibias pwl(0 {ibias_dc} 10n {ibias_dc} 30n 5u)
 cibias ibias 0 0.2p
 
-* Static controls at VIN levels: awake, pre-bias off, split as the parameter
+* Static controls at VIN levels: awake, pre-bias off, split and tail boost
+* as the parameters
 vpd    pd_hv         0 0
 vpd_n  pd_hv_n       0 {vdd}
 vsp    split_hv      0 {split*vdd}
 vsp_n  split_hv_n    0 {(1-split)*vdd}
 vpre   prebias_hv    0 0
 vpre_n prebias_hv_n  0 {vdd}
+vboost boost_on      0 {boost*vdd}
 
-xcore vref fb gate vout pd_hv pd_hv_n split_hv split_hv_n prebias_hv prebias_hv_n ibias vin 0 cutwake_core
+xcore vref fb gate vout pd_hv pd_hv_n split_hv split_hv_n prebias_hv prebias_hv_n boost_on wbias ibias vin 0 cutwake_core
 
 * Test current into the mirror's diode node, AC only
 iinject 0 xcore.xota_diode dc 0 ac 1

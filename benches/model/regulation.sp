@@ -7,7 +7,7 @@ line and load regulation, awake
 .include ../lane_load.spice
 .include ../analog_run.spice
 
-.param iload=1m cload=200p split_held=0 vin_dc={vdd}
+.param iload=1m cload=200p split_held=0 boost_held=0 vin_dc={vdd}
 
 vvin vin 0 {vin_dc}
 vfb fb fb_tap dc 0
