@@ -12,6 +12,12 @@ wake-up of the whole macro from an EN edge
 * period and every timing row is judged at the worst phase.
 .param ten=206n
 
+* rewake 1 drops EN for three clocks after the first PGOOD and raises it
+* again just after a clock edge, with VOUT still up; the figures are taken
+* from the second EN edge.
+.param rewake=0
+.param toff={rewake > 0.5 ? 1506n : 1} ton={rewake > 0.5 ? 1566n : 2}
+
 * Supplies
 vvin  vin  0 {vdd}
 vvccd vccd 0 {vccd}
@@ -31,7 +37,7 @@ vclk clk_src 0 pulse(0 {vccd} 5n 1n 1n 9n 20n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 50n 0 51n {vccd})
 rrst rst_src rst_n 100
-ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vccd})
+ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vccd} {toff} {vccd} {toff+1n} 0 {ton} 0 {ton+1n} {vccd})
 ren en_src en 100
 
 * HOLD pins, static

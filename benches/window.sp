@@ -45,6 +45,8 @@ rboost  boost_s  boost_hv   1k
 rboostn boostn_s boost_hv_n 1k
 rsplit  0        split_hv   1k
 rsplitn splitn_s split_hv_n 1k
+rpre    0        prebias_hv   1k
+rpren   splitn_s prebias_hv_n 1k
 
 * Output, driven through 100 Ohm into 50 pF
 vvout vout_s 0 pwl(0 0 3.5u 0 4.5u 1.15 14.5u 1.25 15u 1.70 45u 1.76 45.2u 1.8
@@ -59,8 +61,8 @@ cvout vout   0    50p
 
 xbias ibias nbias vout nrep wbias pd_hv pd_hv_n split_hv split_hv_n vin 0 cutwake_bias
 xdiv  vout fb tap 0 cutwake_divider
-xdut  vout tap vref wbias pd_hv pd_hv_n boost_hv boost_hv_n boost_on release low vccd vin_window 0
-+     cutwake_window
+xdut  vout tap vref wbias pd_hv pd_hv_n prebias_hv prebias_hv_n boost_hv boost_hv_n boost_on release low
++     vccd vin_window 0 cutwake_window
 
 * Loads of the core and the sequencer
 cnbias nbias 0 0.25p $ estimate, tail and boost unit gates in the core
@@ -103,9 +105,13 @@ let count_current_na  = i_count*1e9
 let down_current_na   = i_down*1e9
 print window_current_ua count_current_na down_current_na
 
-* Outputs while the window is unbiased: power-up, power-down, count mode
+* Outputs while the window is unbiased: power-up, power-down, count mode.
+* Without VIN LOW is held high on purpose, so it is judged from VIN up on,
+* and separately while VIN is still at 0 V.
 meas tran up_release    max v(release) from=0      to=2.5u
-meas tran up_low        max v(low)     from=0      to=2.5u
+meas tran up_low        max v(low)     from=1.2u   to=2.5u
+meas tran low_without_vin_v min v(low) from=0.02u  to=0.1u
+print low_without_vin_v
 meas tran down_release  max v(release) from=78.05u to=79u
 meas tran down_low      max v(low)     from=78.05u to=79u
 meas tran count_release max v(release) from=80.05u to=87u

@@ -23,8 +23,8 @@ xcore VREF FB GATE VOUT PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N PREBIAS_HV PREBIAS_HV_
 * FB_TAP is brought out apart from FB for the loop probe; the macro joins them.
 xpass   GATE VOUT PD_HV PD_HV_N PREBIAS_HV VIN VSS cutwake_pass
 xdiv    VOUT FB_TAP TAP VSS                    cutwake_divider
-xwindow VOUT TAP VREF WBIAS PD_HV PD_HV_N BOOST_HV BOOST_HV_N BOOST_ON RELEASE LOW VCCD VIN VSS
-+ cutwake_window
+xwindow VOUT TAP VREF WBIAS PD_HV PD_HV_N PREBIAS_HV PREBIAS_HV_N BOOST_HV BOOST_HV_N BOOST_ON
++ RELEASE LOW VCCD VIN VSS cutwake_window
 
 * Wire estimates between the core and the schematic blocks
 cwire_gate GATE VSS 60f  $ estimate, 150 um route to the pass array

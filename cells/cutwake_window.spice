@@ -2,8 +2,8 @@
 * cutwake_window.spice    Window comparators and boost latch
 * ---------------------------------------------------------------------------
 
-.subckt cutwake_window VOUT TAP VREF WBIAS PD_HV PD_HV_N BOOST_HV BOOST_HV_N BOOST_ON RELEASE LOW
-+ VCCD VIN VSS
+.subckt cutwake_window VOUT TAP VREF WBIAS PD_HV PD_HV_N PREBIAS_HV PREBIAS_HV_N BOOST_HV BOOST_HV_N
++ BOOST_ON RELEASE LOW VCCD VIN VSS
 
 * ---------------------------------------------------------------------------
 * Enable and set
@@ -105,6 +105,10 @@ XM15R RDIODE  ENABLE   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.2
 XM16R RELEASE_HV ROUT     VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ small gate on ROUT, trips at VIN - 1.6 V at ss
 XM17R RELEASE_HV NBIAS    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.25 as=0.25 pd=1.5 ps=1.5 $ quarter-unit sink, only after the release
 XM18R RELEASE_HV ENABLE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ clamp, minimum size
+* RELEASE is held low through the pre-bias, which empties VOUT, so that a
+* wake-up after a short power-down, with VOUT still above the threshold,
+* keeps its boost and the sequencer sees RELEASE low before it rises.
+XM19R RELEASE_HV PREBIAS_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ overrides XM16R within a few ns at ss
 
 * ---------------------------------------------------------------------------
 * LOW: TAP against VREF
@@ -129,12 +133,14 @@ XM11L LOW_HV   CLEAR_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.2
 * Boost latch
 * ---------------------------------------------------------------------------
 
-* ARMED = NOR(RELEASE_HV, ARMED_N, BOOST_HV_N), ARMED_N = NOR(SET, ARMED)
+* ARMED = NOR(RELEASE_HV and not PREBIAS_HV, ARMED_N, BOOST_HV_N), ARMED_N = NOR(SET, ARMED)
 * BOOST_HV_N in the reset gate holds ARMED low in count mode from any start.
 XMQ1  ARMED_STACK1 BOOST_HV_N VIN          VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ three in series, ARMED rises only in power-down
 XMQ2  ARMED_STACK2 ARMED_N    ARMED_STACK1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
-XMQ3  ARMED        RELEASE_HV ARMED_STACK2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
-XMQ4  ARMED        RELEASE_HV VSS          VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ reset, on the timed path
+XMQ3  ARMED        RELEASE_HV   ARMED_STACK2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
+XMQ3B ARMED        PREBIAS_HV_N ARMED_STACK2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ no reset during the pre-bias
+XMQ4  ARMED        RELEASE_HV   RESET_STACK  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ reset, on the timed path; twice the width for the series pair
+XMQ4B RESET_STACK  PREBIAS_HV_N VSS          VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 XMQ5  ARMED        ARMED_N    VSS          VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 XMQ6  ARMED        BOOST_HV_N VSS          VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 XMQ7  ARMED_STACK3 SET        VIN          VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
@@ -170,14 +176,18 @@ XMV1  VIN_LOST  VIN      VCCD      VCCD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.
 XMV2  VIN_LOST  VIN      VIN_STACK VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 XMV3  VIN_STACK VIN_STACK VSS      VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ diode, VIN_LOST falls at VIN 1.4 V (ff) to 1.9 V (ss)
 
-* RELEASE = NOR(RELEASE_N_HV, VIN_LOST), LOW = NOR(LOW_N_HV, VIN_LOST)
+* RELEASE = NOR(RELEASE_N_HV, VIN_LOST), LOW = NAND(LOW_N_HV, VIN_OK)
+* Without VIN, LOW is driven high, which tells the sequencer that VOUT is
+* low, so PGOOD cannot rise in boost mode on a dead regulator.
 XMO1  RELEASE_STACK2 RELEASE_N_HV VCCD           VCCD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ drives one kit inverter at VCCD 1.6 V, ss
 XMO2  RELEASE        VIN_LOST     RELEASE_STACK2 VCCD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 XMO3  RELEASE        RELEASE_N_HV VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 XMO4  RELEASE        VIN_LOST     VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
-XMO5  LOW_STACK2     LOW_N_HV     VCCD           VCCD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ as XMO1
-XMO6  LOW            VIN_LOST     LOW_STACK2     VCCD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
-XMO7  LOW            LOW_N_HV     VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
-XMO8  LOW            VIN_LOST     VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XMO5  LOW            LOW_N_HV     VCCD           VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ drives one kit inverter at VCCD 1.6 V, ss
+XMO6  LOW            VIN_OK       VCCD           VCCD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
+XMO7  LOW            LOW_N_HV     LOW_STACK2     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=1.84 ps=1.84 $ twice the width for the series pair
+XMO8  LOW_STACK2     VIN_OK       VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=1.84 ps=1.84
+XMO9  VIN_OK         VIN_LOST     VCCD           VCCD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ logic, minimum drive
+XMO10 VIN_OK         VIN_LOST     VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 .ends cutwake_window

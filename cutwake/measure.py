@@ -25,6 +25,17 @@ def crossing(time, wave, level, edge):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def last_crossing(time, wave, level, edge):
+    """Time of the last crossing of level in the direction edge, interpolated."""
+    time, wave = _pair(time, wave)
+    turned = _turns(wave, level, edge)
+    if turned.size == 0:
+        return crossing(time, wave, level, edge)
+    index = turned[-1]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
 def _turns(wave, level, edge):
     """Indices after which wave crosses level in the direction edge."""
     if edge not in ("rise", "fall"):

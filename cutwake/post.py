@@ -28,9 +28,12 @@ def wake(folder, vccd):
     plot = rawfile.plot(folder / "wake.raw", "Transient")
     time, vout = plot["time"], plot["v(vout)"]
     en, split, pgood = plot["v(en)"], plot["split"], plot["v(pgood)"]
-    start = measure.crossing(time, en, vccd / 2, "rise")
+
+    # A record with a short power-down is judged on its last wake-up
+    start = measure.last_crossing(time, en, vccd / 2, "rise")
     _say("vout_at_en", measure.value_at(time, vout, start))
-    restore = measure.crossing(time, split, vccd / 2, "fall")
+    after_en = time >= start
+    restore = measure.crossing(time[after_en], split[after_en], vccd / 2, "fall")
     _say("t_restore_us", (restore - start) * 1e6)
     _say("plate_error_mv", 1e3 * (measure.value_at(time, plot["plate_a"], restore)
                                   - measure.value_at(time, plot["node_y"], restore)))
@@ -55,7 +58,7 @@ def wake(folder, vccd):
         _fail("t_wake_us", error)
     _say("overshoot_mv", 1e3 * measure.overshoot(time, vout, start, final))
     try:
-        good = measure.crossing(time, pgood, vccd / 2, "rise")
+        good = measure.crossing(time[after_en], pgood[after_en], vccd / 2, "rise")
     except measure.MeasureError as error:
         _fail("t_pgood_us", error)
         _fail("pgood_error_pct", error)

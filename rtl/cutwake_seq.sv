@@ -67,15 +67,19 @@ module cutwake_seq (
   end
 
   // Mode and HOLD capture
-  // Both follow their pins while pd is high and are frozen from the edge at
-  // which pd falls, so a change while awake waits for the next wake-up. The
-  // clamp leaves two hold lengths, and one flop keeps the choice.
+  // Both follow their pins while pd is high and are frozen once the wake-up
+  // starts, so a change while awake waits for the next wake-up. The clamp
+  // leaves two hold lengths, and one flop keeps the choice. The mode is
+  // frozen one edge before pd falls, so that the boost latch has a full
+  // cycle of power-down to be set in the new mode.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       boost_mode <= 1'b0;
       hold_long  <= 1'b0;
     end else if (pd) begin
-      boost_mode <= boost;
+      if (!en_sync) begin
+        boost_mode <= boost;
+      end
       hold_long  <= (hold > HOLD_MIN);
     end
   end
@@ -123,9 +127,10 @@ module cutwake_seq (
   // rest of the slew to the restored loop, about seven times slower.
   // In boost mode LOW has already stayed clear at the restore, so pgood may
   // rise with it; in count mode it follows one edge later.
-  // pgood rises only while the first EN stage still holds EN high, so a
-  // wake-up cut short in its last cycle does not flash PGOOD before
-  // power-down. en_meta has most of a period to resolve before pgood takes it.
+  // pgood is set and held only while the first EN stage holds EN high, so
+  // it falls at the edge after the one that samples EN low, and a wake-up
+  // cut short in its last cycle does not flash PGOOD before power-down.
+  // en_meta has most of a period to resolve before pgood takes it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pd      <= 1'b1;
@@ -153,7 +158,7 @@ module cutwake_seq (
       if (released && low_settled) begin
         split <= 1'b0;
       end
-      pgood <= pgood || (en_meta && vout_good && (!split || (boost_mode && restore)));
+      pgood <= en_meta && (pgood || (vout_good && (!split || (boost_mode && restore))));
     end
   end
 

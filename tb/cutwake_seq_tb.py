@@ -55,9 +55,10 @@ def before_edge(edge):
 # Output values after each rising edge. EN reaches the sequence SYNC_EDGES
 # edges after it is sampled: two synchroniser flops, then the output register.
 # pd falls on the first edge that sees EN synchronised high, and that edge is
-# the first of the split hold. HOLD and BOOST are taken at every edge that
-# finds pd high, so the values in force at the edge where pd falls hold for
-# the whole wake.
+# the first of the split hold. HOLD is taken at every edge that finds pd
+# high, so the value in force at the edge where pd falls holds for the whole
+# wake. BOOST is taken at every edge that finds pd high and EN not yet
+# synchronised, so the last time is one edge before pd falls.
 #
 # In count mode split falls on the first edge at which the cycles counted
 # reach the clamp of HOLD, and pgood follows one edge later.
@@ -70,8 +71,8 @@ def before_edge(edge):
 # count if that comes first. pgood rises at the first edge, from the one at
 # which split falls, at which those samples are all low.
 #
-# In both modes pgood rises only at an edge before which the first EN stage
-# held EN high, and stays high until power-down.
+# In both modes pgood is set and held only at edges before which the first EN
+# stage held EN high, so it falls one edge after that stage samples EN low.
 class SequenceModel:
     def __init__(self):
         self.reset()
@@ -98,7 +99,8 @@ class SequenceModel:
         self.window_stages = [(release, low) if sampled else None, self.window_stages[0]]
 
         if before["pd"]:
-            after["boost_mode"] = boost
+            if not awake:
+                after["boost_mode"] = boost
             self.hold_cycles = clamp(hold)
 
         if not awake:
@@ -127,8 +129,7 @@ class SequenceModel:
                 if self.released_at is not None and self.age > self.released_at and vout_good:
                     after["split"] = 0
             restored = not before["split"] or (before["boost_mode"] and not after["split"])
-            if restored and first and vout_good:
-                after["pgood"] = 1
+            after["pgood"] = int(bool(first) and (before["pgood"] == 1 or (restored and vout_good)))
         self.out = after
 
     def window(self, seen):
@@ -674,8 +675,9 @@ async def restore_over_release_and_low(bench):
 # BOOST changed while awake
 # ---------------------------------------------------------------------------
 
-# BOOST is taken at the edge where pd falls (edge 3). A change after edge 2
-# sets this wake-up's mode, and a later one waits for the next wake-up.
+# BOOST is taken for the last time at edge 2, one edge before pd falls. A
+# change after edge 1 sets this wake-up's mode, and a later one waits for the
+# next wake-up.
 @checked
 async def boost_changed_while_awake(bench):
     for first in (0, 1):
@@ -685,13 +687,13 @@ async def boost_changed_while_awake(bench):
             bench.stop_window()
             bench.set(en=1, hold=HOLD_MIN, boost=first)
             bench.start_window(*window_plan(bench.draw, "clean"))
-            mode = 1 - first if change < SYNC_EDGES else first
+            mode = 1 - first if change < SYNC_EDGES - 1 else first
             length = PREBIAS_BOOST if mode else PREBIAS_CYCLES
             wanted = {
                 "pd falls":         SYNC_EDGES,
                 "prebias falls":    SYNC_EDGES + length,
-                "boost_mode rises": change + 1 if change < SYNC_EDGES and mode else None,
-                "boost_mode falls": change + 1 if change < SYNC_EDGES and not mode else None,
+                "boost_mode rises": change + 1 if change < SYNC_EDGES - 1 and mode else None,
+                "boost_mode falls": change + 1 if change < SYNC_EDGES - 1 and not mode else None,
             }
             await bench.track(wanted, SYNC_EDGES + HOLD_MIN + 6, f"BOOST {first} to {1 - first} after edge {change}",
                               {change: {"boost": 1 - first}})

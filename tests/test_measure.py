@@ -217,3 +217,18 @@ def test_ramp_start_refuses_a_flat_wave():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(measure.MeasureError, match="no edge"):
         measure.ramp_start(time, np.zeros(101), "rise")
+
+
+def test_last_crossing_takes_the_later_of_two_rises():
+    time = np.linspace(0.0, 4.0, 401)
+    wave = np.where((time > 1.0) & (time < 2.0) | (time > 3.0), 1.0, 0.0)
+    assert measure.last_crossing(time, wave, 0.5, "rise") == pytest.approx(3.005, abs=0.01)
+    assert measure.crossing(time, wave, 0.5, "rise") == pytest.approx(1.005, abs=0.01)
+    assert measure.last_crossing(time, wave, 0.5, "fall") == pytest.approx(2.005, abs=0.01)
+
+
+def test_last_crossing_refuses_a_wave_without_the_edge():
+    time = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(measure.MeasureError, match="swapped"):
+        measure.last_crossing(time, 1.0 - time, 0.5, "rise")
+
