@@ -36,17 +36,21 @@ $(VENV)/.done: requirements.txt
 # Main job: wake-up at the typical corner, figures and plot
 # ---------------------------------------------------------------------------
 
-# One wake-up at 1 mA and 200 pF in the mode BOOST selects; WAKE_POINT=
-# (empty) runs every point of the wake rows at tt instead. signoff sim exits
-# non-zero while a row it prints is missed; the plots are still written and
-# that status is kept.
+# One wake-up at 1 mA and 200 pF in the mode BOOST selects, on a 4 us record
+# (the rows' 10 us also take in the split sink's slow release); WAKE_POINT=
+# (empty) runs every point of the wake rows at tt instead. At a single point
+# signoff sim judges every row there, whatever load the row names, so its
+# status is kept only for the full set, and the single point must print its
+# wake-up and PGOOD figures and write its record.
 BOOST      ?= 0
-WAKE_POINT ?= --at iload=0.001 --at cload=200p --at hold=68 --at boost=$(BOOST)
+WAKE_POINT ?= --at iload=0.001 --at cload=200p --at hold=68 --at boost=$(BOOST) --at rewake=0 --at tstop=4u
 
 wake: venv seq layout
+	@mkdir -p build
 	status=0; signoff sim $(CONFIG) wake --corner tt $(WAKE_POINT) -j $(if $(WAKE_POINT),1,8) \
-	  --out build/wake || status=$$?; \
-	python3 -m cutwake.plots wake build/wake/spec/wake build/plots && exit $$status
+	  --out build/wake > build/wake.log 2>&1 || status=$$?; cat build/wake.log; \
+	python3 -m cutwake.plots wake build/wake/spec/wake build/plots || exit 1; \
+	$(if $(WAKE_POINT),grep -q 't_wake_us=[0-9].*t_pgood_us=[0-9]' build/wake.log,exit $$status)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -2,9 +2,9 @@
 .. datasheet.rst    Cutwake power-gated 1.8 V regulator datasheet
 .. ---------------------------------------------------------------------------
 
-==========================================================
+============================================================
 Cutwake: power-gated 1.8 V linear regulator for lane drivers
-==========================================================
+============================================================
 
 1. Description
 ==============
@@ -12,47 +12,66 @@ Cutwake: power-gated 1.8 V linear regulator for lane drivers
 Cutwake is a linear regulator hard macro on SKY130 that supplies one lane
 driver of an optical-link transceiver. It takes a 3.0 to 3.6 V rail and
 delivers 1.8 V at 0 to 20 mA into 50 to 200 pF. It is powered down between
-bursts and wakes to within 2% of its final value in at most 1.5 us after EN.
+bursts and wakes to within 2% of its final value in at most 1.5 us after EN,
+or in at most 1 us in boost mode.
 
 The loop is a two-stage regulator on the 5 V devices (g5v0d10v5). A
 five-transistor error amplifier with an NMOS input pair drives the gate of a
-1000 um PMOS pass device, and a res_high_po divider returns two thirds of
-VOUT. The Miller capacitor is split. During the wake-up only CS (5 of 28 MIM
-half units) is in the loop, so VOUT slews at about ITAIL / CS, while a
-unity-gain follower holds the other plate of CP on the compensation node Y.
-When the sequencer restores the network, CP joins CS with no voltage across
-the switch, so VOUT does not step, and the whole CC holds the phase margin.
-While split, a sink of about 1 mA on VOUT keeps the split loop stable with an
-idle lane. It is let down over about 5 us after restore.
+1000 um PMOS pass device, and a divider of 36 equal res_high_po units
+returns two thirds of VOUT. The Miller capacitor is split. During the
+wake-up only CS (5 of 28 MIM half units) is in the loop, so VOUT slews at
+about ITAIL / CS, while a unity-gain follower holds the other plate of CP on
+the compensation node Y. When the sequencer restores the network, CP joins
+CS with no voltage across the switch, so VOUT does not step, and the whole
+CC holds the phase margin. While split, a sink of about 1 mA on VOUT keeps
+the split loop stable with an idle lane. It is let down over about 5 us
+after restore.
 
 A SystemVerilog sequencer on the 50 MHz clock synchronises EN, pre-biases the
-pass gate for 15 cycles with VOUT held down, holds the split network for
-HOLD cycles after power-down ends, then restores it and raises PGOOD. Level
-shifters carry its outputs to the VIN domain, and a guard forces them to the
-power-down state while VCCD is absent.
+pass gate with VOUT held down, holds the split network, then restores it and
+raises PGOOD. Level shifters carry its outputs to the VIN domain, and a
+guard forces them to the power-down state while VCCD is absent.
+
+The BOOST pin selects one of two modes. In count mode the pre-bias lasts 15
+cycles and the network is restored HOLD cycles after power-down ends. In
+boost mode twelve more bias units raise the amplifier's tail from 20 to
+75 uA at tt from the start of the wake-up, and the pre-bias lasts 12 cycles.
+The window cell compares VOUT with VREF (RELEASE, 66.7% of final) and a
+divider tap with VREF (LOW, 96% of final). RELEASE resets a latch in the VIN
+domain that drops the boost within 10 ns, and the sequencer restores the
+network and raises PGOOD once LOW has stayed clear, with HOLD as the
+timeout.
 
 The block diagram is shown below.
 
 .. code-block:: text
 
-             VIN ─────────┬────────────────┬──────────────────┐
-                          │                │                  │
-      VREF ──────────►┌───┴────┐  GATE ┌───┴─────┐            │
-                      │  OTA   ├───────►│  PASS   ├──┬────────►├── VOUT
-      FB ────────────►│ 5T     │   │    │ + PD    │  │         │
-       ▲              └───┬────┘   │    └─────────┘  │   ┌─────┴────┐
-       │          ITAIL   │        │    ┌─────────┐  │   │ DIVIDER  │
-       │   IBIAS ►┌───────┴─┐      └───►│ MILLER  ├──┘   │ + MIN    │
-       │          │  BIAS   ├──────────►│ RZ,CS,CP│      │   LOAD   │
-       │          │ + SPLIT │ replica   │FOLLOWER │      └────┬─────┘
-       │          │   SINK  │ line      └────▲────┘           │
-       │          └─────────┘                │                │
-       └─────────────────────────────────────┼────────────────┘ FB
-      CLK,EN,RST_N,HOLD ►┌──────┐ PD,SPLIT,  ┌──────────┐
-                         │ SEQ  │ PREBIAS    │ LEVEL    ├──► PD_HV, SPLIT_HV, PREBIAS_HV
-                PGOOD ◄──┤ VCCD ├───────────►│ SHIFTERS │
-                         └──────┘            │ + GUARD  │
-                                             └──────────┘
+             VIN ─────────┬─────────────────┐
+                          │                 │
+      VREF ──────────►┌───┴──────┐  GATE ┌──┴──────┐
+                      │ OTA 5T   ├───┬──►│ PASS    ├──┬─────────┬───────────► VOUT
+      FB ────────────►│ + TAIL   │   │   │ + PD    │  │         │
+                      │   BOOST  │   │   └─────────┘  │   ┌─────┴─────┐
+                      └───┬──▲───┘   │   ┌─────────┐  │   │ DIVIDER   ├──► FB
+                    ITAIL │  │       └──►│ MILLER  ├──┘   │ + MIN     │
+      IBIAS ►┌────────────┴┐ │           │ RZ,CS,CP│      │   LOAD    ├──► TAP
+             │ BIAS        ├────────────►│FOLLOWER │      └───────────┘
+             │ + SPLIT SINK│ │  replica  └────▲────┘
+             └──────┬──────┘ │  line          │
+              WBIAS │        └────────────────┴────┐ BOOST_ON
+                    │            ┌───────────────┐ │
+                    └───────────►│ WINDOW        ├─┘
+         VOUT, TAP, VREF ───────►│ RELEASE, LOW  │◄──── PD_HV, BOOST_HV
+                                 │ + BOOST LATCH │
+                                 └───────┬───────┘
+                                         │ RELEASE, LOW
+                         ┌──────┐        │
+      CLK,EN,RST_N, ────►│ SEQ  │◄───────┘             ┌──────────┐
+      HOLD,BOOST         │ VCCD │ PD,SPLIT,PREBIAS,    │ LEVEL    ├──► PD_HV, SPLIT_HV,
+             PGOOD ◄─────┤      ├─────────────────────►│ SHIFTERS │    PREBIAS_HV, BOOST_HV
+                         └──────┘ BOOST_MODE           │ + GUARD  │    (VIN domain, both
+                                                       └──────────┘     polarities, forced
+                                                                        safe without VCCD)
 
 2. Pins
 =======
@@ -107,7 +126,13 @@ The macro's pins are listed below. Logic pins are at VCCD levels.
    * - HOLD[6:0]
      - input
      - VCCD, static
-     - Split hold in clock cycles, clamped to 68 to 69 inside
+     - Split hold in clock cycles, clamped to 68 to 69 inside and taken
+       when PD falls. It is the timeout in boost mode
+   * - BOOST
+     - input
+     - VCCD, static
+     - Low runs the count sequence, high the boost mode. Taken when PD
+       falls, so a change while awake takes effect at the next wake-up
    * - PGOOD
      - output
      - VCCD
@@ -175,17 +200,24 @@ wake-up figure includes the bias start.
 
 The figures below come from the last whole sign-off run, ``signoff run
 --release signoff/cutwake.toml`` and ``signoff run --release
-signoff/cutwake_core.toml`` on this revision's circuits, which both ended in
-SIGNOFF PASS with nothing open. The macro benches simulate the extracted
-core (bias, amplifier, Miller network and follower, drawn by
-``layout/cutwake_core.py`` and extracted by Magic) with the pass device,
-divider, level shifters and guard from their schematics, and the
-sequencer's Yosys netlist in Icarus through d_cosim. The follower and guard
-rows are from their block benches on the schematic. The corners are tt
-(VIN 3.3 V, VCCD 1.8 V, 27 C, typical resistors and capacitors), ss (3.0 V,
-1.6 V, -20 C, high) and ff (3.6 V, 1.95 V, 85 C, low). Each figure is the
-worst over the corners and loads of its row, and the accuracy rows are the
-mean and 3 sigma of 30 fixed-seed mismatch samples.
+signoff/cutwake_core.toml`` on commit d685738, the revision before the boost
+mode, which both ended in SIGNOFF PASS with nothing open. The macro benches
+simulate the extracted core (bias, amplifier, Miller network and follower,
+drawn by ``layout/cutwake_core.py`` and extracted by Magic) with the pass
+device, divider, level shifters, guard and window from their schematics, and
+the sequencer's Yosys netlist in Icarus through d_cosim. The follower, guard
+and window rows are from their block benches on the schematic. The corners
+are tt (VIN 3.3 V, VCCD 1.8 V, 27 C, typical resistors and capacitors), ss
+(3.0 V, 1.6 V, -20 C, high) and ff (3.6 V, 1.95 V, 85 C, low). Each figure
+is the worst over the corners and loads of its row, and the accuracy rows
+are the mean and 3 sigma of 30 fixed-seed mismatch samples.
+
+The boost revision also changes what count mode runs on (the divider, the
+gated boost devices in the core and its layout, the sequencer, and the wake
+bench's EN phase), and its figures come from its clean-clone CI run. The
+rows that it adds read (CI run) until that run is made. The curves in this
+datasheet were made by ``make curves`` and ``make load-step`` on the
+revision before the boost mode.
 
 The specification's rows are listed below.
 
@@ -435,13 +467,138 @@ The project holds its own rows in the same run, listed below.
      - schematic
      - met
 
+The boost mode and the window add the rows below. The boost-mode wake rows
+are judged at every corner at 0, 1 and 20 mA with 50 and 200 pF, with EN
+just after a clock edge, on a 6 us record. The enabled current is taken at
+tt with an idle lane and 200 pF at the end of a 10 us record, and the split
+loop with the boost held on at 0, 1 and 20 mA with 50 and 200 pF. The
+threshold rows are the mean and 3 sigma of 30 fixed-seed mismatch samples
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 16 14 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - View
+     - Status
+   * - Boost mode, wake-up to 2%
+     - at most 1.0 us
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, overshoot
+     - at most 90 mV
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, output step at restore
+     - at most 25 mV
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, lowest VOUT from EN to PGOOD
+     - at least -0.1 V
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, PGOOD after EN
+     - at most 1.0 us
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, VOUT from PGOOD on
+     - within 2%
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, split-loop phase margin with the boost held on
+     - at least 30 deg
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, enabled current, no lane, tt
+     - at most 80 uA
+     - (CI run)
+     - (CI run)
+     - extracted core
+     - (CI run)
+   * - Boost mode, model wake-up against transistors, tt, 200 pF
+     - at most 15%
+     - (CI run)
+     - (CI run)
+     - model and extracted core
+     - (CI run)
+   * - RELEASE threshold, 3 sigma of 30 samples
+     - 65 to 70% of 1.8 V
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+   * - LOW threshold, 3 sigma of 30 samples
+     - 95 to 97% of 1.8 V
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+   * - RELEASE to BOOST_ON delay
+     - at most 10 ns
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+   * - Window VIN current when on
+     - at most 6 uA
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+   * - RELEASE while the window is unbiased, and LOW with VIN up
+     - at most 0.16 V
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+   * - LOW with VCCD up and VIN at 0 V
+     - at least 1.44 V
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+   * - BOOST_ON after the release, through a later dip
+     - at most 0.1 V
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+   * - BOOST_ON with BOOST low
+     - at most 0.1 V
+     - (CI run)
+     - (CI run)
+     - schematic
+     - (CI run)
+
 5. Wake-up sequence
 ===================
 
-The wake-up runs in the phases below, timed from EN's edge at the bench's
-clock phase (EN 5 ns before a clock edge). The times are the model's at tt,
-1 mA and 200 pF (``signoff sim signoff/cutwake.toml model --corner tt``),
-and the transistor figures are from the wake bench on the extracted core.
+5.1 Count mode
+--------------
+
+The count-mode wake-up runs in the phases below, timed from EN's edge. The
+times are the model's at tt, 1 mA and 200 pF from the release run
+(``signoff sim signoff/cutwake.toml model --corner tt``), when the bench's
+EN came 5 ns before a clock edge. The wake bench now raises EN 1 ns after a
+clock edge, the worst phase, which moves every phase 14 ns later.
 
 .. list-table::
    :header-rows: 1
@@ -520,33 +677,181 @@ given below. The locked row holds the typical corner to 15%.
      - 36.7
      - 26.3
      - 51.2
+   * - Boost mode, wake-up, model (us)
+     - (CI run)
+     - not run
+     - not run
+   * - Boost mode, wake-up, extracted core (us)
+     - (CI run)
+     - not run
+     - not run
+   * - Boost mode, error (%)
+     - (CI run)
+     - not run
+     - not run
 
 The model leaves out the slew-end overshoot, as its split loop holds plate A
 exactly on Y and the pass current follows the gate at once. Its wake-up time
 still agrees, because the transistors enter the 2% band near the overshoot's
 peak. The figures at ss and ff are from
-``signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D model_wake_corners=all``.
+``signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D model_wake_corners=all``,
+which has not been run on the boost revision.
 
-The wake-up at the three corners and at three loads is plotted below
-(``make curves``, wake bench, extracted core).
+In this revision a 20 mA lane at ss with 50 pF and HOLD 69 wakes in
+1.335 us and raises PGOOD at 1.4615 us (``signoff sim
+signoff/cutwake.toml wake --corner ss``, extracted core).
+
+The count-mode wake-up at the three corners and at three loads is plotted
+below (``make curves``, wake bench, extracted core).
 
 .. image:: wake_corners.png
 
 .. image:: wake_loads.png
 
+5.2 Boost mode
+--------------
+
+The boost-mode wake-up runs in the phases below, timed from EN's edge with
+EN 1 ns after a clock edge. The times are from the wake bench on the
+extracted core at ss, -20 C, 3.0 V over 0, 1 and 20 mA with 50 and 200 pF
+(``signoff sim signoff/cutwake.toml wake --corner ss`` at boost=1 and
+tstop=6u, six points).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 56 26
+
+   * - Phase
+     - What happens
+     - After EN
+   * - Synchronisation
+     - EN is sampled by two flops, and PD falls on the third edge. BOOST_ON
+       is already high from power-down, so the boost units start with the
+       bias lines as IBIAS arrives.
+     - PD falls at 60 to 80 ns
+   * - Pre-bias
+     - The bias lines come up and GATE starts to fall toward VPRE_G, pulled
+       by the replica sinks and four boost sinks, while XMPB holds VOUT down.
+       The pre-bias lasts 12 cycles (240 ns).
+     - GATE starts to fall at 205 to 217 ns
+   * - Boosted slew
+     - VOUT rises on the boosted tail. The follower's boost units join when
+       PREBIAS falls.
+     - VOUT passes RELEASE (67%) at 470 to 535 ns
+   * - Release
+     - RELEASE resets the latch, BOOST_ON falls, and the tail returns to
+       20 uA.
+     - 9 ns after the crossing
+   * - Settling
+     - The split loop settles on the normal tail. VOUT passes 96%, where
+       LOW clears, at 700 to 790 ns.
+     - Within 2% at 0.72 to 0.80 us
+   * - Restore and power good
+     - Once LOW has read clear in two synchronised samples, SPLIT falls and
+       PGOOD rises at the same edge.
+     - 0.88 to 0.98 us
+
+The pre-bias is 12 cycles because GATE, Y and plate A must have fallen
+before it ends. The follower cannot follow Y above VIN - 0.7 V, and once
+boosted it would take plate A down, and a free VOUT with it. The follower's
+boost therefore waits for PREBIAS to fall.
+
+Over the same six points the overshoot is at most 37 mV, the restore step
+at most 11 mV, and the lowest VOUT -75 mV (0 mA, 50 pF). At ff
+(``signoff sim signoff/cutwake.toml wake --corner ff`` at boost=1) the
+wake-up takes 0.62 to 0.68 us, PGOOD rises by 0.82 us, the overshoot is at
+most 61 mV (0 mA, 200 pF) and the restore step at most 13 mV. The model's
+boost-mode wake-up at tt, 1 mA and 200 pF is 0.624 us and lies within 15% of
+the transistors (``signoff sim signoff/cutwake.toml model --corner tt``,
+extracted core). The model runs the boosted split loop up to the RELEASE
+level and the comparator's delay, both from the window bench, and the
+normal loop after it.
+
+If RELEASE never rises, or reads high at the first sample that the sequencer
+counts, the network is restored at the HOLD timeout as in count mode, and
+PGOOD still waits for LOW to stay clear.
+
+5.3 Power-down
+--------------
+
 Power-down is asked by EN falling or RST_N asserted. EN reaches the sequence
 through the synchroniser, so PD rises and PGOOD falls 2 to 3 cycles after
 EN falls. RST_N acts at once, without a clock. VOUT is then pulled down by
-XMPD, and the gate is held at VIN.
+XMPD, and the gate is held at VIN. In boost mode the window's latch is set
+again in power-down, ready for the next wake-up.
 
 6. Sequencer interface
 ======================
+
+The sequencer's ports are listed below with the macro's nets that they
+connect. RELEASE and LOW arrive from the window at VCCD levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 12 52
+
+   * - Net
+     - Port
+     - Direction
+     - Function
+   * - CLK
+     - clk
+     - input
+     - 50 MHz clock, through the macro's clock buffer
+   * - RST_N
+     - rst_n
+     - input
+     - Asynchronous reset, low forces power-down
+   * - EN
+     - en
+     - input
+     - Wake request
+   * - HOLD[6:0]
+     - hold
+     - input
+     - Split hold in cycles, clamped to 68 to 69
+   * - BOOST
+     - boost
+     - input
+     - Mode, high for boost mode
+   * - RELEASE
+     - window_release
+     - input
+     - Window comparator, high with VOUT above
+       66.7% of final
+   * - LOW
+     - window_low
+     - input
+     - Window comparator, high with VOUT below
+       96% of final
+   * - PD
+     - pd
+     - output
+     - Power-down
+   * - SPLIT
+     - split
+     - output
+     - Split network held
+   * - PREBIAS
+     - prebias
+     - output
+     - Gate pre-bias
+   * - PGOOD
+     - pgood
+     - output
+     - Power good
+   * - BOOST_MODE
+     - boost_mode
+     - output
+     - Mode in force. Shifted to BOOST_HV, it
+       enables the window and sets its latch in
+       power-down
 
 The sequencer's registers are listed below. Each is reset by RST_N low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 14 56
+   :widths: 22 10 10 58
 
    * - Register
      - Width
@@ -556,6 +861,24 @@ The sequencer's registers are listed below. Each is reset by RST_N low.
      - 1, 1
      - 0, 0
      - EN synchroniser
+   * - release_meta,
+       release_sync
+     - 1, 1
+     - 0, 0
+     - RELEASE synchroniser
+   * - low_meta, low_sync
+     - 1, 1
+     - 0, 0
+     - LOW synchroniser
+   * - boost_mode
+     - 1
+     - 0
+     - BOOST, taken at the edge at which pd falls
+   * - hold_long
+     - 1
+     - 0
+     - HOLD above 68 through the clamp, taken with
+       boost_mode
    * - count
      - 7
      - 0
@@ -563,31 +886,95 @@ The sequencer's registers are listed below. Each is reset by RST_N low.
    * - pd
      - 1
      - 1
-     - Power-down, falls on the first cycle of a synchronised EN
+     - Power-down, falls on the first cycle of a
+       synchronised EN
    * - prebias
      - 1
      - 0
-     - High for the first 15 cycles after PD falls
+     - High for the first 15 cycles after PD falls,
+       12 in boost mode
+   * - release_last
+     - 1
+     - 1
+     - Last counted RELEASE sample, high until the
+       first sample is counted
+   * - released
+     - 1
+     - 0
+     - A counted rise of RELEASE has been seen
+   * - low_clear
+     - 3
+     - 0
+     - Counted LOW samples in a row that read clear,
+       up to 2
    * - split
      - 1
      - 1
-     - Falls when count reaches the clamped HOLD
+     - Falls at the restore
    * - pgood
      - 1
      - 0
-     - Follows split, inverted, one cycle later
+     - Power good, held until power-down
 
-HOLD is read every cycle through the clamp, so a change while the count runs
-moves the restore to the new value if count has not passed it. EN falling in
-the last hold cycle still lets SPLIT fall and raises PGOOD for one cycle
-(20 ns) before the macro powers down, because EN reaches the sequence through
-the synchroniser. A system that must see no PGOOD pulse after EN falls should
-ignore PGOOD for 3 cycles after dropping EN.
+HOLD, through the clamp, and BOOST follow their pins while PD is high and
+are held from the edge at which PD falls until the next power-down, so a
+change while awake takes effect at the next wake-up. Their paths are timed
+in the flow's constraints.
+
+In count mode the window's outputs are not used. Counting from the first
+edge that samples EN high, PREBIAS falls at edge 18, SPLIT at edge 71 or 72
+(HOLD 68 or 69 cycles after PD) and PGOOD one edge later.
+
+In boost mode RELEASE and LOW each pass through a two-flop synchroniser. A
+window sample counts only if it was taken at an edge after the one at which
+PREBIAS fell, because the window may not be biased before then. The restore
+is armed by a rise of RELEASE among the counted samples, so a RELEASE that
+already reads high at the first counted sample leaves the restore to the
+timeout. The events of a boost-mode wake-up are listed below, on the same
+count of edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Edge
+     - Boost-mode event
+   * - 1
+     - en_meta samples EN high.
+   * - 2
+     - en_sync rises.
+   * - 3
+     - pd falls and prebias rises. BOOST and HOLD are taken.
+   * - 15
+     - prebias falls after 12 cycles.
+   * - 16
+     - The first window sample that counts is taken into release_meta and
+       low_meta.
+   * - 18
+     - That sample reaches the sequence. RELEASE must read low in a counted
+       sample before a rise can count.
+   * - R
+     - The first counted RELEASE sample that reads high after a low one.
+       released is set.
+   * - after R
+     - split falls and pgood rises at the first edge at which the last two
+       counted LOW samples both read clear.
+   * - 71 or 72
+     - Timeout, HOLD (68 or 69) cycles after pd fell. split falls if it has
+       not, and pgood rises at the first edge at which LOW has stayed clear.
+
+PGOOD rises only at an edge before which the first EN flop (en_meta) still
+held EN high, and it then stays high until power-down. A wake-up cut short
+in its last cycle therefore raises no PGOOD pulse. In boost mode PGOOD needs
+LOW to have stayed clear even after the timeout.
 
 The RTL is verified by a self-checking cocotb bench and an Icarus reset test,
-and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 50 MHz, with the
-results below from the same sign-off run. The wake-up benches simulate the
-Yosys netlist of the same RTL, not the routed one.
+and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 50 MHz. The
+figures below are from this revision's runs of the logic bench
+(``make logic``) and of the flow bench
+(``signoff sim signoff/cutwake.toml flow``). The exact count of checks and
+the routed cell count are those of the CI run. The wake-up benches simulate
+the Yosys netlist of the same RTL, not the routed one.
 
 .. list-table::
    :header-rows: 1
@@ -597,7 +984,7 @@ Yosys netlist of the same RTL, not the routed one.
      - Value
      - View
    * - Checks made by the cocotb bench
-     - 28,254
+     - about 173,000
      - RTL, Icarus
    * - Failed checks
      - 0
@@ -609,32 +996,134 @@ Yosys netlist of the same RTL, not the routed one.
      - 0
      - routed
    * - Setup slack, slow (ss, 100 C, 1.60 V)
-     - 12.311 ns
+     - 12.084 ns
      - routed, 5% derate
    * - Setup slack, fast (ff, -40 C, 1.95 V)
-     - 13.960 ns
+     - 13.886 ns
      - routed, 5% derate
    * - Hold slack, slow
-     - 0.630 ns
+     - 0.639 ns
      - routed, 5% derate
    * - Hold slack, fast
-     - 0.158 ns
+     - 0.163 ns
      - routed, 5% derate
    * - Die, core
      - 60 x 60 um, 50 x 50 um
      - routed
-   * - Cells
-     - 72 (13 registers) and 30 taps
+   * - Cells after the project's Yosys script
+     - 88
+     - Yosys netlist
+   * - Cells after routing
+     - (CI run)
      - routed
 
 The bench compares every output at every clock edge with a reference model
-of the sequence, over HOLD of 0, 1, 67, 68, 69, 70 and 127, EN falling in
-every phase, RST_N in the middle of a sequence and HOLD changed while the
-count runs. The reset test drives every input and the clock to X and random
+of the sequence, in both modes. It covers HOLD of 0, 1, 67, 68, 69, 70 and
+127, EN falling in every cycle of a wake-up, RST_N in the middle of a
+sequence, HOLD and BOOST changed while awake, and window outputs that change
+at random times, glitch, never rise, or already read high when the window
+opens. The reset test drives every input and the clock to X and random
 values under reset. The flow's own ``make lvs`` fails as installed and is
 not run, so the routed netlist has no LVS.
 
-7. Stability
+7. Window comparators and boost latch
+=====================================
+
+The window cell contains two comparators and the boost latch. It runs only
+while the macro is awake in boost mode, takes its bias through WBIAS (half a
+bias unit of the core's tail line) and draws at most 6 uA.
+
+A release at 55 to 60% of final would suit a comparator of about 30 ns, but
+no divider tap reaches that point against a 1.2 V reference. RELEASE
+therefore compares VOUT itself with VREF and trips at 66.7% of final, which
+needs a delay of 10 ns or less. Its VIN-domain output resets the boost latch
+directly, without the sequencer's clock. LOW compares the divider tap at
+25/36 of VOUT (11 units above TAP, one from TAP to FB and 24 below FB) with
+VREF, so it clears at 96% of 1.8 V. Both outputs are shifted down to VCCD
+for the sequencer.
+
+While the window is unbiased (powered down or in count mode) both outputs
+are held low, because the VIN-domain stages are gated by the window's
+enable. Without VIN, with VCCD present, RELEASE is still held low but LOW is
+driven high, so that the sequencer reads VOUT as low and a dead regulator
+never raises PGOOD in boost mode. A detector on VCCD does both until VIN has
+passed two NMOS thresholds.
+
+The latch is set in power-down while BOOST_HV is high and reset by RELEASE.
+During the pre-bias the reset is ignored and RELEASE is clamped low, while
+XMPB empties VOUT, so that a wake-up after a short power-down, with VOUT
+still above the threshold, keeps its boost and the sequencer sees RELEASE
+rise. BOOST_HV low also holds it reset, so BOOST_ON never rises in count mode, and
+a later dip of VOUT below the RELEASE threshold cannot set it again before
+the next power-down. BOOST_ON drives the three groups of boost devices in
+the core listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Group
+     - Devices
+     - On while
+   * - Amplifier tail
+     - Twelve bias units (w=7 l=1) behind a drain
+       switch, tail 20 to 75 uA at tt
+     - BOOST_ON high
+   * - Follower tail
+     - Four replica units, which double its tail
+     - BOOST_ON high and
+       PREBIAS low
+   * - Gate pre-bias
+     - Four sinks on VPRE_G
+     - BOOST_ON high and
+       PREBIAS high
+
+Each group also has a switch between its gates and the bias line, on
+BOOST_ON, so that in count mode the boost units' gates stay off the lines.
+They would otherwise slow the lines' start by 50 to 60 ns. The replica line
+that sets the split sink is never boosted.
+
+The window's figures are listed below with the limits of its rows. They are
+from its bench on the schematic, ``signoff sim signoff/cutwake.toml window
+--corner C --schematic --samples 30`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Limit
+     - tt, ss and ff
+   * - RELEASE threshold, 3 sigma (% of 1.8 V)
+     - 65 to 70
+     - 65.9 to 68.0
+   * - LOW threshold, 3 sigma (% of 1.8 V)
+     - 95 to 97
+     - 95.6 to 96.6
+   * - Release delay, VOUT at 14 V/us to BOOST_ON at
+       VIN/2 (ns)
+     - at most 10
+     - 6.4 to 7.3
+   * - VIN current when on (uA)
+     - at most 6
+     - 4.7 to 5.7
+   * - RELEASE while unbiased, LOW with VIN up
+     - at most 0.16 V
+     - under 2 mV
+   * - LOW with VIN at 0 V
+     - at least 1.44 V
+     - VCCD (1.6 to 1.95 V)
+   * - BOOST_ON after a later dip of VOUT to 0.6 V
+     - at most 0.1 V
+     - under 0.1 uV
+   * - BOOST_ON with BOOST low
+     - at most 0.1 V
+     - under 13 uV
+   * - Kick on VREF during the release ramp
+     - no row
+     - 3 to 4 mV
+
+8. Stability
 ============
 
 The restored loop is measured by Tian's method at FB (loop bench), and the
@@ -648,7 +1137,15 @@ The supply rejection over frequency at 20 mA is plotted below.
 
 .. image:: psrr.png
 
-8. Output error and noise
+The macro never rests with the boost on, because the latch drops it at
+RELEASE. The split_boost bench therefore drives BOOST_ON itself, holds the
+network split, and closes the loop at 1.8 V, the highest point that the
+boosted loop can reach if RELEASE comes late. At ff its lowest margin is at
+least 45 degrees (0 mA, 200 pF), and the loop crosses over at about 6.4 to
+8.1 MHz (``signoff sim signoff/cutwake.toml split_boost --corner ff
+--schematic``).
+
+9. Output error and noise
 =========================
 
 The model's output error budget adds the systematic error at 1 mA, the full
@@ -722,8 +1219,8 @@ mismatch, extracted core).
 
 .. image:: load_regulation.png
 
-9. Lane load step
-=================
+10. Lane load step
+==================
 
 The load_step bench wakes the macro with an idle lane, then steps the lane
 from 0 to 20 mA at 8 us and back to 0 at 12 us, each with a 100 ns edge,
@@ -787,33 +1284,39 @@ step at 200 pF is plotted below.
 
 .. image:: load_step.png
 
-10. Layout
+11. Layout
 ==========
 
-The core (bias, error amplifier, Miller network with its switches, and the
-follower) is drawn by ``layout/cutwake_core.py`` with klayout.db. It is clean
-in Magic DRC and the kit's KLayout deck, matches its schematic in netgen LVS,
-and its area is 49,872 um2. The pass device, divider, level shifters and
-guard are not drawn. The layout is shown below (``doc/core_layout.py``).
+The core (bias, error amplifier, Miller network with its switches, the
+follower, and their boost devices) is drawn by ``layout/cutwake_core.py``
+with klayout.db. It is clean in Magic DRC and the kit's KLayout deck and
+matches its schematic in netgen LVS. Its area from the LVS run of
+``signoff run signoff/cutwake_core.toml`` is 54,462 um2. Every path that
+carries more than one cut's current limit has a via array and a width sized
+by its current at the worst corner and mode, and the layout script checks
+both. The pass device, divider, level shifters, guard and window are not
+drawn. The layout is shown below (``doc/core_layout.py``).
 
 .. image:: core_layout.png
 
-11. Open items
+12. Open items
 ==============
 
-The items below are measured and open.
+The items below are measured and open. No row holds them.
 
-- The stretch row (wake-up within 1 us) is missed at ss, with 1.096 us at
-  200 pF, and met at tt and ff. It gates nothing. The bias lines start only
-  with IBIAS at EN, and the pre-bias waits for them. The tail-current boost
-  released by a comparator, planned for a later revision, is aimed at it.
+- In count mode the stretch row (wake-up within 1 us) is missed at ss, with
+  1.096 us at 200 pF in the release run, and met at tt and ff. It gates
+  nothing. The boost mode is held to 1 us by its own rows.
+- In boost mode PGOOD has one clock (20 ns) of margin at ss, 20 mA, where it
+  rises at 0.98 us against the 1.0 us row (section 5.2).
 - A lane step of 20 mA in 100 ns moves VOUT by 0.60 to 0.70 V, and the step
-  back leaves VOUT near 2.4 V for a few microseconds (section 9). No row
-  limits it.
-- The model leaves out the slew-end overshoot of the wake-up (section 5).
-- EN falling in the last hold cycle gives a 20 ns PGOOD pulse (section 6).
+  back leaves VOUT near 2.4 V for a few microseconds (section 10). A supply
+  step of 3.0 to 3.6 V in 1 us moves VOUT by about 0.2 V each way (design
+  review, R26). Both are unchanged in this revision and left to the next.
+- The model leaves out the slew-end overshoot of the wake-up (section 5.1).
 - The routed sequencer has no LVS, because the flow's ``make lvs`` fails as
   installed. The wake-up benches simulate the Yosys netlist, not the routed
   one.
-- Only the core is drawn. The pass device, divider, level shifters and
-  guard are simulated from their schematics, with estimated wire loads.
+- Only the core is drawn. The pass device, divider, level shifters, guard
+  and window are simulated from their schematics, with estimated wire loads.
+  The window has not been drawn yet.

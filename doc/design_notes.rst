@@ -223,17 +223,228 @@ extracted core.
      - PMOS units at L = 1.2 um and NMOS mirror units at W/L = 2; 43.5 dB
        and -9.5 mV at 3 sigma.
 
-3. Open design problems
+3. Design failures of the boost revision
+========================================
+
+The boost revision added the BOOST pin, the boost devices in the amplifier,
+follower and gate pre-bias, the window cell with its latch, the 36-unit
+divider with its LOW tap, and the restore gated by LOW. Each failure met on
+the way is listed below with its cause and its fix. Runs are named as in
+Section 2, and a run at boost=1 is a boost-mode point
+(``--at boost=1``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 20 mA count-mode wake-up at ss, 50 pF,
+       HOLD 69 took 1.85 us against 1.33 us, with
+       a 36 mV restore step and PGOOD 5.3% off
+       (``sim wake ss``, extracted core)
+     - The gates of the twelve boost units and the
+       replica boost units sat on NBIAS and NREP
+       and slowed the lines' start by 50 to 60 ns.
+       The slew was still running at the HOLD
+       restore, and the restored loop finished it
+       at ITAIL over CC.
+     - Gate switches on BOOST_ON keep the boost
+       units off the lines in count mode, the
+       window feed is half a unit wide, and the
+       layout holds NBIAS to 47.5 fF and NREP to
+       70.8 fF of wiring (from 93.6 and 92.4 fF).
+       The same point wakes in 1.335 us.
+   * - With the first window, RELEASE rose
+       1.17 us after EN at tt, long after VOUT had
+       reached 1.8 V. The overshoot was 138 mV,
+       and PGOOD came from the timeout at 1.40 us
+       (``sim wake tt`` at boost=1, schematic)
+     - The window's NMOS line took about 660 ns
+       to start, and the comparator's output fell
+       from VIN on about 1 uA.
+     - Five-transistor comparators, a start-up
+       booster for the window's line, a tail
+       capacitor, five tail units while armed and
+       an output clamp. The release delay is 6.3
+       to 7.4 ns (``sim window``, schematic).
+   * - A restore a fixed six cycles after RELEASE
+       came with VOUT at 67% of final. At ss,
+       20 mA, 200 pF the wake-up took 1.35 us
+       with a 99 mV restore step (``sim wake ss``
+       at boost=1, schematic), and at ff, 0 mA,
+       50 pF the step was 31 mV.
+     - Six cycles after RELEASE VOUT was still
+       slewing, and the restored loop finished the
+       slew.
+     - The restore waits for LOW to stay clear.
+   * - PGOOD at 1.06 to 1.08 us at ss, 20 mA in
+       boost mode (``sim wake ss`` at boost=1,
+       extracted core)
+     - LOW's single-unit tail took about 100 ns to
+       turn its output, and six settle cycles
+       followed it.
+     - LOW's tail at three units, two settle
+       cycles, and PGOOD with the restore in boost
+       mode. PGOOD now rises by 0.98 us.
+   * - VOUT fell to -86 mV at ss, 0 mA, 50 pF in
+       boost mode (``sim wake ss`` at boost=1,
+       extracted core)
+     - A pre-bias of nine or ten cycles ended
+       before GATE, Y and plate A had fallen,
+       because the follower cannot follow Y above
+       VIN - 0.7 V. The boosted follower then took
+       plate A down 0.9 V in 40 ns with VOUT free.
+     - A pre-bias of twelve cycles. The lowest
+       VOUT is -75 mV, and the wake-up is no
+       longer.
+   * - The sequencer did not compile with a port
+       named release (``make logic``)
+     - ``release`` is a SystemVerilog keyword.
+     - The window's ports are named
+       window_release and window_low.
+   * - Window samples taken during the pre-bias
+       were counted (cocotb bench, ``make logic``)
+     - The first samples that leave the
+       synchroniser after PREBIAS falls were taken
+       while PREBIAS was still high, when the
+       window may not yet be biased.
+     - The window counts only from
+       PREBIAS_BOOST + 3 edges, whose sample was
+       taken at the first edge after PREBIAS fell.
+   * - A cocotb test stopped when the sequencer's
+       constants changed (cocotb bench,
+       ``make logic``)
+     - Delays computed from the simulator's float
+       time could not be represented.
+     - The bench rounds its delays to the
+       picosecond.
+   * - The core failed LVS with the new ports
+       (``signoff extract signoff/cutwake_core.toml
+       cutwake_core``)
+     - The new ports had no labels in the layout
+       script.
+     - Every new port is labelled.
+   * - WBIAS coupled 8.2 fF to Y (``signoff extract``,
+       extracted core)
+     - WBIAS's spine landed beside Y.
+     - The spine was moved.
+   * - BOOST_ON coupled 6.4 fF to WBIAS
+       (``signoff extract``, extracted core)
+     - Their tracks were neighbours.
+     - The BTAIL track is placed between them,
+       which leaves 4.5 fF.
+   * - Wider gaps in the split sink's row raised
+       SKGATE's coupling to VOUT from 12.4 to
+       14.9 fF (``signoff extract``, extracted core)
+     - SKGATE holds the split sink's gate, and
+       charge coupled onto it moves the sink at
+       restore (design review, V1).
+     - The wider gaps were given up.
+   * - The RELEASE threshold moved with the
+       window's tail current (``sim window``,
+       schematic)
+     - The comparator had a fixed-current load.
+     - Five-transistor comparators with mirror
+       loads.
+   * - A cascode on the VOUT side of RELEASE cost
+       4 ns of delay (``sim window``, schematic)
+     - The cascode added a node to the path
+       from VOUT to RELEASE.
+     - The cascode was removed.
+   * - The window drew 47 uA in count mode
+       (``sim window``, schematic)
+     - The tail node was clamped to VSS while the
+       window was off, and the pair conducted
+       with VREF and VOUT on its gates.
+     - The tail capacitor is parted from the tail
+       node and emptied while the window is off,
+       and the tail node is left free.
+   * - RELEASE and LOW reached 1.67 V while VIN
+       ramped with VCCD up (``sim window``,
+       schematic)
+     - The VIN-domain gates read low without VIN,
+       so the output stages on VCCD saw their
+       inputs low.
+     - A pull-down on VCCD with two thresholds
+       holds both outputs low until VIN has passed
+       two NMOS thresholds.
+   * - Turning the window line's booster off
+       kicked NBIAS by 40 mV (``sim window``,
+       schematic)
+     - The booster's switch sat on the NBIAS side
+       of its feed units, so its gate edge
+       coupled onto the line.
+     - The switch moved to the source side of the
+       feed units.
+   * - Switching the tail capacitor at release
+       kicked VREF by 8 to 10 mV (``sim window``,
+       schematic)
+     - The tail capacitor was switched off at
+       release, and the step on the tail node
+       reached VREF through the pair.
+     - Reverted. The capacitor stays on the tail
+       while the window is on, and the kick is 3 to
+       4 mV.
+   * - A boost-mode wake-up after a three-clock
+       power-down ran without the boost: 0.999 us,
+       PGOOD 1.161 us at ss, 0 mA, 200 pF (the
+       built revision's review, extracted core)
+     - VOUT was still near 1.7 V when PD fell, so
+       RELEASE tripped as soon as the window was
+       biased and reset the latch. RELEASE then
+       fell on a 62 nA sink and the sequencer never
+       saw it rise.
+     - The latch ignores RELEASE during the
+       pre-bias, and RELEASE is clamped low there
+       while XMPB empties VOUT. 0.640 us, PGOOD
+       0.802 us (``sim wake ss`` at boost=1,
+       rewake=1, extracted core).
+   * - PGOOD rose at the HOLD timeout in boost mode
+       with VCCD up and VIN absent (the review's
+       RTL run)
+     - LOW was forced low without VIN, and a low
+       LOW reads as VOUT good.
+     - LOW is driven high without VIN; row
+       window_low_without_vin.
+   * - PGOOD stayed high for 40 ns after the first
+       EN stage had sampled EN low (the review's
+       RTL run)
+     - PGOOD's own hold term kept it up until the
+       second stage cleared it.
+     - PGOOD is set and held only while the first
+       stage is high.
+   * - BOOST changed one clock before PD fell could
+       leave the latch unset in a boost-mode
+       sequence (the review's RTL run)
+     - BOOST was taken at the edge at which PD
+       fell, so the latch's set lasted only the
+       skew between two shifters.
+     - BOOST is taken only while EN is not yet
+       synchronised, one edge before PD falls.
+
+4. Open design problems
 =======================
 
-The wake-up has no open row on the extracted core. The problems below are
-measured and not yet solved.
+The wake-up had no open row on the extracted core in the release run. The
+problems below are measured and not yet solved.
 
-The stretch row (wake-up within 1 us at 1 mA) is missed at ss, where the
-wake-up takes about 1.1 us, and met at tt and ff. The bias lines start only
-with IBIAS at EN, and the 15-cycle pre-bias waits for them. It gates nothing.
-The tail-current boost released by a comparator, planned for a later
-revision, is aimed at this row.
+In count mode the stretch row (wake-up within 1 us at 1 mA) is missed at ss,
+where the wake-up takes about 1.1 us, and met at tt and ff. The bias lines
+start only with IBIAS at EN, and the 15-cycle pre-bias waits for them. It
+gates nothing. The boost mode of this revision is held to 1 us by rows of
+its own, and count mode is left as it was.
+
+In boost mode PGOOD has one clock (20 ns) of margin at ss, 20 mA, where it
+rises at 0.98 us against the 1.0 us row (``sim wake ss`` at boost=1,
+extracted core). LOW clears at 96% of final and must then read clear in two
+synchronised samples, so a slower approach to final moves PGOOD by whole
+cycles.
+
+The window is simulated from its schematic and is not drawn yet, so its
+wiring, and the coupling of BOOST_ON and its outputs onto the core's lines,
+are not in any figure.
 
 At 0 mA VOUT sits up to about 10 mV above its final value while the split
 sink releases, for about 5 us after restore. The wake record is 10 us long,
@@ -255,10 +466,10 @@ The model leaves out the slew-end overshoot of the split phase (37 to 51 mV
 in the transistor runs). Its split loop holds plate A exactly on Y, and the
 pass current follows the gate at once, so the loop leaves the slew with more
 damping than the circuit has. Its wake-up time still lies within 2 to 6% of
-the transistors at every corner (section 7), because the transistors enter
+the transistors at every corner (section 8), because the transistors enter
 the 2% band near the overshoot's peak and the model a little before it.
 
-4. Run times
+5. Run times
 ============
 
 The sequencer runs in co-simulation, so one wake point (10 us of record)
@@ -285,7 +496,7 @@ and every split
 point has VOUT within 0.5 mV of 1.8 V and plate A within 6 mV of Y, so
 the AC runs start from the regulated state.
 
-5. Crossings
+6. Crossings
 ============
 
 The block benches were run at the crossings of the process, supply and
@@ -492,7 +703,7 @@ floor with no mismatch. The reference current falls with VIN, which is the
 likely cause, because REF sags further near the trip on a smaller clamp
 current.
 
-6. Wake-up over mismatch
+7. Wake-up over mismatch
 ========================
 
 The restore step rests on the follower's offset and the switches' charge,
@@ -522,7 +733,7 @@ The earlier runs of this target found the two failures listed last in
 section 2, the unknown sequencer outputs and the 2.5% sample at HOLD 66.
 
 
-7. Model, sequencer bench and flow
+8. Model, sequencer bench and flow
 ==================================
 
 The model (``cutwake/model.py``) takes its parameters from block runs that
@@ -587,6 +798,14 @@ the dead time, slew and settling of a three-node large-signal model of the
 split loop (gate, Y and VOUT), integrated with scipy. Restore comes at
 1.405 us, after the wake-up at every corner, so it adds no recovery.
 
+In boost mode the model waits out the 12-cycle pre-bias and runs the split
+loop with the tail and gm of a boosted amplifier block run until VOUT
+crosses the RELEASE level. It adds the comparator's delay and settles on the
+normal loop. The level and the delay come from the window bench. At tt, 1 mA and 200 pF
+its boost-mode wake-up is 0.624 us, within 15% of the transistors
+(``signoff sim signoff/cutwake.toml model --corner tt``, extracted core).
+The exact error is that of the CI run.
+
 Failures met while the model and its bench were built are listed below.
 
 .. list-table::
@@ -615,20 +834,25 @@ Failures met while the model and its bench were built are listed below.
        up to the total (row model_noise_balance, 1.000 at every corner), so a
        hidden negative contribution would show. The run uses SPARSE, not KLU.
 
-The divider's .noise density at FB equals 4kT R of its three res_high_po
-units to within 0.1% at every corner (row model_divider_noise), so the poly
-resistors make noise. The bench load is an ideal sink in the .noise run
+In the release run the divider's .noise density at FB equalled 4kT R of its
+three res_high_po units to within 0.1% at every corner (row
+model_divider_noise), so the poly resistors make noise. The bench load is an ideal sink in the .noise run
 only, so that the lane's own noise stays out of the macro's figure.
 
-The cocotb bench of the sequencer (``make logic``) makes 28,254 checks with
-no failure, and the Icarus reset test finds no unknown output after reset.
-The bench found that EN falling in the last hold cycle still lets SPLIT fall
-and raises PGOOD for one clock (20 ns) before the macro powers down, because
-EN reaches the sequence through the two-flop synchroniser. The behaviour is
-kept and stated in the datasheet.
+In the release run the cocotb bench of the sequencer (``make logic``) made
+28,254 checks with no failure, and the Icarus reset test found no unknown
+output after reset. The bench found that EN falling in the last hold cycle
+still let SPLIT fall and raised PGOOD for one clock (20 ns) before the macro
+powered down, because EN reaches the sequence through the two-flop
+synchroniser. The behaviour was kept and stated in the datasheet until the
+boost revision removed it (design review, R21). The bench of the boost
+revision covers both modes and makes about 173,000 checks with no failure.
 
-The OpenROAD flow (``make flow``) routes the sequencer with no violation,
-with 12.31 ns of setup slack and 0.158 ns of hold slack at the slow and fast
-corners with the 5% derate. The flow's own ``make lvs`` fails as installed
-and is not run, so the routed netlist has no LVS.
+The OpenROAD flow (``make flow``) routed the release run's sequencer with no
+violation, with 12.31 ns of setup slack and 0.158 ns of hold slack at the
+slow and fast corners with the 5% derate. The boost revision's sequencer
+routes with no violation, 12.084 ns of setup slack (slow) and 0.163 ns of
+hold slack (fast) (``signoff sim signoff/cutwake.toml flow``). The flow's
+own ``make lvs`` fails as installed and is not run, so the routed netlist
+has no LVS.
 

@@ -280,3 +280,229 @@ the one reviewed in section 4, and no new review was held. The two
 behaviours that the new benches brought out, the PGOOD pulse when EN falls
 in the last hold cycle and the size of the lane-step excursions, are
 recorded in the design notes and the datasheet's open items.
+
+6. Findings on the signed-off release
+=====================================
+
+The release that met every row of the specification was read as at a design
+review, and eleven wake-up cases that the project had not run were simulated
+on the extracted core. The findings are listed below with the fix built in
+the boost revision and the run that covers each. R19, R23, R25 and R26 are
+left to the next revision, with the lane-step assist, the model's own
+prediction of VOUT and the follower bench's bias, and nothing of them is
+built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The split sink (0.84 to 1.23 mA) reaches its spines through one via1
+       and one via2 on a 0.31 um met1 rail, and the follower's output
+       (about 0.45 mA) through single via1s, against 0.29 mA a via1 and
+       0.48 mA a via2 or via3 at 90 C.
+     - Costs lifetime
+     - Every path above one cut's limit has a via array and a width sized
+       by its current at the worst corner and mode, the follower's 0.9 mA
+       in boost mode included. The layout script states each current and
+       asserts the cut count and width, so no path relies on the duty
+       cycle.
+     - ``make layout`` (the script's own assertions) and
+       ``signoff run signoff/cutwake_core.toml`` (DRC, LVS)
+   * - R19
+     - A 0 to 20 mA lane step after PGOOD dips VOUT by 0.60 to 0.70 V, and
+       the step back lifts it to about 2.4 V.
+     - Blocks the product's use
+     - Not in this revision. The lane-step assist follows.
+     - ``make load-step`` (figures only, outside CI)
+   * - R20
+     - The wake bench's EN edge came 5 ns before a clock edge, the best
+       phase.
+     - Costs margin
+     - EN rises 1 ns after a clock edge, so the first flop misses it and
+       every timing row is judged at the worst phase.
+     - every row of the wake bench
+   * - R21
+     - EN falling in the last hold cycle let SPLIT fall and raised PGOOD
+       for one clock before power-down.
+     - Misleads the lane
+     - PGOOD rises only while the synchroniser's first stage still holds EN
+       high. The cocotb bench drops EN in every cycle of a wake-up in both
+       modes and checks that PGOOD never rises after the edge at which that
+       stage sampled it low.
+     - bench ``logic``, rows sequencer_bench and sequencer_checks
+   * - R22
+     - HOLD was a false path, yet could change while the count ran.
+     - Costs margin
+     - HOLD (clamped) and BOOST are captured at the edge at which PD falls,
+       their paths are timed in the SDC, and the bench's HOLD-change cases
+       check the captured value.
+     - benches ``logic`` and ``flow``, rows sequencer_setup and
+       sequencer_hold
+   * - R23
+     - The model's systematic error is the transistor output minus 1.8 V.
+     - Weakens the model row
+     - Not in this revision. The model's own prediction of VOUT follows.
+     - row model_budget (as before)
+   * - R24
+     - Sizing comments gave nominal figures at the corner they name.
+     - Misleads a resize
+     - The CS slew now reads 2.7 V/us at ss and the pre-bias level 1.1 to
+       1.5 mA over the corners. The boost devices carry their figure at the
+       corner they name.
+     - reading
+   * - R25
+     - The follower bench biases the follower from an ideal source.
+     - Optimistic block rows
+     - Not in this revision.
+     - rows follower_* (as before)
+   * - R26
+     - A supply step of 3.0 to 3.6 V in 1 us lifts VOUT by 212 mV and the
+       step back pulls it down by 255 mV.
+     - Blocks the product's use
+     - Not in this revision. The lane-step assist will act on it too.
+     - none yet
+
+The main job, ``make wake``, ran 14 points at tt in nearly five minutes and
+drew every trace in one plot. It now runs one wake-up (tt, 1 mA, 200 pF) and
+writes one plot a point, with VOUT and PGOOD above and GATE, Y and plate A
+below. ``make wake WAKE_POINT=`` runs every point of the wake rows at tt.
+
+7. Findings on the boost revision plan
+======================================
+
+The plan's next revision adds the boost mode (a tail boost released by a
+comparator, PGOOD from VOUT, and HOLD as the timeout) and a lane-step
+assist. One reviewer who had no part in it read the specification and the
+plan, and worked cases by hand and with a two-node large-signal integration,
+which leaves out the follower's lag. The findings are listed below with the
+fix built in this revision and the rows that cover it. Only the boost mode
+is built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Release at 80% of final, boost mode, ff, 0 and 1 mA, 200 pF. The
+       boosted slew (13.8 V/us) carries VOUT 0.41 V past the threshold in a
+       30 ns comparator, the boosted pair is already linear 0.23 to 0.30 V
+       below final, and dropping the tail adds about 0.14 V, for 90 to
+       115 mV of overshoot.
+     - Blocks overshoot in boost mode
+     - RELEASE at 66.7% of final with a comparator of 6.3 to 7.4 ns, acting
+       on the tail through the latch in the VIN domain.
+     - rows window_release, window_release_delay, boost_overshoot,
+       boost_split_margin
+   * - B2
+     - A 100 ns boost-mode pre-bias, ss, 0 mA, 50 pF. The boosted lines come
+       up 35 to 70 ns after it ends, so GATE and plate A finish falling with
+       VOUT free, down to -0.44 V.
+     - Blocks the lowest-VOUT row
+     - A twelve-cycle pre-bias, and the follower's boost waits for PREBIAS
+       to fall.
+     - row boost_vout_low
+   * - B3
+     - Boosting the replica line, ff, 0 mA. The split sink's gate hangs on
+       it, so the sink grows to 2.5 to 4.9 mA and drops to 1 mA at release,
+       lifting VOUT by 0.19 to 0.26 V.
+     - Blocks overshoot
+     - The replica line stays at 10 uA. The follower and the gate pre-bias
+       have switched units of their own.
+     - rows boost_overshoot, boost_restore_step
+   * - B4
+     - An adaptive tail for the lane step, ss, 20 mA. A tail of 220 to
+       270 uA gives beta gm1 RZ of about 1.7, inside R4's ringing range,
+       and still leaves a 0.25 V dip, since a larger tail adds capacity,
+       not current.
+     - Blocks phase margin and the lane rows
+     - Struck in the plan. Nothing is built here, and the lane-step assist
+       follows.
+     - none yet
+   * - B5
+     - RELEASE used as a raw level. The window is unbiased when the
+       synchroniser first samples it, so a false high restores the network
+       and raises PGOOD near 0.3 us with VOUT under 0.6 V. After PGOOD any
+       dip under the threshold re-arms the fourfold tail in the restored
+       loop.
+     - Breaks the boost-mode sequence
+     - The window's outputs are low without bias. The sequencer counts the
+       window's samples only after PREBIAS and acts on RELEASE's rising
+       edge, and the boost gate is a latch.
+     - rows window_idle_outputs, window_no_rearm and window_boost_low, and
+       the cocotb bench's window cases
+
+The enabled current in boost mode (about 73 uA against 80 uA at tt), the
+follower's drag at the boosted rate and the boosted tail's headroom at ss,
+-20 C were also worked by hand and found sound.
+
+8. Findings on the built boost revision
+=======================================
+
+The boost revision as built was read by one reviewer who had no part in it,
+with the specification, the plan and the change. It read the cells, the
+sequencer, the benches, the new rows and the model's boosted wake-up, and
+ran one wake-up of its own on the extracted core, one with a short
+power-down added, and three Icarus runs of the sequencer. It did not read
+the layout geometry or most of the cocotb bench. Its four findings are
+listed below with what was done for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A wake-up after a power-down of three clocks (ss, 0 mA, 200 pF,
+       boost mode): VOUT is still near 1.7 V when PD falls, so RELEASE trips
+       as soon as the window is biased and resets the latch, and the whole
+       wake-up runs on the normal tail. RELEASE then falls only on a 62 nA
+       sink, so the sequencer never sees it rise. Wake-up 0.999 us, PGOOD
+       1.161 us after the second EN edge.
+     - Blocks boost_pgood_time in a sequence no bench ran
+     - The latch ignores RELEASE during the pre-bias, and RELEASE is
+       clamped low there while XMPB empties VOUT. A wake bench point with a
+       three-clock power-down was added: 0.640 us and PGOOD 0.802 us at ss
+       (extracted, ``sim wake ss`` at boost=1, rewake=1, 0 mA, 200 pF).
+     - rows boost_rewake_time and boost_rewake_pgood
+   * - W2
+     - With VCCD up and VIN absent, boost mode: the window's outputs are
+       forced low, and a low LOW reads as VOUT good, so PGOOD rises at the
+       HOLD timeout with no output (RTL run, 1.47 us).
+     - Misleads the lane
+     - LOW is driven high while VIN is absent (a NAND on VCCD with the
+       VIN-absent detector), so the sequencer sees VOUT low. RELEASE keeps
+       its low default. Count mode's PGOOD remains a timer, as specified.
+     - row window_low_without_vin (``sim window``, schematic)
+   * - W3
+     - EN falls one clock after SPLIT: PGOOD rises from the old first-stage
+       sample and its own hold term keeps it high for 40 ns after the first
+       stage has sampled EN low.
+     - Minor
+     - PGOOD is set and held only while the first EN stage is high, so it
+       falls at the edge after the one that samples EN low. The cocotb
+       bench's reference model follows it at every edge.
+     - bench ``logic``, rows sequencer_bench and sequencer_checks
+   * - W4
+     - BOOST changing one clock before PD falls: boost_mode and PD change on
+       the same edge, so the latch's set (BOOST_HV and PD_HV) may last only
+       the skew between two shifters, and the boost-mode sequence runs
+       without the boost.
+     - Minor
+     - BOOST is taken only while EN is not yet synchronised, so the mode is
+       fixed at least one clock before PD falls.
+     - bench ``logic`` (case boost_changed_while_awake)

@@ -3,39 +3,72 @@
 Cutwake is a power-gated 1.8 V linear regulator hard macro on SKY130 for one
 lane driver of an optical-link transceiver. It runs from a 3.0 to 3.6 V rail,
 supplies 0 to 20 mA into 50 to 200 pF, and wakes from power-down to within 2%
-of its final value in at most 1.5 us, so a lane can sleep between bursts.
+of its final value in at most 1.5 us, so a lane can sleep between bursts. A
+boost mode, selected by the BOOST pin, is designed to wake within 1 us.
 
 The loop is a two-stage Miller regulator. A five-transistor error amplifier
 with an NMOS input pair drives the gate of a 1000 um PMOS pass device, and a
-res_high_po divider returns two thirds of VOUT. The Miller capacitor is split.
-During wake-up only CS (5 of 28 half units, 6.2 pF) is in the loop, so VOUT
-slews at about ITAIL/CS, while a unity-gain follower of the compensation node
-Y holds the other plate of CP (plate A) at Y. At restore CP joins CS with no
-voltage across the switch, so VOUT does not step at any load, and the full
-CC = CS + CP holds the phase margin. While the network is split, a sink of
-about 1 mA on VOUT keeps the split loop stable with an idle lane, and it is
-let down slowly after restore. A SystemVerilog sequencer on the 50 MHz clock
-times the pre-bias, the split and power good, and powers the macro down.
+res_high_po divider of 36 equal units returns two thirds of VOUT. The Miller
+capacitor is split. During wake-up only CS (5 of 28 half units, 6.2 pF) is in
+the loop, so VOUT slews at about ITAIL/CS, while a unity-gain follower of the
+compensation node Y holds the other plate of CP (plate A) at Y. At restore CP
+joins CS with no voltage across the switch, so VOUT does not step at any
+load, and the full CC = CS + CP holds the phase margin. While the network is
+split, a sink of about 1 mA on VOUT keeps the split loop stable with an idle
+lane, and it is let down slowly after restore. A SystemVerilog sequencer on
+the 50 MHz clock times the pre-bias, the split and power good, and powers the
+macro down.
+
+In boost mode twelve more bias units raise the error amplifier's tail from
+20 to 75 uA (tt) from the start of the wake-up, so VOUT slews about four
+times faster. The follower and the gate pre-bias get switched units of their
+own, and the replica line that sets the split sink is left at 10 uA. The
+window cell watches VOUT with two comparators. RELEASE compares VOUT with
+VREF and trips at 66.7% of final. Its VIN-domain output resets the boost
+latch directly, without waiting for the clock, and the boost is off within
+10 ns. LOW compares a divider tap at 25/36 of VOUT with VREF and clears at
+96% of final. The sequencer restores the split network after RELEASE once
+LOW has stayed clear, and raises PGOOD with the restore.
+
+The two modes differ as listed below.
+
+| | Count mode (BOOST low) | Boost mode (BOOST high) |
+|---|---|---|
+| Amplifier tail | 20 uA | 75 uA at tt until RELEASE, then 20 uA |
+| Pre-bias | 15 cycles (300 ns) | 12 cycles (240 ns) |
+| Split network restored | HOLD cycles (68 or 69) after PD falls | after RELEASE rises, once LOW has read clear in two synchronised samples |
+| PGOOD raised | one cycle after the restore | with the restore, once LOW has stayed clear |
+| Timeout | none, the count is the restore | HOLD cycles after PD falls, after which PGOOD still waits for LOW |
+
+The block diagram is shown below.
 
 ```
-          VIN ─────────┬────────────────┬──────────────────┐
-                       │                │                  │
-   VREF ──────────►┌───┴────┐  GATE ┌───┴─────┐            │
-                   │  OTA   ├───────►│  PASS   ├──┬────────►├── VOUT
-   FB ────────────►│ 5T     │   │    │ + PD    │  │         │
-    ▲              └───┬────┘   │    └─────────┘  │   ┌─────┴────┐
-    │          ITAIL   │        │    ┌─────────┐  │   │ DIVIDER  │
-    │   IBIAS ►┌───────┴─┐      └───►│ MILLER  ├──┘   │ + MIN    │
-    │          │  BIAS   ├──────────►│ RZ,CS,CP│      │   LOAD   │
-    │          │ + SPLIT │ replica   │FOLLOWER │      └────┬─────┘
-    │          │   SINK  │ line      └────▲────┘           │
-    │          └─────────┘                │                │
-    └──────────────────────────────────────┼───────────────┘ FB
-   CLK,EN,RST_N,HOLD ►┌──────┐ PD,SPLIT,    ┌──────────┐
-                      │ SEQ  │ PREBIAS      │ LEVEL    ├──► PD_HV, SPLIT_HV, PREBIAS_HV
-             PGOOD ◄──┤ VCCD ├─────────────►│ SHIFTERS │     (VIN domain, both polarities,
-                      └──────┘              │ + GUARD  │      forced safe without VCCD)
-                                            └──────────┘
+          VIN ─────────┬─────────────────┐
+                       │                 │
+   VREF ──────────►┌───┴──────┐  GATE ┌──┴──────┐
+                   │ OTA 5T   ├───┬──►│ PASS    ├──┬─────────┬───────────► VOUT
+   FB ────────────►│ + TAIL   │   │   │ + PD    │  │         │
+                   │   BOOST  │   │   └─────────┘  │   ┌─────┴─────┐
+                   └───┬──▲───┘   │   ┌─────────┐  │   │ DIVIDER   ├──► FB
+                 ITAIL │  │       └──►│ MILLER  ├──┘   │ + MIN     │
+   IBIAS ►┌────────────┴┐ │           │ RZ,CS,CP│      │   LOAD    ├──► TAP
+          │ BIAS        ├────────────►│FOLLOWER │      └───────────┘
+          │ + SPLIT SINK│ │  replica  └────▲────┘
+          └──────┬──────┘ │  line          │
+           WBIAS │        └────────────────┴────┐ BOOST_ON
+                 │            ┌───────────────┐ │
+                 └───────────►│ WINDOW        ├─┘
+      VOUT, TAP, VREF ───────►│ RELEASE, LOW  │◄──── PD_HV, BOOST_HV
+                              │ + BOOST LATCH │
+                              └───────┬───────┘
+                                      │ RELEASE, LOW
+                      ┌──────┐        │
+   CLK,EN,RST_N, ────►│ SEQ  │◄───────┘             ┌──────────┐
+   HOLD,BOOST         │ VCCD │ PD,SPLIT,PREBIAS,    │ LEVEL    ├──► PD_HV, SPLIT_HV,
+          PGOOD ◄─────┤      ├─────────────────────►│ SHIFTERS │    PREBIAS_HV, BOOST_HV
+                      └──────┘ BOOST_MODE           │ + GUARD  │    (VIN domain, both
+                                                    └──────────┘     polarities, forced
+                                                                     safe without VCCD)
 ```
 
 ## 1. Pins
@@ -53,7 +86,8 @@ The macro's pins are listed below. Logic pins are on VCCD levels.
 | CLK       | input     | 50 MHz        | Sequencer clock                                                 |
 | RST_N     | input     | VCCD          | Asynchronous reset, low forces power-down                       |
 | EN        | input     | VCCD, async   | Wake request, synchronised inside                               |
-| HOLD[6:0] | input     | VCCD, static  | Split hold in clock cycles, clamped to 68 to 69 by the sequencer |
+| HOLD[6:0] | input     | VCCD, static  | Split hold in clock cycles, clamped to 68 to 69 by the sequencer and taken when PD falls. It is the timeout in boost mode |
+| BOOST     | input     | VCCD, static  | Low runs the count sequence, high the boost mode. Taken when PD falls, so a change while awake takes effect at the next wake-up |
 | PGOOD     | output    | VCCD          | Power good                                                      |
 
 The wake bench starts IBIAS at EN's edge, which is the latest arrival the
@@ -61,34 +95,39 @@ pin allows, and every wake-up figure below includes that start.
 
 ## 2. Results
 
-Every figure below comes from one whole sign-off run of this revision with
-the release bars, `signoff run --release signoff/cutwake.toml` and
-`signoff run --release signoff/cutwake_core.toml` on commit d685738, whose
-circuits, benches and configuration are those of this revision (the commits
-after it change documents, and one of them moves the 2% settling band into a
-single definition without changing its value; the clean-clone CI run below
-is on that commit). Both ended in SIGNOFF PASS, with nothing
-open in `signoff/pending`. Every row of the specification and of the project
-is met at every corner, and the stretch row, which gates nothing, is missed
-at ss. Each figure is the worst over the corners tt (VIN 3.3 V, 27 C),
-ss (3.0 V, -20 C) and ff (3.6 V, 85 C) and the row's loads, and the accuracy
-rows are the mean and 3 sigma of 30 fixed-seed mismatch samples. The
-datasheet (`doc/datasheet.rst`) gives the same figures with its curves.
+The figures below come from the last whole sign-off run with the release
+bars, `signoff run --release signoff/cutwake.toml` and
+`signoff run --release signoff/cutwake_core.toml` on commit d685738, the
+revision before the boost mode. The commits after it, up to the clean-clone
+CI run in section 3, change documents, and one of them moves the 2% settling
+band into a single definition without changing its value. The two release
+runs ended in SIGNOFF PASS, with nothing open in `signoff/pending`. Every
+row of the specification and of the project was met at every corner, and
+the stretch row, which gates nothing, was missed at ss. Each figure is the
+worst over the corners tt (VIN 3.3 V, 27 C), ss (3.0 V, -20 C) and ff
+(3.6 V, 85 C) and the row's loads, and the accuracy rows are the mean and
+3 sigma of 30 fixed-seed mismatch samples. The datasheet
+(`doc/datasheet.rst`) gives the same figures with its curves.
+
+The boost revision also changes what count mode runs on (the divider, the
+gated boost devices in the core and its layout, the sequencer, and the wake
+bench's EN phase). Its own figures come from its clean-clone CI run, and
+the rows that it adds read (CI run) until that run is made.
 
 Each figure comes from one of the netlists below, named in the View column.
 
 | View | What is simulated |
 |---|---|
-| extracted core | The core (bias, amplifier, Miller network and follower) extracted from the layout of `layout/cutwake_core.py`, with the pass device, divider, level shifters and guard from their schematics. The wake-up and supply benches run the sequencer's Yosys netlist in Icarus through d_cosim. |
-| schematic | A block bench of the follower or the guard on its hand-written subcircuit. |
+| extracted core | The core (bias, amplifier, Miller network and follower) extracted from the layout of `layout/cutwake_core.py`, with the pass device, divider, level shifters, guard and window from their schematics. The wake-up and supply benches run the sequencer's Yosys netlist in Icarus through d_cosim. |
+| schematic | A block bench of the follower, the guard or the window on its hand-written subcircuit. |
 | model | `cutwake/model.py`, from block runs of its bench on the extracted core at the same corner. |
 | RTL, Icarus | The sequencer's SystemVerilog in Icarus, under the cocotb bench and the reset test. |
 | routed | The sequencer after OpenROAD-flow-scripts on sky130_fd_sc_hd, timed by OpenSTA with its extracted SPEF at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. |
 
 Note that signoff's own table labels the macro's rows "on the schematic",
-because the pass device, divider, shifters and guard have no layout. The
-netlist of every run (`cells.spice` in its folder) holds the extracted
-cutwake_core.
+because the pass device, divider, shifters, guard and window have no
+layout. The netlist of every run (`cells.spice` in its folder) holds the
+extracted cutwake_core.
 
 The rows of the specification are listed below.
 
@@ -137,10 +176,41 @@ The project adds rows of its own, judged in the same run.
 | Guard trip, VCCD falling, 3 sigma | 0.8 to 1.5 V | 0.931 V | ff | schematic | met |
 | Guard VIN current, VCCD present, absent, lost | at most 100 nA | 73.0 nA | ff, VCCD absent | schematic | met |
 
-The drawn core is clean in Magic DRC and the kit's KLayout deck, matches its
-schematic in netgen LVS, and its area from the LVS run is 49,872 um2. Its own
-row holds the regulator closed around the extracted core, awake, at both
-supply ends and at 0 and 20 mA.
+The boost mode and the window add the rows below. The boost-mode wake rows
+are judged at every corner at 0, 1 and 20 mA with 50 and 200 pF, with EN
+just after a clock edge, on a 6 us record. The enabled current is taken at
+tt with an idle lane and 200 pF at the end of a 10 us record, and the split
+loop with the boost held on at 0, 1 and 20 mA with 50 and 200 pF. The
+threshold rows are the mean and 3 sigma of 30 fixed-seed mismatch samples
+at every corner.
+
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| Boost mode, wake-up to 2% | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, overshoot | at most 90 mV | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, output step at restore | at most 25 mV | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, lowest VOUT from EN to PGOOD | at least -0.1 V | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, PGOOD after EN | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, VOUT from PGOOD on | within 2% | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, split-loop phase margin with the boost held on | at least 30 deg | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, enabled current, no lane, tt | at most 80 uA | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, model wake-up against transistors, tt, 200 pF | at most 15% | (CI run) | (CI run) | model and extracted core | (CI run) |
+| RELEASE threshold, 3 sigma of 30 samples | 65 to 70% of 1.8 V | (CI run) | (CI run) | schematic | (CI run) |
+| LOW threshold, 3 sigma of 30 samples | 95 to 97% of 1.8 V | (CI run) | (CI run) | schematic | (CI run) |
+| RELEASE to BOOST_ON delay | at most 10 ns | (CI run) | (CI run) | schematic | (CI run) |
+| Window VIN current when on | at most 6 uA | (CI run) | (CI run) | schematic | (CI run) |
+| RELEASE while the window is unbiased, and LOW with VIN up | at most 0.16 V | (CI run) | (CI run) | schematic | (CI run) |
+| LOW with VCCD up and VIN at 0 V | at least 1.44 V | (CI run) | (CI run) | schematic | (CI run) |
+| BOOST_ON after the release, through a later dip | at most 0.1 V | (CI run) | (CI run) | schematic | (CI run) |
+| BOOST_ON with BOOST low | at most 0.1 V | (CI run) | (CI run) | schematic | (CI run) |
+
+The drawn core is clean in Magic DRC and the kit's KLayout deck and matches
+its schematic in netgen LVS. With the boost devices drawn, its area from the
+LVS run of `signoff run signoff/cutwake_core.toml` is 54,462 um2 (49,872 um2
+in the release run). Its own row holds the regulator closed around the
+extracted core, awake, at both supply ends and at 0 and 20 mA.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -152,18 +222,27 @@ on the left, the routing spines and res_high_po units in the middle, and the
 
 ![Core layout](doc/core_layout.png)
 
-Four faults are planted, each a patch that the sign-off applies to a copy
-(tests/faults), and every one was caught in that run:
+Five faults are planted, each a patch that the sign-off applies to a copy
+(tests/faults). The release run caught follower_half_sink, skgate_spine and
+pgood_no_reset with the figures below, and divider_top_length in its earlier
+form (the top unit drawn 226 um long in place of 262 um, 92.1 mV at ff).
+The new fault, boost_latch_from_low, and the new form of divider_top_length
+were each run on a copy with the patch, by
+`signoff sim signoff/cutwake.toml window --corner tt --schematic --samples 0`
+and by
+`signoff sim signoff/cutwake.toml model --corner ff -D model_wake_corners=none`
+on the extracted core.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | follower_half_sink | the follower's sink mirror repeated five times in place of ten | follower_sink, 203 uA at ss |
-| divider_top_length | the divider's top unit drawn 226 um long in place of 262 um | model_budget, 92.1 mV at ff |
+| divider_top_length | FB taken one unit low, 13 of the 36 units above it in place of 12 | model_budget, 90.2 mV at ff (model) |
 | skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step_idle on the extracted core (ff, 0 mA, 50 pF) |
 | pgood_no_reset | pgood left out of the sequencer's reset branch | sequencer_reset, 307 unknown output samples |
+| boost_latch_from_low | the boost latch reset from LOW's comparator in place of RELEASE | window_release_delay, 122.7 ns against 10 ns at tt (schematic) |
 
 The lane load step (0 to 20 mA in 100 ns, after PGOOD) is measured by the
-load_step bench and given in section 9 of the datasheet. The specification
+load_step bench and given in section 10 of the datasheet. The specification
 sets no limit on it, so no row holds its figures and the sign-off does not
 run it. At 200 pF the dip is 0.60 to 0.70 V and VOUT rises to about 2.4 V
 after the step back.
@@ -183,6 +262,10 @@ bbc98a0, took 18.5 and 22.0 minutes. One wake-up point (10 us of record) takes
 one to two minutes on one thread, and the model bench about one minute a
 corner, plus three minutes for its own transistor wake-up at tt.
 
+The boost revision adds the window and split_boost benches, the boost-mode
+wake points on a 6 us record, and a boost-mode wake-up in the model bench.
+Its clean-clone CI run took (CI run).
+
 ## 4. Set-up and use
 
 The project needs the tools of this machine image (ngspice with d_cosim,
@@ -196,10 +279,19 @@ are pinned in `requirements.txt` and installed into `build/venv` by the
 Makefile.
 
 Two commands do all the set-up on a fresh machine. The first runs the main
-job, a wake-up of the whole macro at the typical corner on the extracted
-core, which prints its figures and writes `build/plots/wake_tt.png`:
+job, one wake-up of the whole macro on the extracted core at tt, 1 mA and
+200 pF in count mode (HOLD 68), on a 4 us record. It prints the figures and
+writes `build/plots/wake_<run folder>.png`, with VOUT and PGOOD above, EN's
+edge marked, and GATE, Y and plate A below. It took 1 min 40 s on one
+thread while other runs shared the machine. At a single point signoff sim
+judges every row there, whatever load the row names, so `make wake` fails
+only if the point prints no wake-up or PGOOD figure or writes no record:
 
     make wake
+
+`make wake BOOST=1` runs the same point in boost mode, and
+`make wake WAKE_POINT=` runs every point of the wake rows at tt, on eight
+threads and with one plot a point.
 
 The second runs the tests: pytest on the project's Python code, then the whole
 sign-off of the macro (`signoff run signoff/cutwake.toml`) and of the drawn
@@ -211,15 +303,19 @@ list:
 The sequencer's RTL is verified by a self-checking cocotb bench, which
 compares every output at every clock edge with a reference model of the
 sequence, and by an Icarus reset test, which drives the inputs and the clock
-to X and random values under reset and counts unknown outputs. Both run in
-about a second under `make logic`, which prints `failures`, `checks` and
-`unknown_outputs`. The sign-off runs the same script as its `logic` bench.
+to X and random values under reset and counts unknown outputs. The bench
+runs both modes, drives the window's outputs at random times and with
+glitches, and drops EN in every cycle of a wake-up. It makes about 173,000
+checks (the exact figure is that of the CI run). Both run in a few seconds
+under `make logic`, which prints `failures`, `checks` and `unknown_outputs`.
+The sign-off runs the same script as its `logic` bench.
 
 `.ci/run` calls `make test`. Two longer runs are kept outside CI, with their
 results in the design notes: `make crossings` runs the block benches at the
 crossings of the ranges, and `make wake-mismatch` runs the wake-up over six
 mismatch samples at every corner (worst restore step 16.8 mV, worst output
-error after PGOOD 1.07%, extracted core).
+error after PGOOD 1.07%, extracted core, last run on the revision before the
+boost mode).
 
 The sequencer's flow alone runs into `build/flow`, and prints its three
 figures:
@@ -242,10 +338,13 @@ The tree is laid out as below.
 | Path | Contents |
 |---|---|
 | cells/ | One hand-written subcircuit a block, the sequencer's co-simulation cell, and the parents cutwake_core, cutwake_analog and cutwake |
+| cells/cutwake_window.spice | RELEASE and LOW comparators, the boost latch and the outputs to VCCD |
 | rtl/ | Sequencer RTL and its scalar-port shell for co-simulation |
 | scripts/, mk/ | Sequencer synthesis, its kit-cell SPICE writer, the Icarus build, layout, crossings, logic bench and flow targets |
 | layout/ | klayout.db script of the drawn core |
 | benches/ | ngspice decks and their shared stimulus, and the model's block decks in benches/model |
+| benches/window.sp | Window thresholds, release delay, latch, outputs while unbiased and current |
+| benches/split_boost.sp | Split-state loop gain with the tail boost held on |
 | cutwake/ | Raw-file reader, measurements, bench post-processing, plots and datasheet curves, the model and its bench, the sequencer bench's runner, flow figures |
 | tb/ | Sequencer cocotb bench and Icarus reset test |
 | flow/ | Design settings, SDC and timing script of the sequencer's OpenROAD flow, and its run script |
