@@ -219,6 +219,22 @@ class Runs:
         return data
 
 
+def amplifier(runs, folder, **params):
+    """gm at VREF, tail current, the tail's start time and the FB sweep of
+    one run of the amplifier deck."""
+    runs.deck("ota", folder, **params)
+    sweep = runs.table(folder, "ota_dc.txt")
+    fb, current = sweep[:, 0], sweep[:, 1]
+    gm = float(np.interp(VREF, fb, np.gradient(current, fb)))
+    tail = float(abs(current[0]))
+    start = runs.table(folder, "ota_start.txt")
+    settled = abs(start[-1, 1])
+    if settled < 0.5 * tail:
+        raise model.ModelError(f"the tail did not start within the bias-start run ({folder})")
+    bias_start = float(start[np.argmax(np.abs(start[:, 1]) >= 0.9 * settled), 0]) - 10e-9
+    return gm, tail, bias_start, fb, current
+
+
 def printed(log, name):
     match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
     if match is None:
@@ -278,22 +294,13 @@ def run(arguments):
     load = runs.table("regulation", "regulation_load.txt")[:, 1]
 
     # Amplifier with its output held at the awake gate level
-    runs.deck("ota", vgate=vgate)
-    sweep = runs.table("ota", "ota_dc.txt")
-    fb, current = sweep[:, 0], sweep[:, 1]
-    gm = float(np.interp(VREF, fb, np.gradient(current, fb)))
-    tail = float(abs(current[0]))
+    gm, tail, bias_start, fb, current = amplifier(runs, "ota", vgate=vgate)
     linear = np.abs(current) < 0.5 * tail
     if linear.sum() < 5 or np.any(np.diff(current[linear]) <= 0):
         raise model.ModelError("the amplifier current is not monotonic in FB near balance")
     zero = float(np.interp(0.0, current[linear], fb[linear]))
     diode = runs.table("ota", "ota_diode.txt")
     gm_mirror = 1 / float(diode[0, 1])
-    start = runs.table("ota", "ota_start.txt")
-    settled = abs(start[-1, 1])
-    bias_start = float(start[np.argmax(np.abs(start[:, 1]) >= 0.9 * settled), 0]) - 10e-9
-    if settled < 0.5 * tail:
-        raise model.ModelError("the tail did not start within the bias-start run")
 
     # Sinks on VOUT while split
     runs.deck("ota", "ota_split", vgate=vgate, split=1)
@@ -405,15 +412,7 @@ def run(arguments):
     say("model_wake_us", wake_time * 1e6)
 
     # Boost mode: boosted amplifier, shorter pre-bias, release by the window
-    runs.deck("ota", "ota_boost", vgate=vgate, boost=1)
-    sweep = runs.table("ota_boost", "ota_dc.txt")
-    gm_boost = float(np.interp(VREF, sweep[:, 0], np.gradient(sweep[:, 1], sweep[:, 0])))
-    tail_boost = float(abs(sweep[0, 1]))
-    start = runs.table("ota_boost", "ota_start.txt")
-    settled = abs(start[-1, 1])
-    if settled < 0.5 * tail_boost:
-        raise model.ModelError("the boosted tail did not start within the bias-start run")
-    bias_start_boost = float(start[np.argmax(np.abs(start[:, 1]) >= 0.9 * settled), 0]) - 10e-9
+    gm_boost, tail_boost, bias_start_boost, *_ = amplifier(runs, "ota_boost", vgate=vgate, boost=1)
     release_boost = from_en(SYNC_EDGES, constants["PREBIAS_BOOST"])
     bias_wait_boost = max(bias_start_boost - release_boost, 0.0)
     log = runs.deck("prebias", "prebias_boost", boost=1, tpd=synchronised,
