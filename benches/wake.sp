@@ -59,7 +59,10 @@ xload vout load_ref 0 lane_load cload={cload}
 
 .save v(vout) v(en) v(pgood) v(xdut.split) v(xdut.xanalog.xcore.a) v(xdut.xanalog.xcore.y) v(xdut.xanalog.gate)
 .save v(xdut.xanalog.boost_on) v(xdut.release) i(vvin) i(vibias)
-.tran 0.5n {tstop}
+* The print step also bounds ngspice's internal step. Between the clock's
+* edges 2 ns gives the same figures as 0.5 ns (within 0.02 % at tt) for two
+* thirds of the CPU time.
+.tran 2n {tstop}
 .control
 run
 let split = v(xdut.split)

@@ -89,7 +89,7 @@ def _wake(traces, title, out, name):
         lower.plot(time[shown], plot["v(pgood)"][shown], label=label)
     upper.set_ylabel("VOUT (V)")
     lower.set_ylabel("PGOOD (V)")
-    lower.set_xlabel("time (us), EN rises at 0.2 us")
+    lower.set_xlabel("time (us), EN rises at 0.206 us")
     upper.legend(fontsize=7)
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
@@ -97,17 +97,28 @@ def _wake(traces, title, out, name):
     _save(figure, out, name)
 
 
-def wake_corners(runs, out):
-    traces = [(corner, _plot(runs, "wake_corners", "wake", corner, {"iload": "0.001", "cload": "200p", "hold": "68"},
+# The boost-mode points of the wake rows carry their mode and record length
+MODES = {"count": ({"rewake": "0"}, "", ""),
+         "boost": ({"rewake": "0", "boost": "1", "tstop": "6u"}, "Boost-mode wake-up", "_boost")}
+
+
+def wake_corners(runs, out, mode="count"):
+    extra, title, suffix = MODES[mode]
+    traces = [(corner, _plot(runs, "wake_corners", "wake", corner,
+                             {"iload": "0.001", "cload": "200p", "hold": "68", **extra},
                              "wake.raw", "Transient")) for corner in CORNERS]
-    _wake(traces, "Wake-up, wake bench at tt, ss and ff, 1 mA, 200 pF (extracted core)", out, "wake_corners.png")
+    _wake(traces, f"{title or 'Wake-up'}, wake bench at tt, ss and ff, 1 mA, 200 pF (extracted core)",
+          out, f"wake_corners{suffix}.png")
 
 
-def wake_loads(runs, out):
+def wake_loads(runs, out, mode="count"):
+    extra, title, suffix = MODES[mode]
     loads = (("0 mA", "0"), ("1 mA", "0.001"), ("20 mA", "0.02"))
-    traces = [(label, _plot(runs, "wake_loads", "wake", "tt", {"iload": value, "cload": "200p", "hold": "68"},
+    traces = [(label, _plot(runs, "wake_loads", "wake", "tt",
+                            {"iload": value, "cload": "200p", "hold": "68", **extra},
                             "wake.raw", "Transient")) for label, value in loads]
-    _wake(traces, "Wake-up, wake bench at tt, 0, 1 and 20 mA, 200 pF (extracted core)", out, "wake_loads.png")
+    _wake(traces, f"{title or 'Wake-up'}, wake bench at tt, 0, 1 and 20 mA, 200 pF (extracted core)",
+          out, f"wake_loads{suffix}.png")
 
 
 # ---------------------------------------------------------------------------
@@ -207,6 +218,8 @@ def noise(runs, out):
 CURVES = {
     "wake_corners": wake_corners,
     "wake_loads": wake_loads,
+    "wake_corners_boost": lambda runs, out: wake_corners(runs, out, "boost"),
+    "wake_loads_boost": lambda runs, out: wake_loads(runs, out, "boost"),
     "loop_gain": loop_gain,
     "psrr": psrr,
     "load_regulation": load_regulation,

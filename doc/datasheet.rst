@@ -131,8 +131,9 @@ The macro's pins are listed below. Logic pins are at VCCD levels.
    * - BOOST
      - input
      - VCCD, static
-     - Low runs the count sequence, high the boost mode. Taken when PD
-       falls, so a change while awake takes effect at the next wake-up
+     - Low runs the count sequence, high the boost mode. Taken while
+       powered down, for the last time one clock before PD falls, so a
+       change while awake takes effect at the next wake-up
    * - PGOOD
      - output
      - VCCD
@@ -873,12 +874,13 @@ The sequencer's registers are listed below. Each is reset by RST_N low.
    * - boost_mode
      - 1
      - 0
-     - BOOST, taken at the edge at which pd falls
+     - BOOST, taken while pd is high and EN is not yet
+       synchronised
    * - hold_long
      - 1
      - 0
-     - HOLD above 68 through the clamp, taken with
-       boost_mode
+     - HOLD above 68 through the clamp, taken while pd
+       is high
    * - count
      - 7
      - 0
@@ -914,11 +916,13 @@ The sequencer's registers are listed below. Each is reset by RST_N low.
    * - pgood
      - 1
      - 0
-     - Power good, held until power-down
+     - Power good, set and held only while en_meta is high
 
-HOLD, through the clamp, and BOOST follow their pins while PD is high and
-are held from the edge at which PD falls until the next power-down, so a
-change while awake takes effect at the next wake-up. Their paths are timed
+HOLD, through the clamp, follows its pin while PD is high and is held from
+the edge at which PD falls until the next power-down. BOOST is held one edge
+earlier, from the edge at which EN is synchronised, so that the boost latch
+is set in the new mode for at least one clock before PD falls. A change of
+either while awake takes effect at the next wake-up. Their paths are timed
 in the flow's constraints.
 
 In count mode the window's outputs are not used. Counting from the first
@@ -944,7 +948,8 @@ count of edges.
    * - 2
      - en_sync rises.
    * - 3
-     - pd falls and prebias rises. BOOST and HOLD are taken.
+     - pd falls and prebias rises. HOLD is taken, and BOOST was taken at
+       edge 2.
    * - 15
      - prebias falls after 12 cycles.
    * - 16

@@ -87,7 +87,7 @@ The macro's pins are listed below. Logic pins are on VCCD levels.
 | RST_N     | input     | VCCD          | Asynchronous reset, low forces power-down                       |
 | EN        | input     | VCCD, async   | Wake request, synchronised inside                               |
 | HOLD[6:0] | input     | VCCD, static  | Split hold in clock cycles, clamped to 68 to 69 by the sequencer and taken when PD falls. It is the timeout in boost mode |
-| BOOST     | input     | VCCD, static  | Low runs the count sequence, high the boost mode. Taken when PD falls, so a change while awake takes effect at the next wake-up |
+| BOOST     | input     | VCCD, static  | Low runs the count sequence, high the boost mode. Taken while powered down, for the last time one clock before PD falls, so a change while awake takes effect at the next wake-up |
 | PGOOD     | output    | VCCD          | Power good                                                      |
 
 The wake bench starts IBIAS at EN's edge, which is the latest arrival the
