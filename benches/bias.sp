@@ -32,12 +32,12 @@ Csplitn splitn   0       20f
 
 * device under test, sink on a 1.8 V output
 Vsink   sink    0       1.8
-Xbias   ibias nbias sink nrep pd pdn split splitn vin_b 0 cutwake_bias
+Xbias   ibias nbias sink nrep wbias pd pdn split splitn vin_b 0 cutwake_bias
 
 * tail line load: the amplifier, inputs on the common mode
 Vtail   vss_ota 0       0
 Vcm     cm      0       1.2
-Xota    cm cm gate nbias vin vss_ota cutwake_ota
+Xota    cm cm gate nbias 0 vin vss_ota cutwake_ota
 Cgate   gate    0       7p
 
 * replica line load: 24 units on a 1.5 V plate

@@ -24,6 +24,10 @@ Rsplitn splitn_s splitn   2k
 Csplit  split    0        20f
 Csplitn splitn   0        20f
 
+* after the pre-bias, boost off
+Rpren   split_s  prebias_n 2k
+Rboost  0        boost_on  2k
+
 * replica line as in the bias block
 Irep    vin      nrep     10u
 Rrep    nrep     0        20meg $ mirror output resistance, estimate
@@ -41,7 +45,7 @@ Vystep  ystep_n  0        dc 0 pwl(0 0 100n 0 {100n+edge} {ystep} 400n {ystep} {
 Ry      ylevel   y        1k
 Cy      y        0        0.1p $ pin wire, estimate
 
-Xdut    y sense f nrep split splitn vin_dut 0 cutwake_follower
+Xdut    y sense f nrep split splitn prebias_n boost_on vin_dut 0 cutwake_follower
 Cwire_f f        0        50f  $ estimate, follower to S2
 
 * S2
@@ -78,7 +82,7 @@ Cload   vout     0        {cload}
 
 Vylow   ylow     0        1.3
 Vfsink  fsink    0        1.3
-Xsink   ylow vin_sink fsink nrep split splitn vin_sink 0 cutwake_follower
+Xsink   ylow vin_sink fsink nrep split splitn prebias_n boost_on vin_sink 0 cutwake_follower
 
 .control
 save vin y sense f plate vout vdut#branch vfsink#branch vprobe#branch

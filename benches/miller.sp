@@ -51,7 +51,7 @@ RRAMP vramp vout 10
 * follower output held at the 1 mA gate voltage
 VFOL  fol 0 1.5
 RFOL  fol f 100
-xmiller gate vout y a f nrep sp spn pb pbn pd pdn vin 0 cutwake_miller
+xmiller gate vout y a f nrep sp spn pb pbn pd pdn 0 vin 0 cutwake_miller
 
 * ---------------------------------------------------------------------------
 * Switches, RZ and capacitors on forced nodes
@@ -69,15 +69,15 @@ VA2   xsplit_a 0 2.0
 EC2   xsplit_f 0 xsplit_a drop 1
 VG4   g4 0 2.0
 EG4   xsplit.vpre_g 0 g4 drop 1
-xsplit g4 out2 xsplit_y xsplit_a xsplit_f off on off on off off on vin 0 cutwake_miller
+xsplit g4 out2 xsplit_y xsplit_a xsplit_f off on off on off off on 0 vin 0 cutwake_miller
 
 VA3   xrest_a 0 2.0
 EY3   xrest_y 0 xrest_a drop 1
 VGR   grest 0 2.0
-xrest grest out2 xrest_y xrest_a xrest_f off off on off on off on vin 0 cutwake_miller
+xrest grest out2 xrest_y xrest_a xrest_f off off on off on off on 0 vin 0 cutwake_miller
 
 EA1   xpd_a 0 vin drop 1
-xpd   vin 0 xpd_y xpd_a xpd_f off on off off on on off vin 0 cutwake_miller
+xpd   vin 0 xpd_y xpd_a xpd_f off on off off on on off 0 vin 0 cutwake_miller
 
 .control
 set num_threads=1

@@ -15,14 +15,14 @@ Vpdn    pdn     0       {vdd}
 Vsplit  split   0       0
 Vsplitn splitn  0       {vdd}
 Vsink   sink    0       1.8
-Xbias   ibias nbias sink nrep pd pdn split splitn vin 0 cutwake_bias
+Xbias   ibias nbias sink nrep wbias pd pdn split splitn vin 0 cutwake_bias
 
 * reference
 Vref    vref_s  0       1.2
 Rref    vref_s  vref    1k
 
 * amplifier and its load
-Xota    vref fb gate nbias vin vss_ota cutwake_ota
+Xota    vref fb gate nbias 0 vin vss_ota cutwake_ota
 Cgate   gate    0       7p
 Iinj    0       gate    dc 0 ac 0
 Inbias  0       nbias   dc 0 ac 0

@@ -186,6 +186,7 @@ at every corner.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
+| Boost mode, output after wake-up | 1.746 to 1.854 V | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, wake-up to 2% | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, overshoot | at most 90 mV | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, output step at restore | at most 25 mV | (CI run) | (CI run) | extracted core | (CI run) |
@@ -194,6 +195,10 @@ at every corner.
 | Boost mode, VOUT from PGOOD on | within 2% | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, lowest output, 0 to 20 mA, nominal | at least 1.746 V | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, highest output, 0 to 20 mA, nominal | at most 1.854 V | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | (CI run) | (CI run) | extracted core | (CI run) |
+| Boost mode, DC PSRR at 20 mA | at least 45 dB | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, split-loop phase margin with the boost held on | at least 30 deg | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, enabled current, no lane, tt | at most 80 uA | (CI run) | (CI run) | extracted core | (CI run) |
 | Boost mode, model wake-up against transistors, tt, 200 pF | at most 15% | (CI run) | (CI run) | model and extracted core | (CI run) |
