@@ -199,10 +199,14 @@ wake-up figure includes the bias start.
 4. Electrical characteristics
 =============================
 
-The figures below come from the last whole sign-off run, ``signoff run
---release signoff/cutwake.toml`` and ``signoff run --release
-signoff/cutwake_core.toml`` on commit d685738, the revision before the boost
-mode, which both ended in SIGNOFF PASS with nothing open. The macro benches
+The figures below come from the whole sign-off of ``.ci/run`` on a clean
+clone of 77f882d (``signoff run signoff/cutwake.toml``), the boost revision
+with both modes. In that run the five follower rows gave no figure, because
+the follower bench still instanced the follower without its two new boost
+ports, and their figures below are from the release run on d685738 until the
+clean-clone run of the next commit, dd94341 (README, section 3). Every other
+row was met at every corner, and the count-mode stretch row, which gates
+nothing, was missed at ss. The macro benches
 simulate the extracted core (bias, amplifier, Miller network and follower,
 drawn by ``layout/cutwake_core.py`` and extracted by Magic) with the pass
 device, divider, level shifters, guard and window from their schematics, and
@@ -213,12 +217,10 @@ are tt (VIN 3.3 V, VCCD 1.8 V, 27 C, typical resistors and capacitors), ss
 is the worst over the corners and loads of its row, and the accuracy rows
 are the mean and 3 sigma of 30 fixed-seed mismatch samples.
 
-The boost revision also changes what count mode runs on (the divider, the
-gated boost devices in the core and its layout, the sequencer, and the wake
-bench's EN phase), and its figures come from its clean-clone CI run. The
-rows that it adds read (CI run) until that run is made. The curves in this
-datasheet were made by ``make curves`` and ``make load-step`` on the
-revision before the boost mode.
+The curves in this datasheet were made by ``make curves`` and ``make
+load-step`` on the revision before the boost mode, and their titles name
+their runs. The wake bench now raises EN 1 ns after a clock edge, so the
+count-mode wake-up figures above are up to 20 ns later than those curves.
 
 The specification's rows are listed below.
 
@@ -235,7 +237,7 @@ The specification's rows are listed below.
    * - Output after wake-up, 1 mA, 200 pF, tt
      - 1.746 to 1.854 V
      - 1.8002 V
-     - tt
+     - tt, 200 pF
      - extracted core
      - met
    * - Output after wake-up, every corner
@@ -246,26 +248,26 @@ The specification's rows are listed below.
      - met
    * - Wake-up to 2%, 1 mA, 50 and 200 pF
      - at most 1.5 us
-     - 1.096 us
+     - 1.113 us
      - ss, 200 pF
      - extracted core
      - met
    * - Wake-up to 2%, stretch
      - at most 1.0 us
-     - 1.096 us
+     - 1.113 us
      - ss, 200 pF
      - extracted core
      - missed (stretch)
    * - Overshoot during wake-up, 1 mA
      - at most 90 mV
-     - 51.2 mV
+     - 54.48 mV
      - ff, 200 pF
      - extracted core
      - met
    * - Lowest output, 0 to 20 mA, mean minus 3 sigma
      - at least 1.746 V
-     - 1.7919 V
-     - ff, 3.0 V
+     - 1.7895 V
+     - ss, 3.6 V
      - extracted core
      - met
    * - Highest output, 0 to 20 mA, mean plus 3 sigma
@@ -276,37 +278,37 @@ The specification's rows are listed below.
      - met
    * - Phase margin, 0 and 20 mA, 50 and 200 pF
      - at least 45 deg
-     - 57.2 deg
+     - 56.97 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - DC PSRR at 20 mA
      - at least 45 dB
-     - 65.4 dB
+     - 65.41 dB
      - ss
      - extracted core
      - met
    * - Quiescent current enabled, no lane, tt
      - at most 80 uA
-     - 67.2 uA
+     - 67.17 uA
      - tt
      - extracted core
      - met
    * - Quiescent current powered down, ff, 85 C
      - at most 2 uA
-     - 0.090 uA
+     - 0.09453 uA
      - ff
      - extracted core
      - met
    * - Model wake-up against transistors, tt, 200 pF
      - at most 15%
-     - 4.0%
+     - 4.659 %
      - tt, 1 mA
      - model and extracted core
      - met
    * - Sequencer bench, failed checks
      - at most 0
-     - 0 of 28,254
+     - 0 of 172,780
      - every test
      - RTL, Icarus
      - met
@@ -324,13 +326,13 @@ The specification's rows are listed below.
      - met
    * - Sequencer setup slack, 5% derate
      - at least 0 ns
-     - 12.311 ns
+     - 11.97 ns
      - slow
      - routed
      - met
    * - Sequencer hold slack, 5% derate
      - at least 0 ns
-     - 0.158 ns
+     - 0.164 ns
      - fast
      - routed
      - met
@@ -349,20 +351,20 @@ The project holds its own rows in the same run, listed below.
      - Status
    * - Wake-up to 2% at 0 and 20 mA
      - at most 1.5 us
-     - 1.320 us
+     - 1.337 us
      - ss, 20 mA, 200 pF
      - extracted core
      - met
    * - Overshoot at 0 and 20 mA
      - at most 90 mV
-     - 57.9 mV
+     - 61.2 mV
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Output step at restore, 0, 1 and 20 mA
      - at most 25 mV
-     - 13.7 mV
-     - ff, 0 mA, 50 pF
+     - 13.24 mV
+     - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Output step at restore, its largest point
@@ -373,49 +375,49 @@ The project holds its own rows in the same run, listed below.
      - met
    * - Lowest VOUT from EN to PGOOD
      - at least -0.1 V
-     - -0.019 V
+     - -0.01926 V
      - tt, 0 mA, 50 pF
      - extracted core
      - met
    * - PGOOD after EN, HOLD 69
      - at most 1.5 us
-     - 1.448 us
-     - ss, 50 pF
+     - 1.462 us
+     - tt, 20 mA, 50 pF, HOLD 69
      - extracted core
      - met
    * - VOUT from PGOOD on, HOLD 68
      - within 2%
-     - 1.05%
+     - 1.046 %
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - VOUT peak, VIN before VCCD and the reverse
      - at most 0.3 V
-     - 0.086 V
+     - 0.08793 V
      - tt, VIN first
      - extracted core
      - met
    * - Split-loop phase margin, 0 and 1 mA
      - at least 30 deg
-     - 67.0 deg
+     - 65.67 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Model error budget
      - at most 54 mV
-     - 11.4 mV
+     - 11.44 mV
      - ff
      - model
      - met
    * - Divider .noise against 4kT R
      - 0.9 to 1.1
-     - 1.000
+     - 1
      - every corner
      - model
      - met
    * - Device noise squares against the .noise total
      - 0.999 to 1.001
-     - 1.000
+     - 1
      - every corner
      - model
      - met
@@ -451,13 +453,13 @@ The project holds its own rows in the same run, listed below.
      - met
    * - Guard trip, VCCD rising, 3 sigma
      - 0.9 to 1.5 V
-     - 1.279 V
+     - 1.2787 V
      - ss
      - schematic
      - met
    * - Guard trip, VCCD falling, 3 sigma
      - 0.8 to 1.5 V
-     - 0.931 V
+     - 0.9307 V
      - ff
      - schematic
      - met
@@ -488,148 +490,148 @@ at every corner.
      - Status
    * - Boost mode, output after wake-up
      - 1.746 to 1.854 V
-     - (CI run)
-     - (CI run)
+     - 1.8053 V
+     - ff, 0 mA, 50 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, wake-up to 2%
      - at most 1.0 us
-     - (CI run)
-     - (CI run)
+     - 0.8019 us
+     - ss, 20 mA, 50 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, overshoot
      - at most 90 mV
-     - (CI run)
-     - (CI run)
+     - 60.81 mV
+     - ff, 0 mA, 200 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, output step at restore
      - at most 25 mV
-     - (CI run)
-     - (CI run)
+     - 12.92 mV
+     - ff, 0 mA, 50 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, lowest VOUT from EN to PGOOD
      - at least -0.1 V
-     - (CI run)
-     - (CI run)
+     - -0.07556 V
+     - ss, 0 mA, 50 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, PGOOD after EN
      - at most 1.0 us
-     - (CI run)
-     - (CI run)
+     - 0.9616 us
+     - ss, 20 mA, 50 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, VOUT from PGOOD on
      - within 2%
-     - (CI run)
-     - (CI run)
+     - 1.226 %
+     - ff, 0 mA, 200 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF
      - at most 1.0 us
-     - (CI run)
-     - (CI run)
+     - 0.6401 us
+     - ss, 0 mA, 200 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF
      - at most 1.0 us
-     - (CI run)
-     - (CI run)
+     - 0.8017 us
+     - ss, 0 mA, 200 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, lowest output, 0 to 20 mA, nominal
      - at least 1.746 V
-     - (CI run)
-     - (CI run)
+     - 1.7945 V
+     - ss, 3.6 V
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, highest output, 0 to 20 mA, nominal
      - at most 1.854 V
-     - (CI run)
-     - (CI run)
+     - 1.8016 V
+     - ff, 3.6 V
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF
      - at least 45 deg
-     - (CI run)
-     - (CI run)
+     - 56.59 deg
+     - ff, 0 mA, 200 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, DC PSRR at 20 mA
      - at least 45 dB
-     - (CI run)
-     - (CI run)
+     - 65.41 dB
+     - ss
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, split-loop phase margin with the boost held on
      - at least 30 deg
-     - (CI run)
-     - (CI run)
+     - 45.11 deg
+     - ff, 0 mA, 200 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, enabled current, no lane, tt
      - at most 80 uA
-     - (CI run)
-     - (CI run)
+     - 71.38 uA
+     - tt, 0 mA, 200 pF
      - extracted core
-     - (CI run)
+     - met
    * - Boost mode, model wake-up against transistors, tt, 200 pF
      - at most 15%
-     - (CI run)
-     - (CI run)
+     - 6.215 %
+     - tt, 1 mA
      - model and extracted core
-     - (CI run)
+     - met
    * - RELEASE threshold, 3 sigma of 30 samples
      - 65 to 70% of 1.8 V
-     - (CI run)
-     - (CI run)
+     - 65.89 %
+     - ff
      - schematic
-     - (CI run)
+     - met
    * - LOW threshold, 3 sigma of 30 samples
      - 95 to 97% of 1.8 V
-     - (CI run)
-     - (CI run)
+     - 95.58 %
+     - ff
      - schematic
-     - (CI run)
+     - met
    * - RELEASE to BOOST_ON delay
      - at most 10 ns
-     - (CI run)
-     - (CI run)
+     - 7.339 ns
+     - ss
      - schematic
-     - (CI run)
+     - met
    * - Window VIN current when on
      - at most 6 uA
-     - (CI run)
-     - (CI run)
+     - 5.675 uA
+     - ff
      - schematic
-     - (CI run)
+     - met
    * - RELEASE while the window is unbiased, and LOW with VIN up
      - at most 0.16 V
-     - (CI run)
-     - (CI run)
+     - 0.00092 V
+     - ff
      - schematic
-     - (CI run)
+     - met
    * - LOW with VCCD up and VIN at 0 V
      - at least 1.44 V
-     - (CI run)
-     - (CI run)
+     - 1.6000 V
+     - ss
      - schematic
-     - (CI run)
+     - met
    * - BOOST_ON after the release, through a later dip
      - at most 0.1 V
-     - (CI run)
-     - (CI run)
+     - 4.1e-08 V
+     - tt
      - schematic
-     - (CI run)
+     - met
    * - BOOST_ON with BOOST low
      - at most 0.1 V
-     - (CI run)
-     - (CI run)
+     - 1.3e-05 V
+     - ss
      - schematic
-     - (CI run)
+     - met
 
 5. Wake-up sequence
 ===================
@@ -686,7 +688,13 @@ clock edge, the worst phase, which moves every phase 14 ns later.
      - 1.425 us
 
 The model's wake-up against the transistors at each corner (1 mA, 200 pF) is
-given below. The locked row holds the typical corner to 15%.
+given below. The locked row holds the typical corner to 15%, and a row of the
+project's own holds the boost mode there to 15%. The count-mode figures are
+from ``signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D
+model_wake_corners=all`` on the release revision. The boost-mode figures are
+from the clean-clone CI run of 77f882d: the model bench at each corner, and
+the transistors from the model bench at tt and from the wake bench's
+boost-mode point at ss and ff (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -721,17 +729,17 @@ given below. The locked row holds the typical corner to 15%.
      - 26.3
      - 51.2
    * - Boost mode, wake-up, model (us)
-     - (CI run)
-     - not run
-     - not run
+     - 0.646
+     - 0.704
+     - 0.599
    * - Boost mode, wake-up, extracted core (us)
-     - (CI run)
-     - not run
-     - not run
+     - 0.689
+     - 0.716
+     - 0.647
    * - Boost mode, error (%)
-     - (CI run)
-     - not run
-     - not run
+     - 6.2
+     - 1.7
+     - 7.3
 
 The model leaves out the slew-end overshoot, as its split loop holds plate A
 exactly on Y and the pass current follows the gate at once. Its wake-up time
@@ -1017,10 +1025,8 @@ LOW to have stayed clear even after the timeout.
 
 The RTL is verified by a self-checking cocotb bench and an Icarus reset test,
 and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 50 MHz. The
-figures below are from this revision's runs of the logic bench
-(``make logic``) and of the flow bench
-(``signoff sim signoff/cutwake.toml flow``). The exact count of checks and
-the routed cell count are those of the CI run. The wake-up benches simulate
+figures below are from the logic and flow benches of the clean-clone CI run
+of 77f882d, apart from the Yosys cell count (``make seq``). The wake-up benches simulate
 the Yosys netlist of the same RTL, not the routed one.
 
 .. list-table::
@@ -1031,7 +1037,7 @@ the Yosys netlist of the same RTL, not the routed one.
      - Value
      - View
    * - Checks made by the cocotb bench
-     - about 173,000
+     - 172,780
      - RTL, Icarus
    * - Failed checks
      - 0
@@ -1043,16 +1049,16 @@ the Yosys netlist of the same RTL, not the routed one.
      - 0
      - routed
    * - Setup slack, slow (ss, 100 C, 1.60 V)
-     - 12.084 ns
+     - 11.967 ns
      - routed, 5% derate
    * - Setup slack, fast (ff, -40 C, 1.95 V)
-     - 13.886 ns
+     - 13.834 ns
      - routed, 5% derate
    * - Hold slack, slow
-     - 0.639 ns
+     - 0.642 ns
      - routed, 5% derate
    * - Hold slack, fast
-     - 0.163 ns
+     - 0.164 ns
      - routed, 5% derate
    * - Die, core
      - 60 x 60 um, 50 x 50 um
@@ -1060,9 +1066,9 @@ the Yosys netlist of the same RTL, not the routed one.
    * - Cells after the project's Yosys script
      - 88
      - Yosys netlist
-   * - Cells after routing
-     - (CI run)
-     - routed
+   * - Cells after the flow's own synthesis
+     - 90
+     - flow, clean-clone CI run of 77f882d
 
 The bench compares every output at every clock edge with a reference model
 of the sequence, in both modes. It covers HOLD of 0, 1, 67, 68, 69, 70 and

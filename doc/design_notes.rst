@@ -423,6 +423,28 @@ Section 2, and a run at boost=1 is a boost-mode point
        skew between two shifters.
      - BOOST is taken only while EN is not yet
        synchronised, one edge before PD falls.
+   * - The clean-clone run of 77f882d gave no
+       follower figures, and its sign-off ended
+       SIGNOFF FAIL
+     - The follower bench still instanced the
+       follower without its new PREBIAS_HV_N and
+       BOOST_ON ports, which ngspice refused. The
+       block benches that no row runs (ota, bias,
+       miller) had the same gap.
+     - The benches hold both ports at their
+       count-mode levels through their source
+       impedance (dd94341).
+   * - The boost-mode accuracy rows at 30 samples
+       took about 50 s a run, 180 runs (clean-clone
+       run of bc1e46d, stopped)
+     - The dc sweep needs gmin stepping at most of
+       its points, and with the window in the
+       macro a run takes 37 s against 18 s without
+       it at tt.
+     - The window adds no DC path or mismatch term
+       to the loop, so the boost-mode rows run
+       nominal at both supply ends and the
+       mismatch stays with the count-mode rows.
 
 4. Open design problems
 =======================
@@ -495,6 +517,20 @@ carries no current. The loop and split benches print their operating point,
 and every split
 point has VOUT within 0.5 mV of 1.8 V and plate A within 6 mV of Y, so
 the AC runs start from the regulated state.
+
+The boost revision's clean-clone ``.ci/run`` on 77f882d took 45.5 minutes
+on 8 cores (spec check 1987 s, faults 697 s), against 18.5 to 22 minutes for
+the release revision and the 30-minute target. The wake bench has 64 points
+(22 of them in boost mode, on a 6 us record but for the enabled current's
+10 us), the window bench 93 runs, and the model bench two
+transistor wake-ups at tt, which the divider fault runs again. The dc
+bench's runs take 37 s against 18 s without the window cell, because the
+sweep needs gmin stepping at most of its points, and its 180 mismatch runs
+pay that twice over. The wake deck's print step was raised from 0.5 to 2 ns
+in this revision, which also bounds ngspice's internal step and cut a third
+of each point's CPU time for the same figures (within 0.02% at tt). The
+next steps are a dc sweep that converges without gmin stepping, and a
+divider fault that reruns the model without its transistor wake-ups.
 
 6. Crossings
 ============
@@ -846,13 +882,14 @@ still let SPLIT fall and raised PGOOD for one clock (20 ns) before the macro
 powered down, because EN reaches the sequence through the two-flop
 synchroniser. The behaviour was kept and stated in the datasheet until the
 boost revision removed it (design review, R21). The bench of the boost
-revision covers both modes and makes about 173,000 checks with no failure.
+revision covers both modes and made 172,780 checks with no failure in the
+clean-clone CI run of 77f882d.
 
 The OpenROAD flow (``make flow``) routed the release run's sequencer with no
 violation, with 12.31 ns of setup slack and 0.158 ns of hold slack at the
 slow and fast corners with the 5% derate. The boost revision's sequencer
-routes with no violation, 12.084 ns of setup slack (slow) and 0.163 ns of
-hold slack (fast) (``signoff sim signoff/cutwake.toml flow``). The flow's
+routes with no violation, 11.967 ns of setup slack (slow) and 0.164 ns of
+hold slack (fast) (flow bench of the clean-clone CI run of 77f882d). The flow's
 own ``make lvs`` fails as installed and is not run, so the routed netlist
 has no LVS.
 

@@ -95,24 +95,19 @@ pin allows, and every wake-up figure below includes that start.
 
 ## 2. Results
 
-The figures below come from the last whole sign-off run with the release
-bars, `signoff run --release signoff/cutwake.toml` and
-`signoff run --release signoff/cutwake_core.toml` on commit d685738, the
-revision before the boost mode. The commits after it, up to the clean-clone
-CI run in section 3, change documents, and one of them moves the 2% settling
-band into a single definition without changing its value. The two release
-runs ended in SIGNOFF PASS, with nothing open in `signoff/pending`. Every
-row of the specification and of the project was met at every corner, and
-the stretch row, which gates nothing, was missed at ss. Each figure is the
-worst over the corners tt (VIN 3.3 V, 27 C), ss (3.0 V, -20 C) and ff
-(3.6 V, 85 C) and the row's loads, and the accuracy rows are the mean and
-3 sigma of 30 fixed-seed mismatch samples. The datasheet
-(`doc/datasheet.rst`) gives the same figures with its curves.
-
-The boost revision also changes what count mode runs on (the divider, the
-gated boost devices in the core and its layout, the sequencer, and the wake
-bench's EN phase). Its own figures come from its clean-clone CI run, and
-the rows that it adds read (CI run) until that run is made.
+The figures below come from the whole sign-off of `.ci/run` on a clean clone
+of 77f882d with an empty HOME (`signoff run signoff/cutwake.toml`), the
+boost revision with both modes. In that run the five follower rows gave no
+figure, because the follower bench still instanced the follower without its
+two new boost ports, so the run ended SIGNOFF FAIL. Every other row of the
+specification and of the project was met at every corner, and the stretch
+row, which gates nothing, was missed at ss in count mode. That bench was mended in the next commit, dd94341, whose
+clean-clone run is given in section 3, and the follower figures below are
+from the release run on d685738 until then. Each figure is the worst over
+the corners tt (VIN 3.3 V, 27 C), ss (3.0 V, -20 C) and ff (3.6 V, 85 C)
+and the row's loads, and the accuracy rows are the mean and 3 sigma of 30
+fixed-seed mismatch samples. The datasheet (`doc/datasheet.rst`) gives the
+same figures with its curves.
 
 Each figure comes from one of the netlists below, named in the View column.
 
@@ -133,47 +128,47 @@ The rows of the specification are listed below.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8002 V | tt | extracted core | met |
+| Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8002 V | tt, 200 pF | extracted core | met |
 | Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff, 200 pF | extracted core | met |
-| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.096 us | ss, 200 pF | extracted core | met |
-| Wake-up to 2%, stretch | at most 1.0 us | 1.096 us | ss, 200 pF | extracted core | missed (stretch) |
-| Overshoot during wake-up, 1 mA | at most 90 mV | 51.2 mV | ff, 200 pF | extracted core | met |
-| Lowest output, 0 to 20 mA, mean minus 3 sigma | at least 1.746 V | 1.7919 V | ff, 3.0 V | extracted core | met |
+| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.113 us | ss, 200 pF | extracted core | met |
+| Wake-up to 2%, stretch | at most 1.0 us | 1.113 us | ss, 200 pF | extracted core | missed (stretch) |
+| Overshoot during wake-up, 1 mA | at most 90 mV | 54.48 mV | ff, 200 pF | extracted core | met |
+| Lowest output, 0 to 20 mA, mean minus 3 sigma | at least 1.746 V | 1.7895 V | ss, 3.6 V | extracted core | met |
 | Highest output, 0 to 20 mA, mean plus 3 sigma | at most 1.854 V | 1.8071 V | ff, 3.6 V | extracted core | met |
-| Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 57.2 deg | ff, 0 mA, 200 pF | extracted core | met |
-| DC PSRR at 20 mA | at least 45 dB | 65.4 dB | ss | extracted core | met |
-| Quiescent current enabled, no lane, tt | at most 80 uA | 67.2 uA | tt | extracted core | met |
-| Quiescent current powered down, ff, 85 C | at most 2 uA | 0.090 uA | ff | extracted core | met |
-| Model wake-up against transistors, tt, 200 pF | at most 15% | 4.0% | tt, 1 mA | model and extracted core | met |
-| Sequencer bench, failed checks | at most 0 | 0 of 28,254 | every test | RTL, Icarus | met |
+| Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.97 deg | ff, 0 mA, 200 pF | extracted core | met |
+| DC PSRR at 20 mA | at least 45 dB | 65.41 dB | ss | extracted core | met |
+| Quiescent current enabled, no lane, tt | at most 80 uA | 67.17 uA | tt | extracted core | met |
+| Quiescent current powered down, ff, 85 C | at most 2 uA | 0.09453 uA | ff | extracted core | met |
+| Model wake-up against transistors, tt, 200 pF | at most 15% | 4.659 % | tt, 1 mA | model and extracted core | met |
+| Sequencer bench, failed checks | at most 0 | 0 of 172,780 | every test | RTL, Icarus | met |
 | Sequencer reset test, unknown outputs | at most 0 | 0 | every sample | RTL, Icarus | met |
 | Sequencer routing and antenna violations | at most 0 | 0 | slow and fast | routed | met |
-| Sequencer setup slack, 5% derate | at least 0 ns | 12.311 ns | slow | routed | met |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.158 ns | fast | routed | met |
+| Sequencer setup slack, 5% derate | at least 0 ns | 11.97 ns | slow | routed | met |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.164 ns | fast | routed | met |
 
 The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 1.320 us | ss, 20 mA, 200 pF | extracted core | met |
-| Overshoot at 0 and 20 mA | at most 90 mV | 57.9 mV | ff, 0 mA, 200 pF | extracted core | met |
-| Output step at restore, 0, 1 and 20 mA | at most 25 mV | 13.7 mV | ff, 0 mA, 50 pF | extracted core | met |
-| Output step at restore, its largest point (layout fault row) | at most 25 mV | 13.7 mV | ff, 0 mA, 50 pF | extracted core | met |
-| Lowest VOUT from EN to PGOOD | at least -0.1 V | -0.019 V | tt, 0 mA, 50 pF | extracted core | met |
-| PGOOD after EN, HOLD 69 | at most 1.5 us | 1.448 us | ss, 50 pF | extracted core | met |
-| VOUT from PGOOD on, HOLD 68 | within 2% | 1.05% | ff, 0 mA, 200 pF | extracted core | met |
-| VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.086 V | tt, VIN first | extracted core | met |
-| Split-loop phase margin, 0 and 1 mA | at least 30 deg | 67.0 deg | ff, 0 mA, 200 pF | extracted core | met |
-| Model error budget | at most 54 mV | 11.4 mV | ff | model | met |
-| Divider .noise against 4kT R | 0.9 to 1.1 | 1.000 | every corner | model | met |
-| Device noise squares against the .noise total | 0.999 to 1.001 | 1.000 | every corner | model | met |
+| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 1.337 us | ss, 20 mA, 200 pF | extracted core | met |
+| Overshoot at 0 and 20 mA | at most 90 mV | 61.2 mV | ff, 0 mA, 200 pF | extracted core | met |
+| Output step at restore, 0, 1 and 20 mA | at most 25 mV | 13.24 mV | ff, 0 mA, 200 pF | extracted core | met |
+| Output step at restore, its largest point (layout fault row) | at most 25 mV | 13.17 mV | ff, 0 mA, 50 pF | extracted core | met |
+| Lowest VOUT from EN to PGOOD | at least -0.1 V | -0.01926 V | tt, 0 mA, 50 pF | extracted core | met |
+| PGOOD after EN, HOLD 69 | at most 1.5 us | 1.462 us | tt, 20 mA, 50 pF, HOLD 69 | extracted core | met |
+| VOUT from PGOOD on, HOLD 68 | within 2% | 1.046 % | ff, 0 mA, 200 pF | extracted core | met |
+| VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.08793 V | tt, VIN first | extracted core | met |
+| Split-loop phase margin, 0 and 1 mA | at least 30 deg | 65.67 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Model error budget | at most 54 mV | 11.44 mV | ff | model | met |
+| Divider .noise against 4kT R | 0.9 to 1.1 | 1 | every corner | model | met |
+| Device noise squares against the .noise total | 0.999 to 1.001 | 1 | every corner | model | met |
 | Follower offset, 3 sigma of 30 samples | within 15 mV | -9.5 mV | tt | schematic | met |
 | Follower gain over Y's range | at least 40 dB | 43.6 dB | ff | schematic | met |
 | Follower phase margin | at least 45 deg | 56.0 deg | ff, 50 pF | schematic | met |
 | Follower settling to 5 mV | at most 100 ns | 47.2 ns | ff, 50 pF | schematic | met |
 | Follower sink | at least 300 uA | 406 uA | ss | schematic | met |
-| Guard trip, VCCD rising, 3 sigma | 0.9 to 1.5 V | 1.279 V | ss | schematic | met |
-| Guard trip, VCCD falling, 3 sigma | 0.8 to 1.5 V | 0.931 V | ff | schematic | met |
+| Guard trip, VCCD rising, 3 sigma | 0.9 to 1.5 V | 1.2787 V | ss | schematic | met |
+| Guard trip, VCCD falling, 3 sigma | 0.8 to 1.5 V | 0.9307 V | ff | schematic | met |
 | Guard VIN current, VCCD present, absent, lost | at most 100 nA | 73.0 nA | ff, VCCD absent | schematic | met |
 
 The boost mode and the window add the rows below. The boost-mode wake rows
@@ -186,30 +181,30 @@ at every corner.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Boost mode, output after wake-up | 1.746 to 1.854 V | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, wake-up to 2% | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, overshoot | at most 90 mV | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, output step at restore | at most 25 mV | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, lowest VOUT from EN to PGOOD | at least -0.1 V | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, PGOOD after EN | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, VOUT from PGOOD on | within 2% | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, lowest output, 0 to 20 mA, nominal | at least 1.746 V | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, highest output, 0 to 20 mA, nominal | at most 1.854 V | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, DC PSRR at 20 mA | at least 45 dB | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, split-loop phase margin with the boost held on | at least 30 deg | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, enabled current, no lane, tt | at most 80 uA | (CI run) | (CI run) | extracted core | (CI run) |
-| Boost mode, model wake-up against transistors, tt, 200 pF | at most 15% | (CI run) | (CI run) | model and extracted core | (CI run) |
-| RELEASE threshold, 3 sigma of 30 samples | 65 to 70% of 1.8 V | (CI run) | (CI run) | schematic | (CI run) |
-| LOW threshold, 3 sigma of 30 samples | 95 to 97% of 1.8 V | (CI run) | (CI run) | schematic | (CI run) |
-| RELEASE to BOOST_ON delay | at most 10 ns | (CI run) | (CI run) | schematic | (CI run) |
-| Window VIN current when on | at most 6 uA | (CI run) | (CI run) | schematic | (CI run) |
-| RELEASE while the window is unbiased, and LOW with VIN up | at most 0.16 V | (CI run) | (CI run) | schematic | (CI run) |
-| LOW with VCCD up and VIN at 0 V | at least 1.44 V | (CI run) | (CI run) | schematic | (CI run) |
-| BOOST_ON after the release, through a later dip | at most 0.1 V | (CI run) | (CI run) | schematic | (CI run) |
-| BOOST_ON with BOOST low | at most 0.1 V | (CI run) | (CI run) | schematic | (CI run) |
+| Boost mode, output after wake-up | 1.746 to 1.854 V | 1.8053 V | ff, 0 mA, 50 pF | extracted core | met |
+| Boost mode, wake-up to 2% | at most 1.0 us | 0.8019 us | ss, 20 mA, 50 pF | extracted core | met |
+| Boost mode, overshoot | at most 90 mV | 60.81 mV | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, output step at restore | at most 25 mV | 12.92 mV | ff, 0 mA, 50 pF | extracted core | met |
+| Boost mode, lowest VOUT from EN to PGOOD | at least -0.1 V | -0.07556 V | ss, 0 mA, 50 pF | extracted core | met |
+| Boost mode, PGOOD after EN | at most 1.0 us | 0.9616 us | ss, 20 mA, 50 pF | extracted core | met |
+| Boost mode, VOUT from PGOOD on | within 2% | 1.226 % | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | 0.6401 us | ss, 0 mA, 200 pF | extracted core | met |
+| Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | 0.8017 us | ss, 0 mA, 200 pF | extracted core | met |
+| Boost mode, lowest output, 0 to 20 mA, nominal | at least 1.746 V | 1.7945 V | ss, 3.6 V | extracted core | met |
+| Boost mode, highest output, 0 to 20 mA, nominal | at most 1.854 V | 1.8016 V | ff, 3.6 V | extracted core | met |
+| Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.59 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, DC PSRR at 20 mA | at least 45 dB | 65.41 dB | ss | extracted core | met |
+| Boost mode, split-loop phase margin with the boost held on | at least 30 deg | 45.11 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, enabled current, no lane, tt | at most 80 uA | 71.38 uA | tt, 0 mA, 200 pF | extracted core | met |
+| Boost mode, model wake-up against transistors, tt, 200 pF | at most 15% | 6.215 % | tt, 1 mA | model and extracted core | met |
+| RELEASE threshold, 3 sigma of 30 samples | 65 to 70% of 1.8 V | 65.89 % | ff | schematic | met |
+| LOW threshold, 3 sigma of 30 samples | 95 to 97% of 1.8 V | 95.58 % | ff | schematic | met |
+| RELEASE to BOOST_ON delay | at most 10 ns | 7.339 ns | ss | schematic | met |
+| Window VIN current when on | at most 6 uA | 5.675 uA | ff | schematic | met |
+| RELEASE while the window is unbiased, and LOW with VIN up | at most 0.16 V | 0.00092 V | ff | schematic | met |
+| LOW with VCCD up and VIN at 0 V | at least 1.44 V | 1.6000 V | ss | schematic | met |
+| BOOST_ON after the release, through a later dip | at most 0.1 V | 4.1e-08 V | tt | schematic | met |
+| BOOST_ON with BOOST low | at most 0.1 V | 1.3e-05 V | ss | schematic | met |
 
 The drawn core is clean in Magic DRC and the kit's KLayout deck and matches
 its schematic in netgen LVS. With the boost devices drawn, its area from the
@@ -228,23 +223,17 @@ on the left, the routing spines and res_high_po units in the middle, and the
 ![Core layout](doc/core_layout.png)
 
 Five faults are planted, each a patch that the sign-off applies to a copy
-(tests/faults). The release run caught follower_half_sink, skgate_spine and
-pgood_no_reset with the figures below, and divider_top_length in its earlier
-form (the top unit drawn 226 um long in place of 262 um, 92.1 mV at ff).
-The new fault, boost_latch_from_low, and the new form of divider_top_length
-were each run on a copy with the patch, by
-`signoff sim signoff/cutwake.toml window --corner tt --schematic --samples 0`
-and by
-`signoff sim signoff/cutwake.toml model --corner ff -D model_wake_corners=none`
-on the extracted core.
+(tests/faults). The clean-clone run of 77f882d caught four of them with the
+figures below. follower_half_sink could not be judged there, because its
+row's bench did not run, and its figure is that of the release run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | follower_half_sink | the follower's sink mirror repeated five times in place of ten | follower_sink, 203 uA at ss |
 | divider_top_length | FB taken one unit low, 13 of the 36 units above it in place of 12 | model_budget, 90.2 mV at ff (model) |
-| skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step_idle on the extracted core (ff, 0 mA, 50 pF) |
+| skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step_idle, 52.2 mV on the extracted core (ff, 0 mA, 50 pF) |
 | pgood_no_reset | pgood left out of the sequencer's reset branch | sequencer_reset, 307 unknown output samples |
-| boost_latch_from_low | the boost latch reset from LOW's comparator in place of RELEASE | window_release_delay, 122.7 ns against 10 ns at tt (schematic) |
+| boost_latch_from_low | the boost latch reset from LOW's comparator in place of RELEASE | window_release_delay, 111 to 141 ns against 10 ns at every corner (schematic) |
 
 The lane load step (0 to 20 mA in 100 ns, after PGOOD) is measured by the
 load_step bench and given in section 10 of the datasheet. The specification
@@ -254,22 +243,24 @@ after the step back.
 
 ## 3. Run times
 
-In that run the spec check took 1086 s on 8 cores, the four planted faults
-161 s, and the core's own run (DRC, LVS, extraction and its row) 6 s.
-Earlier whole runs of the same benches took 995 s and 1231 s for the spec
-check, so its time moves by about a quarter with the order in which the
-points are placed.
-`.ci/run` on a clean clone of 5d1f954, with an empty HOME, exited 0 in 20.0
-minutes in all against the 30-minute target (pytest 93 passed, spec check
-1018 s, faults 151 s, both configurations SIGNOFF PASS), and its 40 figures
-equal those of the release run; earlier clean clones, of 9fec929 and
-bbc98a0, took 18.5 and 22.0 minutes. One wake-up point (10 us of record) takes
-one to two minutes on one thread, and the model bench about one minute a
-corner, plus three minutes for its own transistor wake-up at tt.
+`.ci/run` on a clean clone of 77f882d with an empty HOME took 45.5 minutes
+on 8 cores against the 30-minute target (pytest 101 passed, spec check
+1987 s, the five planted faults 697 s, and the core's own run, DRC, LVS,
+extraction and its row, 23 s in all, SIGNOFF PASS). The macro ended
+SIGNOFF FAIL on the follower bench's missing ports alone, as section 2 says.
+Every other row was met and the four other faults were caught. A clean
+clone of the next commit, dd94341, which mends that bench, was started while
+that run was in its faults, and its verdict is not recorded here. The release revision's clean
+clones took 18.5 to 22 minutes.
 
-The boost revision adds the window and split_boost benches, the boost-mode
-wake points on a 6 us record, and a boost-mode wake-up in the model bench.
-Its clean-clone CI run took (CI run).
+The time grew with the boost mode's points and with the window in every
+macro bench. The dc bench needs gmin stepping at most points of its sweep,
+and with the window in the macro one run takes 37 s against 18 s without it
+(tt), which its 180 mismatch runs pay. The wake bench now has 64 points, the
+window bench 93 runs, and the model bench two transistor wake-ups at tt, and
+the divider fault reruns the model at every corner (about 10 minutes of the
+faults' time). A wake point takes one and a half to three minutes on one
+thread with the 2 ns print step, which cut a third of its time.
 
 ## 4. Set-up and use
 
@@ -310,8 +301,8 @@ compares every output at every clock edge with a reference model of the
 sequence, and by an Icarus reset test, which drives the inputs and the clock
 to X and random values under reset and counts unknown outputs. The bench
 runs both modes, drives the window's outputs at random times and with
-glitches, and drops EN in every cycle of a wake-up. It makes about 173,000
-checks (the exact figure is that of the CI run). Both run in a few seconds
+glitches, and drops EN in every cycle of a wake-up. It made 172,780 checks
+in the clean-clone CI run of 77f882d. Both run in a few seconds
 under `make logic`, which prints `failures`, `checks` and `unknown_outputs`.
 The sign-off runs the same script as its `logic` bench.
 
