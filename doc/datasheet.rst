@@ -203,8 +203,9 @@ The figures below come from the whole sign-off of ``.ci/run`` on a clean
 clone of 77f882d (``signoff run signoff/cutwake.toml``), the boost revision
 with both modes. In that run the five follower rows gave no figure, because
 the follower bench still instanced the follower without its two new boost
-ports, and their figures below are from the release run on d685738 until the
-clean-clone run of the next commit, dd94341 (README, section 3). Every other
+ports. The bench was mended in the next commit, dd94341, and the follower
+figures below are from its run there (``signoff sim signoff/cutwake.toml
+follower``, every row's corners and samples, schematic). Every other
 row was met at every corner, and the count-mode stretch row, which gates
 nothing, was missed at ss. The macro benches
 simulate the extracted core (bias, amplifier, Miller network and follower,
@@ -423,31 +424,31 @@ The project holds its own rows in the same run, listed below.
      - met
    * - Follower offset, 3 sigma of 30 samples
      - within 15 mV
-     - -9.5 mV
+     - -9.054 mV
      - tt
      - schematic
      - met
    * - Follower gain over Y's range
      - at least 40 dB
-     - 43.6 dB
+     - 43.57 dB
      - ff
      - schematic
      - met
    * - Follower phase margin
      - at least 45 deg
-     - 56.0 deg
+     - 56.01 deg
      - ff, 50 pF
      - schematic
      - met
    * - Follower settling to 5 mV
      - at most 100 ns
-     - 47.2 ns
+     - 47.14 ns
      - ff, 50 pF
      - schematic
      - met
    * - Follower sink
      - at least 300 uA
-     - 406 uA
+     - 406.3 uA
      - ss
      - schematic
      - met

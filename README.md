@@ -99,7 +99,10 @@ The figures below come from the whole sign-off of `.ci/run` on a clean clone
 of 77f882d with an empty HOME (`signoff run signoff/cutwake.toml`), the
 boost revision with both modes. In that run the five follower rows gave no
 figure, because the follower bench still instanced the follower without its
-two new boost ports, so the run ended SIGNOFF FAIL. Every other row of the
+two new boost ports, so the run ended SIGNOFF FAIL. The bench was mended in
+the next commit, dd94341, and the follower figures below are from its run
+there (`signoff sim signoff/cutwake.toml follower`, every row's corners and
+samples, schematic). Every other row of the
 specification and of the project was met at every corner, and the stretch
 row, which gates nothing, was missed at ss in count mode. That bench was mended in the next commit, dd94341, whose
 clean-clone run is given in section 3, and the follower figures below are
@@ -162,11 +165,11 @@ The project adds rows of its own, judged in the same run.
 | Model error budget | at most 54 mV | 11.44 mV | ff | model | met |
 | Divider .noise against 4kT R | 0.9 to 1.1 | 1 | every corner | model | met |
 | Device noise squares against the .noise total | 0.999 to 1.001 | 1 | every corner | model | met |
-| Follower offset, 3 sigma of 30 samples | within 15 mV | -9.5 mV | tt | schematic | met |
-| Follower gain over Y's range | at least 40 dB | 43.6 dB | ff | schematic | met |
-| Follower phase margin | at least 45 deg | 56.0 deg | ff, 50 pF | schematic | met |
-| Follower settling to 5 mV | at most 100 ns | 47.2 ns | ff, 50 pF | schematic | met |
-| Follower sink | at least 300 uA | 406 uA | ss | schematic | met |
+| Follower offset, 3 sigma of 30 samples | within 15 mV | -9.054 mV | tt | schematic | met |
+| Follower gain over Y's range | at least 40 dB | 43.57 dB | ff | schematic | met |
+| Follower phase margin | at least 45 deg | 56.01 deg | ff, 50 pF | schematic | met |
+| Follower settling to 5 mV | at most 100 ns | 47.14 ns | ff, 50 pF | schematic | met |
+| Follower sink | at least 300 uA | 406.3 uA | ss | schematic | met |
 | Guard trip, VCCD rising, 3 sigma | 0.9 to 1.5 V | 1.2787 V | ss | schematic | met |
 | Guard trip, VCCD falling, 3 sigma | 0.8 to 1.5 V | 0.9307 V | ff | schematic | met |
 | Guard VIN current, VCCD present, absent, lost | at most 100 nA | 73.0 nA | ff, VCCD absent | schematic | met |
@@ -279,7 +282,8 @@ job, one wake-up of the whole macro on the extracted core at tt, 1 mA and
 200 pF in count mode (HOLD 68), on a 4 us record. It prints the figures and
 writes `build/plots/wake_<run folder>.png`, with VOUT and PGOOD above, EN's
 edge marked, and GATE, Y and plate A below. It took 1 min 40 s on one
-thread while other runs shared the machine. At a single point signoff sim
+thread, with other runs sharing the machine, before the wake deck's print
+step went from 0.5 to 2 ns, which cuts a third of that. At a single point signoff sim
 judges every row there, whatever load the row names, so `make wake` fails
 only if the point prints no wake-up or PGOOD figure or writes no record:
 
