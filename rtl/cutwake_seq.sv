@@ -152,10 +152,8 @@ module cutwake_seq (
       prebias <= (count < prebias_cycles);
       if (count < hold_cycles) begin
         count <= count + 7'd1;
-      end else begin
-        split <= 1'b0;
       end
-      if (released && low_settled) begin
+      if (restore) begin
         split <= 1'b0;
       end
       pgood <= en_meta && (pgood || (vout_good && (!split || (boost_mode && restore))));
