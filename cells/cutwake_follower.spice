@@ -28,6 +28,10 @@ XM13D BT1 BGATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XM14  BT2  PREBIAS_HV_N BT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
 XM15  TAIL BOOST_ON     BT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
 XM16  BGATE BOOST_ON    NREP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ gate switch, keeps the four gates off the replica line in count mode
+XM17  BGATE BOOST_OFF   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ hold-off, minimum size
+XM20  BT1   BOOST_OFF   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ hold-off, BT2 follows through XM14 while awake
+XM18  BOOST_OFF BOOST_ON VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ local inverter, one hold-off gate
+XM19  BOOST_OFF BOOST_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 * PMOS loads, A side copied to the NMOS mirror
 XM4  PA   PA   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1.2 ad=12 as=12 pd=25 ps=25 $ PMOS unit, 20 uA; L 1.2 holds the gain with 0.7 V across the source devices

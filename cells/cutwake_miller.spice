@@ -10,6 +10,15 @@
 
 XRZ   GATE Y VSS sky130_fd_pr__res_high_po w=2 l=14.5 $ 2.5 kOhm, over 1/gm2 at 40 uA (1.53 kOhm at ff), beta gm1 RZ 0.38 at ss with gm1 200 uS
 
+* RZ shunt, on while boosted
+* The boosted tail's Miller current drops K ITAIL RZ across RZ, and the
+* release would take that drop off Y within nanoseconds. Halving RZ while
+* boosted leaves about a third of the step; a lower shunt would put the
+* boosted split loop's zero in the right half plane at 0 mA.
+XRZB  GATE RZB VSS sky130_fd_pr__res_high_po w=2 l=14.5 $ RZ's twin, so the shunted zero tracks RZ over the corners
+XMZN  RZB BOOST_ON  Y VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=21 ps=21 $ under 0.3 kOhm with Y at 1.3 V, ss
+XMZP  RZB BOOST_OFF Y VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ under 0.5 kOhm with Y at 2.5 V, where the NMOS has no drive
+
 * CS, 5 half units
 XCS1  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5 $ 1.25 pF unit; CS of 6.2 pF slews 2.7 V/us at ss and holds the overshoot to 51 mV at ff, 200 pF
 XCS2  Y  VOUT sky130_fd_pr__cap_mim_m3_1 w=35 l=17.5
@@ -84,5 +93,14 @@ XMNG12 GB1    BGATE       VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2
 XMGB1  GB2    PREBIAS_HV GB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
 XMGB2  VPRE_G BOOST_ON   GB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ series switch, small drop at 40 uA
 XMGB3  BGATE  BOOST_ON   NREP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ gate switch, keeps the four gates off the replica line in count mode
+XMGB4  BGATE  BOOST_OFF  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ hold-off, minimum size
+XMGB5  GB1    BOOST_OFF  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ hold-off, minimum size
+XMGB6  GB2    BOOST_OFF  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ hold-off, minimum size
+
+* boost inverter
+* BOOST_OFF rises only after BOOST_ON has fallen, so the hold-off never
+* fights the gate switch on the replica line.
+XMBP  BOOST_OFF BOOST_ON VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3 $ 60 fF of shunt and hold-off gates in about 1 ns
+XMBN  BOOST_OFF BOOST_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 
 .ends cutwake_miller

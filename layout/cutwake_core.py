@@ -455,8 +455,15 @@ row("replica row", "n", ends + [replica[key] for key in pattern] + ends + [
     unit(8, 0.5, 2, "FTAIL",          "BOOST_ON",     "BT2", 0.04),
     unit(8, 0.5, 2, "GB2",            "PREBIAS_HV",   "GB1", 0.04),
     unit(8, 0.5, 2, "VPRE_G",         "BOOST_ON",     "GB2", 0.04),
+    unit(0.42, 0.5, 1, "FOLLOWER_BGATE",     "FOLLOWER_BOOST_OFF", "VSS"),
+    unit(0.42, 0.5, 1, "MILLER_BGATE",       "MILLER_BOOST_OFF",   "VSS"),
+    unit(0.42, 0.5, 1, "BT1",                "FOLLOWER_BOOST_OFF", "VSS"),
+    unit(0.42, 0.5, 1, "GB1",                "MILLER_BOOST_OFF",   "VSS"),
+    unit(0.42, 0.5, 1, "GB2",                "MILLER_BOOST_OFF",   "VSS"),
+    unit(0.42, 0.5, 1, "FOLLOWER_BOOST_OFF", "BOOST_ON",           "VSS"),
+    unit(1,    0.5, 1, "MILLER_BOOST_OFF",   "BOOST_ON",           "VSS"),
 ], ["NREP", "BT2", "GB2", "VPRE_G", "FTAIL", "BT1", "GB1", "PREBIAS_HV_N", "PREBIAS_HV",
-    "BOOST_ON", "FOLLOWER_BGATE", "MILLER_BGATE"],
+    "BOOST_ON", "FOLLOWER_BGATE", "MILLER_BGATE", "FOLLOWER_BOOST_OFF", "MILLER_BOOST_OFF"],
     local=["BT1", "GB1", "BT2", "GB2", "FOLLOWER_BGATE", "MILLER_BGATE"], quiet=["NREP"])
 
 # bias units, w=7 l=1 at 5 uA: tail (T) and its boost (B), sink (S),
@@ -476,7 +483,11 @@ ends = [dummy(7, 1, 1, "VSS")]
 row("bias row", "n", ends + [bias[key] for key in pattern] + ends + [
     unit(1,  0.5, 1, "OTA_BGATE", "BOOST_ON", "NBIAS"),
     unit(20, 0.5, 4, "TAIL",      "BOOST_ON", "BTAIL", 0.06),
-], ["NBIAS", "DRAIN", "BTAIL", "OTA_BGATE", "TAIL", "VOUT", "FEED", "IBIAS", "WBIAS", "BOOST_ON"],
+    unit(0.42, 0.5, 1, "OTA_BGATE",     "OTA_BOOST_OFF", "VSS"),
+    unit(0.42, 0.5, 1, "BTAIL",         "OTA_BOOST_OFF", "VSS"),
+    unit(0.42, 0.5, 1, "OTA_BOOST_OFF", "BOOST_ON",      "VSS"),
+], ["NBIAS", "DRAIN", "BTAIL", "OTA_BGATE", "TAIL", "VOUT", "FEED", "IBIAS", "WBIAS", "BOOST_ON",
+    "OTA_BOOST_OFF"],
     local=["BTAIL", "OTA_BGATE"], quiet=["NBIAS"])
 
 # NMOS clamps, switches and the split sink
@@ -496,8 +507,9 @@ row("sink row", "n", [
     unit(1, 0.5, 1, "NBIAS", "PD_HV", "VSS"),
     unit(1, 0.5, 1, "NREP", "PD_HV", "VSS"),
     unit(0.42, 4, 1, "NREP", "SPLIT_HV_N", "VSS"),
+    unit(20, 0.5, 2, "RZB", "BOOST_ON", "Y", 0.08),       # RZ shunt, at most the boosted tail
 ], ["NBIAS", "ENABLE", "NREP", "PD_HV", "SPLIT_HV_N", "FEED", "PGATE", "PD_HV_N",
-    "SKGATE", "SPLIT_HV", "VOUT", "F", "A", "Y"], local=["ENABLE", "SKGATE"])
+    "SKGATE", "SPLIT_HV", "VOUT", "F", "A", "Y", "RZB", "BOOST_ON"], local=["ENABLE", "SKGATE"])
 
 # input pair, common centroid, w=25 l=2 as two fingers, 80 uA boosted tail
 pair = {"A": unit(25, 2, 2, "DIODE", "FB", "TAIL", 0.02), "B": unit(25, 2, 2, "GATE", "VREF", "TAIL", 0.02)}
@@ -530,8 +542,13 @@ row("switch row", "p", ends + [output, unit(4, 2, 1, "PGATE", "PGATE", "VIN", 0.
     unit(20, 0.5, 2, "GATE", "PREBIAS_HV_N", "VPRE_G", 0.12),
     unit(120, 0.5, 8, "A", "SPLIT_HV_N", "F", 0.9),       # S2, the follower's 0.9 mA
     unit(120, 0.5, 8, "A", "SPLIT_HV", "Y", 0.2),         # S3
+    unit(40, 0.5, 4, "RZB", "MILLER_BOOST_OFF", "Y", 0.08),  # RZ shunt, at most the boosted tail
+    unit(1, 0.5, 1, "OTA_BOOST_OFF",      "BOOST_ON", "VIN"),
+    unit(1, 0.5, 1, "FOLLOWER_BOOST_OFF", "BOOST_ON", "VIN"),
+    unit(2, 0.5, 1, "MILLER_BOOST_OFF",   "BOOST_ON", "VIN"),
 ], ["NREP", "PGATE", "SPLIT_HV", "PD_HV_N", "PREBIAS_HV_N", "GATE", "VPRE_G",
-    "SPLIT_HV_N", "F", "A", "Y"], quiet=["NREP"], upper=True)
+    "SPLIT_HV_N", "F", "A", "Y", "RZB", "MILLER_BOOST_OFF", "OTA_BOOST_OFF", "FOLLOWER_BOOST_OFF",
+    "BOOST_ON"], quiet=["NREP"], upper=True)
 
 # follower PMOS loads, w=24 l=1.2 as two fingers: PA diode (D), PA copy (C),
 # PY diode (Y), source to F (F), 0.9 mA in all in boost mode
@@ -564,14 +581,18 @@ ports = ["VREF", "FB", "GATE", "VOUT", "PD_HV", "PD_HV_N", "SPLIT_HV", "SPLIT_HV
          "PREBIAS_HV", "PREBIAS_HV_N", "BOOST_ON", "WBIAS", "IBIAS", "VIN", "VSS"]
 
 # VOUT's spine is the last, so that its met3 bridge to the plate crosses no
-# other spine. BOOST_ON falls at release while the loop is still split, so
-# it and the window feed are put either side of VIN, away from the tail
-# line, the amplifier and Y. The two bias lines come first, either side of
-# DRAIN, whose spine barely overlaps theirs, to keep the lines' start fast.
-order = sorted((set(spines) | set(ports)) - {"VOUT", "BOOST_ON", "WBIAS", "NREP", "NBIAS", "DRAIN"})
+# other spine. BOOST_ON and the three local BOOST_OFF lines switch at
+# release while the loop is still split, so they and the window feed sit
+# beside VIN, away from the tail line, the amplifier and Y. RZB floats on
+# RZ's twin while the shunt is off and is kept between VSS and Y, because a
+# spine beside SPLIT_HV kicked it 125 mV at restore and stepped VOUT by
+# 24 mV. The two bias lines come first, either side of DRAIN, whose spine
+# barely overlaps theirs, to keep the lines' start fast.
+release = ["BOOST_ON", "MILLER_BOOST_OFF", "OTA_BOOST_OFF", "FOLLOWER_BOOST_OFF"]
+order = sorted((set(spines) | set(ports)) - {"VOUT", "WBIAS", "NREP", "NBIAS", "DRAIN", "RZB", "Y"} - set(release))
 supply = order.index("VIN")
-order[supply:supply + 1] = ["WBIAS", "VIN", "BOOST_ON"]
-order = ["NREP", "DRAIN", "NBIAS"] + order + ["VOUT"]
+order[supply:supply + 1] = ["WBIAS", "VIN"] + release
+order = ["NREP", "DRAIN", "NBIAS"] + order + ["RZB", "Y", "VOUT"]
 spine_x = {net: device_right + 3.0 + k * SPINE_PITCH for k, net in enumerate(order)}
 resistor_x = spine_x["VOUT"] + 4.0
 cap_bottom = device_bottom + 1.0
@@ -583,10 +604,12 @@ ibias, drain = serpentine(resistor_x, cap_bottom + 12.0, 1, 120, 3)
 level = min(landing.y for landing in spines["NBIAS"])
 isolation = resistor(resistor_x + 10.5, level + 1.0, 1, 15)
 compensation = resistor(resistor_x + 10.5, cap_bottom + 80.0, 2, 14.5)
+shunt = resistor(resistor_x + 10.5, cap_bottom + 100.0, 2, 14.5)
 
 # Every head carries at most the amplifier's boosted tail, 80 uA.
 heads = [(ibias, "IBIAS", 0.005), (drain, "DRAIN", 0.005), (isolation[1], "IBIAS", 0.0),
-         (isolation[0], "NBIAS", 0.0), (compensation[1], "GATE", 0.08), (compensation[0], "Y", 0.08)]
+         (isolation[0], "NBIAS", 0.0), (compensation[1], "GATE", 0.08), (compensation[0], "Y", 0.08),
+         (shunt[1], "GATE", 0.08), (shunt[0], "RZB", 0.08)]
 for (x, y), net, current in heads:
     stack(x, y, MET4)
     for layer in (VIA1, VIA2, VIA3):
