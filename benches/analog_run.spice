@@ -27,3 +27,25 @@ xdut vin vccd 0 vout vref ibias pd pd_n split split_n prebias prebias_n boost bo
 * Window outputs into sequencer-sized inputs
 xload_release release 0 0 vccd vccd release_in sky130_fd_sc_hd__inv_1
 xload_low     low_flag 0 0 vccd vccd low_in   sky130_fd_sc_hd__inv_1
+
+* Newton starting levels
+* ngspice solves every dc point and operating point from these levels, not
+* from the last point. GATE starts where the pass device carries over 20 mA
+* at every corner, because from below Newton overshoots its subthreshold
+* exponential and the loop swings by tens of volts. Plate A starts with
+* GATE, as the follower loop drives it in the split state. In boost mode the
+* window comparators start in triode on their low side, and the boost latch
+* starts reset, as it is in both modes once awake.
+.nodeset v(xdut.gate)={vdd-1.8} v(xdut.xcore.a)={vdd-1.8} v(vout)=1.8
+.nodeset v(xdut.xwindow.rout)={boost_held > 0.5 ? 0.3 : vdd}
+.nodeset v(xdut.xwindow.lout)={boost_held > 0.5 ? 0.3 : vdd}
+.nodeset v(xdut.xwindow.ldiode)={boost_held > 0.5 ? vdd-1.6 : vdd-0.6}
+.nodeset v(xdut.xwindow.armed)=0 v(xdut.xwindow.armed_n)={vdd}
+
+* Tolerance
+* A directly converged point stops within reltol of the solution. At the
+* default of 1e-3 GATE ends up to 0.6 mV off at zero load, which moves the
+* loop's phase margin by 0.3 degrees. One mismatch sample at ff needed more
+* than the default 100 Newton iterations from the starting levels, so the
+* limit is 300.
+.option reltol=1e-5 itl1=300 itl2=300

@@ -48,5 +48,10 @@ xdut vin 0 vout vref ibias pd_hv pd_hv_n split_hv split_hv_n prebias_hv prebias_
 iload_ref 0 load_ref {iload/10}
 xload vout load_ref 0 lane_load cload={cload}
 
+* Newton starting levels, on the pass device's high-current side, as in
+* analog_run.spice
+.nodeset v(xdut.gate)={vdd-1.8} v(xdut.xcore.a)={vdd-1.8} v(vout)=1.8
+.option reltol=1e-5
+
 .include tian_probe.spice
 .end

@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * tian_probe.spice    Tian's probe at FB and its two AC runs
 * ---------------------------------------------------------------------------
-* Shared by the loop and split benches, which include analog_run.spice. The
-* operating point is printed first, since at 0 mA it may be reached only by
-* ngspice's transient fallback.
+* Shared by the loop and split benches, which include analog_run.spice, and
+* by split_boost. The operating point is printed first, to check the
+* regulated levels.
 
 * Probe: + side on the amplifier input, where the current is injected
 vprobe fb fb_tap dc 0 ac 1
