@@ -4,6 +4,7 @@ plate A follower: offset, gain, loop and step
 * ---------------------------------------------------------------------------
 
 .include ../cells/cutwake_follower.spice
+.include ../cells/cutwake_bias.spice
 
 .param cload = 200p
 .param ystep = 0.2
@@ -28,12 +29,24 @@ Csplitn splitn   0        20f
 Rpren   split_s  prebias_n 2k
 Rboost  0        boost_on  2k
 
-* replica line as in the bias block
-Irep    vin      nrep     10u
-Rrep    nrep     0        20meg $ mirror output resistance, estimate
+* ---------------------------------------------------------------------------
+* Bias block, awake and split
+* ---------------------------------------------------------------------------
+
+Iibias  0        ibias    5u
+Ribias  ibias    0        20meg
+Cibias  ibias    0        0.2p
+
+Vpd     pd_s     0        0
+Vpdn    pdn_s    0        {vdd}
+Rpd     pd_s     pd       2k
+Rpdn    pdn_s    pd_n     2k
+
+* The minimum-load and split sinks work into VOUT, which the regulator holds.
+Vsink   sink     0        1.8
+
+Xbias   ibias nbias sink nrep wbias pd pd_n split splitn vin 0 cutwake_bias
 Crep    nrep     0        0.1p  $ line wire, estimate
-XMREP   nrep     nrep     0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
-XMCLAMP nrep     splitn   0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 
 * ---------------------------------------------------------------------------
 * Follower on plate A
@@ -171,10 +184,9 @@ alter vylevel dc = 1.8
 tran 0.2n 700n 0 0.5n
 write follower_step.raw v(y) v(sense)
 
-* powered down
+* split released, bias still on
 alter vsplit dc = 0
 alter vsplitn dc = $&op1.v(vin)
-alter irep dc = 0
 op
 let iq_off_ua = -i(vdut)*1e6
 echo "iq_off_ua = $&iq_off_ua"

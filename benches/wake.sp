@@ -64,7 +64,17 @@ xload vout load_ref 0 lane_load cload={cload}
 * thirds of the CPU time.
 .tran 2n {tstop}
 .control
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+* circuit, and the wake-ups need it. At 3 to 7, PGOOD moved by a clock and
+* the release fall by up to 11 mV against a run with a 50 ps step. After 3 us,
+* past the last restore step, only the clock and the split sink's slow
+* release move, so the run goes on at the default 7. That takes a quarter
+* off a 10 us point and leaves every figure within 0.01% of its margin.
+stop when time > 3u
 run
+delete all
+set xtrtol=7
+resume
 let split = v(xdut.split)
 let plate_a = v(xdut.xanalog.xcore.a)
 let node_y = v(xdut.xanalog.xcore.y)

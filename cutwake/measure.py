@@ -108,6 +108,14 @@ def excursion(time, wave, start, stop, sense):
     raise MeasureError(f"sense is 'up' or 'down', not {sense!r}")
 
 
+def drawdown(time, wave, start, stop):
+    """Largest fall of wave from its highest value so far, from start to stop (never below zero)."""
+    time, wave = _window(time, wave, start, stop)
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([np.interp([start], time, wave), wave[inside], np.interp([stop], time, wave)])
+    return float((np.maximum.accumulate(span) - span).max())
+
+
 def recovery(time, wave, start, stop, tolerance, window, flatness):
     """Time from start until wave stays within tolerance of the value it settles to by stop.
 

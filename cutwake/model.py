@@ -22,6 +22,106 @@ class ModelError(Exception):
 # Output error budget
 # ---------------------------------------------------------------------------
 
+def predicted_vout(vref, ratio, offset):
+    """Output at which FB, ratio times VOUT, sits at VREF plus the
+    amplifier's systematic offset."""
+    return (vref + offset) / ratio
+
+
+def balance(fb, current):
+    """FB at which the amplifier's output current crosses zero, and the
+    transconductance there, from one FB sweep with the output held. The
+    current must rise through zero exactly once."""
+    fb, current = np.asarray(fb, dtype=float), np.asarray(current, dtype=float)
+    if fb.size < 3 or fb.shape != current.shape or not np.all(np.isfinite(current)):
+        raise ModelError("the amplifier sweep is short, unequal or has undefined points")
+    if np.any(np.diff(fb) <= 0):
+        raise ModelError("the amplifier sweep's FB does not rise")
+    rising = np.nonzero((current[:-1] <= 0) & (current[1:] > 0))[0]
+    falling = np.nonzero((current[:-1] >= 0) & (current[1:] < 0))[0]
+    if rising.size != 1 or falling.size:
+        raise ModelError(f"the amplifier does not balance once within {fb[0]:g} to {fb[-1]:g} V of FB")
+    index = rising[0]
+    gm = (current[index + 1] - current[index]) / (fb[index + 1] - fb[index])
+    return float(fb[index] - current[index] / gm), float(gm)
+
+
+class OffsetCurve:
+    """The amplifier's systematic offset against its held gate level,
+    through the sampled levels and straight on from the end ones by at most
+    reach volts."""
+
+    def __init__(self, gates, offsets, reach=0.02):
+        order = np.argsort(gates)
+        self.gates = np.asarray(gates, dtype=float)[order]
+        self.offsets = np.asarray(offsets, dtype=float)[order]
+        self.reach = reach
+        if self.gates.size < 2 or np.any(np.diff(self.gates) <= 0):
+            raise ModelError("the amplifier offset needs two or more distinct gate levels")
+        if not np.all(np.isfinite(self.offsets)):
+            raise ModelError("the amplifier offset has undefined points")
+
+    def __call__(self, gate):
+        if not self.gates[0] - self.reach <= gate <= self.gates[-1] + self.reach:
+            raise ModelError(f"gate level {gate:.4g} V is outside the amplifier's held levels "
+                             f"{self.gates[0]:.4g} to {self.gates[-1]:.4g} V")
+        index = int(np.clip(np.searchsorted(self.gates, gate) - 1, 0, self.gates.size - 2))
+        low, high = self.gates[index], self.gates[index + 1]
+        share = (gate - low) / (high - low)
+        return float(self.offsets[index] + share * (self.offsets[index + 1] - self.offsets[index]))
+
+
+class PassCurve:
+    """Pass current on a grid of gate and output levels (current[output,
+    gate]). gate() inverts it on the log of the current, which holds the
+    weak-inversion end as well as the strong one."""
+
+    def __init__(self, gates, outputs, current):
+        self.gates = np.asarray(gates, dtype=float)
+        self.outputs = np.asarray(outputs, dtype=float)
+        self.current = np.asarray(current, dtype=float)
+        if self.current.shape != (self.outputs.size, self.gates.size):
+            raise ModelError("the pass sweep is not a full grid of gate and output")
+        if not np.all(np.isfinite(self.current)):
+            raise ModelError("the pass sweep has undefined points")
+        if np.any(np.diff(self.gates) <= 0) or np.any(np.diff(self.outputs) <= 0):
+            raise ModelError("the pass sweep's levels do not rise")
+
+    def _gate_at_output(self, row, current):
+        curve = self.current[row]
+        falling = (curve[1:] > 0) & (np.diff(curve) < 0)
+        stop = 1 + (int(np.argmin(falling)) if not falling.all() else falling.size)
+        if curve[0] <= 0 or stop < 2 or not curve[stop - 1] <= current <= curve[0]:
+            raise ModelError(f"the pass device does not carry {current * 1e3:.4g} mA within its "
+                             f"swept gate range at VOUT = {self.outputs[row]:.3g} V")
+        logs = np.log(curve[:stop])[::-1]
+        return float(np.interp(math.log(current), logs, self.gates[:stop][::-1]))
+
+    def gate(self, current, vout):
+        if current <= 0:
+            raise ModelError("the pass device must carry a positive current")
+        if not self.outputs[0] <= vout <= self.outputs[-1]:
+            raise ModelError(f"VOUT = {vout:.4g} V is outside the pass sweep")
+        index = int(np.clip(np.searchsorted(self.outputs, vout) - 1, 0, self.outputs.size - 2))
+        low, high = (self._gate_at_output(row, current) for row in (index, index + 1))
+        share = (vout - self.outputs[index]) / (self.outputs[index + 1] - self.outputs[index])
+        return low + share * (high - low)
+
+
+def regulated_vout(vref, ratio, offset, pass_gate, load, vout):
+    """Closed-loop output from the block curves: the pass device sets the
+    gate level that carries the load at VOUT, and the amplifier's offset at
+    that level sets VOUT = (VREF + offset) / ratio. Iterated from vout; the
+    gate level moves little with VOUT, so it settles in a few steps."""
+    for _ in range(50):
+        gate = pass_gate(load(vout), vout)
+        settled = predicted_vout(vref, ratio, offset(gate))
+        if abs(settled - vout) < 1e-7:
+            return settled, gate
+        vout = settled
+    raise ModelError("the model's output does not settle between the pass device and the amplifier")
+
+
 def pelgrom_sigma(coefficient, areas):
     """Threshold sigma of one side of a matched pair built from separately
     drawn units, each of area W L (um2); coefficient in V um."""
@@ -59,10 +159,10 @@ class Budget:
 
 
 def budget(target, vout_typical, vout_line, vout_load, gain_to_output, offset, divider):
-    """Worst-case output error. The systematic part is the awake output at
-    the bench's supply and 1 mA against the target, line and load are the
-    full swings over 3.0 to 3.6 V and 0 to 20 mA, and the random parts add
-    as 3 sigma of their root sum of squares."""
+    """Worst-case output error from the model's own outputs. The systematic
+    part is the output at the corner's supply and 1 mA against the target,
+    line and load are the full swings over 3.0 to 3.6 V and 0 to 20 mA, and
+    the random parts add as 3 sigma of their root sum of squares."""
     return Budget(systematic=vout_typical - target,
                   line=max(vout_line) - min(vout_line),
                   load=max(vout_load) - min(vout_load),
@@ -93,6 +193,10 @@ def resistor_density(resistance, temperature_c):
 # ---------------------------------------------------------------------------
 # Wake-up
 # ---------------------------------------------------------------------------
+
+def parallel(*resistances):
+    return 1 / sum(1 / resistance for resistance in resistances)
+
 
 def release_time(en_time, first_edge, period, sync_edges, prebias_cycles):
     """Time from EN to the end of the pre-bias. The first clock edge after EN

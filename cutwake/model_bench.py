@@ -24,6 +24,9 @@ SEQUENCER = ROOT / "rtl" / "cutwake_seq.sv"
 VREF = 1.2
 TARGET = 1.8
 WAKE_LOAD = 1e-3
+LANE_LOADS = {"idle": 0.0, "typical": WAKE_LOAD, "full": 20e-3}
+LINE_ENDS = (3.0, 3.6)
+PASS_OUTPUTS = np.round(np.arange(1.6, 2.0 + 1e-9, 0.1), 6)
 WAKE_CLOAD = 200e-12
 NOISE_BAND = (10.0, 1e6)
 WAKE_SPAN = 3e-6
@@ -71,11 +74,15 @@ def _size(values, key):
 
 
 def core_structure(netlist_text):
-    """Counts and sizes that the model reads from the extracted core."""
+    """Counts and sizes that the model reads from the extracted core. RZ is
+    the res_high_po from GATE to Y. A res_high_po from GATE to another node
+    that a MOS channel joins to Y is the boost-mode shunt (rz_shunt), and
+    any other resistor on GATE is an error."""
     devices = _devices(netlist_text, "cutwake_core")
     structure = {"cs_units": 0, "cp_units": 0, "pair": {"fb": [], "vref": []},
-                 "mirror": {"xota_diode": [], "gate": []}, "rz": None,
+                 "mirror": {"xota_diode": [], "gate": []}, "rz": None, "rz_shunt": None,
                  "c_y": 0.0, "c_gate": 0.0, "mim": None}
+    shunts, joined_to_y = [], set()
     for name, nets, values in devices:
         model_name = nets[-1] if nets else ""
         if model_name.startswith("sky130_fd_pr__cap_mim"):
@@ -88,20 +95,32 @@ def core_structure(netlist_text):
                 structure["cs_units"] += 1
             elif pair == {"a", "vout"}:
                 structure["cp_units"] += 1
-        elif model_name == "sky130_fd_pr__res_high_po" and set(nets[:2]) == {"gate", "y"}:
-            structure["rz"] = (_size(values, "w"), _size(values, "l"))
+        elif model_name == "sky130_fd_pr__res_high_po" and "gate" in nets[:2]:
+            size = (_size(values, "w"), _size(values, "l"))
+            if set(nets[:2]) == {"gate", "y"}:
+                if structure["rz"] is not None:
+                    raise model.ModelError("the extracted core has more than one RZ")
+                structure["rz"] = size
+            else:
+                shunts.append((name, (set(nets[:2]) - {"gate"}).pop(), size))
         elif model_name == "sky130_fd_pr__nfet_g5v0d10v5" and nets[2] == "xota_tail" \
                 and nets[1] in ("fb", "vref"):
             structure["pair"][nets[1]].append(_size(values, "w") * _size(values, "l"))
         elif model_name == "sky130_fd_pr__pfet_g5v0d10v5" and nets[1] == "xota_diode" \
                 and nets[0] in ("xota_diode", "gate"):
             structure["mirror"][nets[0]].append(_size(values, "w") * _size(values, "l"))
+        elif model_name.startswith("sky130_fd_pr__") and "fet" in model_name and "y" in nets[::2]:
+            joined_to_y.add(nets[0] if nets[2] == "y" else nets[2])
         elif name.startswith("c") and len(nets) >= 2:
             capacitance = fields_value(nets[2]) if len(nets) > 2 else 0.0
             if "y" in nets[:2]:
                 structure["c_y"] += capacitance
             if "gate" in nets[:2]:
                 structure["c_gate"] += capacitance
+    for name, node, size in shunts:
+        if node not in joined_to_y or structure["rz_shunt"] is not None:
+            raise model.ModelError(f"{name} on GATE is neither RZ nor one shunt switched to Y")
+        structure["rz_shunt"] = size
     for key in ("cs_units", "cp_units"):
         if structure[key] == 0:
             raise model.ModelError(f"no {key} found in the extracted core")
@@ -242,6 +261,63 @@ def printed(log, name):
     return float(match.group(1))
 
 
+def divider_run(runs):
+    """FB over VOUT, total resistance and noise density at FB of the divider
+    alone."""
+    log = runs.deck("divider")
+    return printed(log, "ratio"), TARGET / printed(log, "idiv"), printed(log, "onoise_spectrum")
+
+
+@dataclasses.dataclass
+class SupplyPoint:
+    outputs: dict
+    offset: model.OffsetCurve
+    gm: float
+    gm_mirror: float
+
+
+def supply_point(runs, vin, ratio, r_divider):
+    """Model output and gate level at each lane load at one VIN. The pass
+    device gives the gate level for each load at VREF / ratio, the amplifier
+    is held at those levels, and the loop is then closed on both curves with
+    the core's own sinks on VOUT added to the load."""
+    tag = f"{vin:.6g}".replace(".", "v")
+
+    # Pass device
+    folder = f"pass_supply_{tag}"
+    runs.deck("pass_supply", folder, vin_dc=vin)
+    grid = runs.table(folder, "pass_supply.txt")
+    if grid.shape[0] % PASS_OUTPUTS.size:
+        raise model.ModelError(f"the pass sweep at {vin:g} V is not a full grid")
+    gates = grid[:grid.shape[0] // PASS_OUTPUTS.size, 0]
+    if not np.allclose(grid[:, 0].reshape(PASS_OUTPUTS.size, -1), gates):
+        raise model.ModelError(f"the pass sweep at {vin:g} V is not the expected grid")
+    passes = model.PassCurve(gates, PASS_OUTPUTS, grid[:, 1].reshape(PASS_OUTPUTS.size, -1))
+
+    # Amplifier held at each load's gate level
+    start = VREF / ratio
+    levels = {name: passes.gate(lane + start / r_divider, start) for name, lane in LANE_LOADS.items()}
+    folder = f"balance_{tag}"
+    runs.deck("balance", folder, vin_dc=vin,
+              **{f"gate_{name}": f"{level:.6f}" for name, level in levels.items()})
+    balances = {}
+    for name in LANE_LOADS:
+        sweep = runs.table(folder, f"balance_{name}.txt")
+        balances[name] = model.balance(sweep[:, 0], sweep[:, 1])
+    offset = model.OffsetCurve([levels[name] for name in LANE_LOADS],
+                               [balances[name][0] - VREF for name in LANE_LOADS])
+    sinks = runs.table(folder, "balance_vout.txt")
+    gm_mirror = 1 / float(runs.table(folder, "balance_diode.txt")[0, 1])
+
+    # Loop closed on both curves
+    outputs = {}
+    for name, lane in LANE_LOADS.items():
+        def load(vout, lane=lane):
+            return lane + float(np.interp(vout, sinks[:, 0], -sinks[:, 1])) + vout / r_divider
+        outputs[name] = model.regulated_vout(VREF, ratio, offset, passes.gate, load, start)
+    return SupplyPoint(outputs, offset, balances["typical"][1], gm_mirror)
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -252,17 +328,23 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vccd", type=float, default=os.environ.get("SIGNOFF_VCCD"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--wake-corners", default="tt",
                         help="corners at which the transistor wake-up is run, with commas, or all")
+    parser.add_argument("--budget", action="store_true",
+                        help="run only the block runs of the output error budget")
     arguments = parser.parse_args(argv)
-    if None in (arguments.dir, arguments.header, arguments.netlist, arguments.temp, arguments.vccd,
-                arguments.corner):
-        parser.error("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VCCD "
-                     "and SIGNOFF_CORNER are needed")
+    if None in (arguments.dir, arguments.header, arguments.netlist, arguments.temp, arguments.vdd,
+                arguments.vccd, arguments.corner):
+        parser.error("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD, "
+                     "SIGNOFF_VCCD and SIGNOFF_CORNER are needed")
     try:
-        run(arguments)
+        if arguments.budget:
+            error_budget(arguments)
+        else:
+            run(arguments)
     except (model.ModelError, spicedeck.DeckError, measure.MeasureError,
             rawfile.RawFileError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -270,28 +352,78 @@ def main(argv=None):
     return 0
 
 
-def run(arguments):
-    header = str(Path(arguments.header).resolve())
-    netlist = str(Path(arguments.netlist).resolve())
-    runs = Runs(header, netlist, arguments.dir)
-    netlist_text = Path(netlist).read_text()
-    header_text = Path(header).read_text()
-    core = core_structure(netlist_text)
+def _setup(arguments):
+    header = Path(arguments.header).resolve()
+    netlist = Path(arguments.netlist).resolve()
+    return Runs(str(header), str(netlist), arguments.dir), netlist.read_text(), header.read_text()
 
-    # Kit devices and mismatch coefficients
-    log = runs.deck("devices", rz_w=core["rz"][0], rz_l=core["rz"][1],
-                    cap_w=core["mim"][0], cap_l=core["mim"][1])
-    rz, c_unit = printed(log, "rz"), printed(log, "cunit")
+
+def error_budget(arguments):
+    runs, netlist_text, header_text = _setup(arguments)
+    core = core_structure(netlist_text)
+    upper, lower = divider_structure(netlist_text)
     avt_n = kit_parameter(header_text, "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5")
     avt_p = kit_parameter(header_text, "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5")
     match_r = kit_parameter(header_text, "sw_mm_sky130_fd_pr__res_high_po")
+
+    # Model outputs at the corner's supply and at the line ends
+    ratio, r_divider, _ = divider_run(runs)
+    supplies = sorted({round(arguments.vdd, 6), *LINE_ENDS})
+    points = {vin: supply_point(runs, vin, ratio, r_divider) for vin in supplies}
+    typical = points[round(arguments.vdd, 6)]
+    vout, gate = typical.outputs["typical"]
+    line = [points[vin].outputs["typical"][0] for vin in LINE_ENDS]
+    load = [typical.outputs[name][0] for name in ("idle", "full")]
+
+    # Random terms
+    offset = model.offset_sigma(typical.gm, typical.gm_mirror,
+                                model.pelgrom_sigma(avt_n, core["pair"]["fb"]),
+                                model.pelgrom_sigma(avt_p, core["mirror"]["xota_diode"]))
+    divider = model.divider_sigma(TARGET, (1 - ratio) * r_divider, ratio * r_divider,
+                                  series_sigma(upper, match_r), series_sigma(lower, match_r))
+    result = model.budget(TARGET, vout, line, load, 1 / ratio, offset, divider)
+
+    say("schematic_divider_ratio", ratio)
+    say("model_gate_v", gate)
+    say("extracted_gm1_us", typical.gm * 1e6)
+    say("extracted_gm_mirror_us", typical.gm_mirror * 1e6)
+    say("extracted_offset_systematic_mv", typical.offset(gate) * 1e3)
+    say("model_vout_v", vout)
+    say("model_offset_sigma_mv", offset * 1e3)
+    say("model_divider_sigma_mv", divider * 1e3)
+    say("model_systematic_mv", result.systematic * 1e3)
+    say("model_line_mv", result.line * 1e3)
+    say("model_load_mv", result.load * 1e3)
+    say("model_random_3sigma_mv", result.random_3sigma * 1e3)
+    say("model_budget_mv", result.total * 1e3)
+
+
+def run(arguments):
+    runs, netlist_text, _ = _setup(arguments)
+    core = core_structure(netlist_text)
+
+    # Kit devices
+    shunt = core["rz_shunt"] or core["rz"]
+    log = runs.deck("devices", rz_w=core["rz"][0], rz_l=core["rz"][1], shunt_w=shunt[0],
+                    shunt_l=shunt[1], cap_w=core["mim"][0], cap_l=core["mim"][1])
+    rz, c_unit = printed(log, "rz"), printed(log, "cunit")
+    rz_boost = model.parallel(rz, printed(log, "rshunt")) if core["rz_shunt"] else rz
     cs, cp = core["cs_units"] * c_unit, core["cp_units"] * c_unit
 
-    # Awake loop: operating point, line and load
-    log = runs.deck("regulation", iload=WAKE_LOAD)
-    vout_typical, vgate = printed(log, "v(vout)"), printed(log, "v(xdut.gate)")
-    line = runs.table("regulation", "regulation_line.txt")[:, 1]
-    load = runs.table("regulation", "regulation_load.txt")[:, 1]
+    # Divider
+    ratio, r_divider, density = divider_run(runs)
+    expected = model.resistor_density(ratio * (1 - ratio) * r_divider, arguments.temp)
+
+    # Awake output, the model's own against transistors
+    typical = supply_point(runs, arguments.vdd, ratio, r_divider)
+    vout_model, vgate = typical.outputs["typical"]
+    log = runs.deck("awake", iload=WAKE_LOAD)
+    vout_transistor = printed(log, "v(vout)")
+    say("model_vout_v", vout_model)
+    say("extracted_vout_v", vout_transistor)
+    say("model_vout_error_mv", (vout_model - vout_transistor) * 1e3)
+    say("model_gate_v", vgate)
+    say("extracted_gate_v", printed(log, "v(xdut.gate)"))
 
     # Amplifier with its output held at the awake gate level
     gm, tail, bias_start, fb, current = amplifier(runs, "ota", vgate=vgate)
@@ -321,25 +453,6 @@ def run(arguments):
     gate_ac = runs.table("pass", "pass_gate.txt")
     c_gate = abs(float(gate_ac[0, 2])) / (2 * math.pi * float(gate_ac[0, 0]))
 
-    # Divider
-    log = runs.deck("divider_noise")
-    r_divider = TARGET / printed(log, "idiv")
-    density = printed(log, "onoise_spectrum")
-    upper, lower = divider_structure(netlist_text)
-    r_unit_total = sum(squares for squares, _ in upper + lower)
-    r_upper = r_divider * sum(s for s, _ in upper) / r_unit_total
-    r_lower = r_divider * sum(s for s, _ in lower) / r_unit_total
-    expected = model.resistor_density(r_upper * r_lower / r_divider, arguments.temp)
-    beta = r_lower / r_divider
-
-    # Error budget
-    offset = model.offset_sigma(gm, gm_mirror,
-                                model.pelgrom_sigma(avt_n, core["pair"]["fb"]),
-                                model.pelgrom_sigma(avt_p, core["mirror"]["xota_diode"]))
-    divider = model.divider_sigma(TARGET, r_upper, r_lower,
-                                  series_sigma(upper, match_r), series_sigma(lower, match_r))
-    result = model.budget(TARGET, vout_typical, line, load, 1 / beta, offset, divider)
-
     say("extracted_gm1_us", gm * 1e6)
     say("extracted_gm_mirror_us", gm_mirror * 1e6)
     say("extracted_tail_ua", tail * 1e6)
@@ -348,14 +461,8 @@ def run(arguments):
     say("extracted_cs_pf", cs * 1e12)
     say("extracted_cp_pf", cp * 1e12)
     say("extracted_rz_kohm", rz * 1e-3)
+    say("extracted_rz_boost_kohm", rz_boost * 1e-3)
     say("schematic_pass_c_gate_pf", c_gate * 1e12)
-    say("model_offset_sigma_mv", offset * 1e3)
-    say("model_divider_sigma_mv", divider * 1e3)
-    say("model_systematic_mv", result.systematic * 1e3)
-    say("model_line_mv", result.line * 1e3)
-    say("model_load_mv", result.load * 1e3)
-    say("model_random_3sigma_mv", result.random_3sigma * 1e3)
-    say("model_budget_mv", result.total * 1e3)
     say("model_divider_noise_ratio", density / expected)
 
     # Output noise
@@ -390,7 +497,7 @@ def run(arguments):
                 + float(np.interp(vout, split_sinks[:, 0], -split_sinks[:, 1]))
                 + vout / r_divider)
 
-    loop = model.SplitLoop(tail=tail, gm=gm, vref=zero, beta=beta, rz=rz, cs=cs + core["c_y"],
+    loop = model.SplitLoop(tail=tail, gm=gm, vref=zero, beta=ratio, rz=rz, cs=cs + core["c_y"],
                            cp=cp, c_gate=c_gate + core["c_gate"] + C_WIRE_GATE,
                            c_out=WAKE_CLOAD + C_WIRE_VOUT, pass_current=pass_table,
                            load_current=load_current)
@@ -424,7 +531,7 @@ def run(arguments):
     release_level = printed(log, "release_threshold_pct") / 100 * TARGET
     release_delay = printed(log, "release_delay_ns") * 1e-9
 
-    boosted = dataclasses.replace(loop, tail=tail_boost, gm=gm_boost)
+    boosted = dataclasses.replace(loop, tail=tail_boost, gm=gm_boost, rz=rz_boost)
     boost_phases = model.boosted_wake(boosted, loop, release_level, release_delay,
                                       gate_boost, vout_boost, WAKE_SPAN)
     boost_wake = release_boost + bias_wait_boost + boost_phases.total

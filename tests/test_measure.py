@@ -140,6 +140,33 @@ def test_lowest_refuses_a_window_outside_the_record():
         measure.lowest(time, np.zeros(11), 0.6e-6, 0.5e-6)
 
 
+# Fall from a running peak
+
+def test_drawdown_counts_from_the_peak_after_start():
+    time = np.linspace(0, 100e-9, 1001)
+    # 50 mV up in 2 ns, then 70 mV down by 10 ns, then flat
+    wave = 1.30 + 0.05 * np.clip(time / 2e-9, 0, 1) - 0.07 * np.clip((time - 2e-9) / 8e-9, 0, 1)
+    assert measure.drawdown(time, wave, 0.0, 100e-9) == pytest.approx(0.07, abs=1e-9)
+    assert measure.excursion(time, wave, 0.0, 100e-9, "down") == pytest.approx(0.02, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
+def test_drawdown_keeps_the_largest_fall_either_order(first, second):
+    time, wave = _load_step(first, second)
+    assert measure.drawdown(time, wave, 1e-6, 9e-6) == pytest.approx(max(first, second))
+
+
+def test_drawdown_is_zero_on_a_rise_and_refuses_bad_input():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.drawdown(time, time * 1e6, 0.0, 1e-6) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.drawdown(time, time, 0.5e-6, 2e-6)
+    wave = np.zeros(101)
+    wave[50] = np.nan
+    with pytest.raises(measure.MeasureError, match="not numbers"):
+        measure.drawdown(time, wave, 0.0, 1e-6)
+
+
 # Load step: excursion, recovery and ramp start
 
 def _load_step(first_dip, second_dip):

@@ -18,6 +18,121 @@ CASES = Path(__file__).parent / "cases"
 # Error budget
 # ---------------------------------------------------------------------------
 
+def test_predicted_vout_known_answer():
+    assert model.predicted_vout(1.2, 2 / 3, 0.0) == pytest.approx(1.8)
+    # FB one unit low: 23 of 36 units below it
+    assert model.predicted_vout(1.2, 23 / 36, 0.0) == pytest.approx(1.878261, abs=1e-6)
+    assert model.predicted_vout(1.2, 2 / 3, 2e-3) == pytest.approx(1.803)
+
+
+def test_balance_of_a_linear_amplifier():
+    fb = np.linspace(1.16, 1.24, 41)
+    fb_zero, gm = model.balance(fb, 180e-6 * (fb - 1.2031))
+    assert fb_zero == pytest.approx(1.2031, abs=1e-9)
+    assert gm == pytest.approx(180e-6)
+
+
+def test_balance_refuses_no_crossing_falling_double_or_undefined():
+    fb = np.linspace(1.16, 1.24, 41)
+    with pytest.raises(model.ModelError):
+        model.balance(fb, 180e-6 * (fb - 1.3))
+    with pytest.raises(model.ModelError):
+        model.balance(fb, -180e-6 * (fb - 1.2))
+    with pytest.raises(model.ModelError):
+        model.balance(fb, 1e-3 * (fb - 1.18) * (fb - 1.22))
+    current = 180e-6 * (fb - 1.2)
+    current[3] = np.nan
+    with pytest.raises(model.ModelError):
+        model.balance(fb, current)
+    with pytest.raises(model.ModelError):
+        model.balance(fb[:10], current[:12])
+
+
+def test_offset_curve_takes_levels_in_either_order():
+    rising = model.OffsetCurve([1.6, 2.2, 2.6], [1.0e-3, 2.0e-3, 3.0e-3])
+    falling = model.OffsetCurve([2.6, 1.6, 2.2], [3.0e-3, 1.0e-3, 2.0e-3])
+    for curve in (rising, falling):
+        assert curve(1.9) == pytest.approx(1.5e-3)
+        assert curve(2.6) == pytest.approx(3.0e-3)
+        assert curve(1.59) == pytest.approx(1.0e-3 - 0.01 / 600)
+    with pytest.raises(model.ModelError):
+        rising(1.5)
+    with pytest.raises(model.ModelError):
+        model.OffsetCurve([2.2, 2.2], [0.0, 0.0])
+    with pytest.raises(model.ModelError):
+        model.OffsetCurve([1.6, 2.2], [0.0, np.nan])
+
+
+def _exponential_pass(gates, outputs):
+    # 0.1 V a decade of e, 2 % more current for 0.2 V more VOUT
+    return 1e-9 * np.exp((3.0 - gates[None, :]) / 0.1) * (1 + 0.1 * (outputs[:, None] - 1.8))
+
+
+def test_pass_curve_inverts_the_current():
+    gates = np.round(np.arange(0.8, 3.6 + 1e-9, 0.02), 6)
+    outputs = np.array([1.6, 1.7, 1.8, 1.9, 2.0])
+    passes = model.PassCurve(gates, outputs, _exponential_pass(gates, outputs))
+    assert passes.gate(1e-3, 1.8) == pytest.approx(3.0 - 0.1 * math.log(1e6), abs=1e-9)
+    assert passes.gate(1e-3, 1.9) == pytest.approx(3.0 - 0.1 * math.log(1e6 / 1.01), abs=1e-9)
+    assert passes.gate(20e-3, 1.85) == pytest.approx(3.0 - 0.1 * math.log(2e7 / 1.005), abs=1e-5)
+
+
+def test_pass_curve_refuses_what_it_cannot_carry_or_read():
+    gates = np.round(np.arange(0.8, 3.6 + 1e-9, 0.02), 6)
+    outputs = np.array([1.6, 1.7, 1.8, 1.9, 2.0])
+    current = _exponential_pass(gates, outputs)
+    passes = model.PassCurve(gates, outputs, current)
+    with pytest.raises(model.ModelError):
+        passes.gate(100.0, 1.8)
+    with pytest.raises(model.ModelError):
+        passes.gate(1e-3, 2.1)
+    with pytest.raises(model.ModelError):
+        passes.gate(0.0, 1.8)
+    with pytest.raises(model.ModelError):
+        model.PassCurve(gates, outputs, current[:, :-1])
+    current[2, 40] = np.nan
+    with pytest.raises(model.ModelError):
+        model.PassCurve(gates, outputs, current)
+
+
+def test_regulated_vout_known_answer():
+    # gate 2.5 V less 1 V for each 10 mA, balance 2 mV high at 2.4 V and
+    # 1/400 of the gate level's change
+    def pass_gate(current, _vout):
+        return 2.5 - current / 10e-3
+
+    def offset(gate):
+        return 2e-3 + (gate - 2.4) / 400
+
+    def load(vout):
+        return 1e-3 + vout / 90e3
+
+    vout, gate = model.regulated_vout(1.2, 2 / 3, offset, pass_gate, load, 1.8)
+    assert vout == pytest.approx(1.803 / (1 + 1 / 240e3), abs=1e-9)
+    assert gate == pytest.approx(2.4 - vout / 900, abs=1e-9)
+
+
+def test_regulated_vout_refuses_a_loop_that_runs_away():
+    with pytest.raises(model.ModelError):
+        model.regulated_vout(1.2, 2 / 3, lambda gate: gate, lambda current, vout: vout, lambda vout: 1e-3, 1.8)
+
+
+def test_budget_from_model_outputs_picks_the_swings_in_either_order():
+    def output(lane, vin):
+        vout, _ = model.regulated_vout(1.2, 2 / 3, lambda gate: (gate - 2.4) / 400 + (vin - 3.3) * 1e-4,
+                                       lambda current, _vout: 2.5 - current / 10e-3,
+                                       lambda vout: lane + vout / 90e3, 1.8)
+        return vout
+
+    line = [output(1e-3, 3.0), output(1e-3, 3.6)]
+    load = [output(0.0, 3.3), output(20e-3, 3.3)]
+    forward = model.budget(1.8, output(1e-3, 3.3), line, load, 1.5, 1e-3, 0.5e-3)
+    backward = model.budget(1.8, output(1e-3, 3.3), line[::-1], load[::-1], 1.5, 1e-3, 0.5e-3)
+    assert forward.line == pytest.approx(1.5 * 0.6e-4, rel=1e-3)
+    assert forward.load == pytest.approx(1.5 * 2.0 / 400, rel=1e-3)
+    assert backward.total == pytest.approx(forward.total)
+
+
 def test_pelgrom_sigma_of_four_units():
     assert model.pelgrom_sigma(8.2e-3, [50, 50, 50, 50]) == pytest.approx(8.2e-3 / math.sqrt(200))
 
@@ -193,6 +308,40 @@ def test_core_structure_of_a_small_netlist():
     assert core["rz"] == (2.0, 14.5)
     assert core["pair"]["fb"] == [50.0, 50.0] and core["mirror"]["xota_diode"] == [90.0, 90.0]
     assert core["c_y"] == pytest.approx(3e-15) and core["c_gate"] == pytest.approx(5e-15)
+
+
+SHUNT = """X20 GATE xmiller_rzb VSS sky130_fd_pr__res_high_po w=2 l=14.5
+X21 xmiller_rzb BOOST_ON y VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+X22 y xmiller_boost_n xmiller_rzb VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
+X23 xmiller_boost_n BOOST_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends cutwake_core"""
+
+
+def test_core_structure_finds_rz_with_and_without_its_shunt():
+    text = (CASES / "model_core.spice").read_text()
+    plain = model_bench.core_structure(text)
+    shunted = model_bench.core_structure(text.replace(".ends cutwake_core", SHUNT))
+    assert plain["rz"] == shunted["rz"] == (2.0, 14.5)
+    assert plain["rz_shunt"] is None and shunted["rz_shunt"] == (2.0, 14.5)
+    # the shunt written ahead of RZ, with its nets the other way round
+    shunt_first = SHUNT.replace("X20 GATE xmiller_rzb", "X20 xmiller_rzb GATE").replace(".ends cutwake_core", "")
+    first = model_bench.core_structure(text.replace("X8 GATE y VSS", shunt_first + "X8 GATE y VSS"))
+    assert first["rz"] == first["rz_shunt"] == (2.0, 14.5)
+
+
+def test_core_structure_refuses_a_stray_resistor_on_gate():
+    text = (CASES / "model_core.spice").read_text()
+    unswitched = SHUNT.replace("BOOST_ON y VSS", "BOOST_ON q VSS").replace("y xmiller_boost_n", "q xmiller_boost_n")
+    with pytest.raises(model.ModelError):
+        model_bench.core_structure(text.replace(".ends cutwake_core", unswitched))
+    twice = SHUNT.replace("X20 GATE", "X24 GATE xmiller_rzb VSS sky130_fd_pr__res_high_po w=2 l=14.5\nX20 GATE")
+    with pytest.raises(model.ModelError):
+        model_bench.core_structure(text.replace(".ends cutwake_core", twice))
+
+
+def test_parallel_halves_two_equal_resistors():
+    assert model.parallel(2.5e3, 2.5e3) == pytest.approx(1.25e3)
+    assert model.parallel(2.5e3) == pytest.approx(2.5e3)
 
 
 def test_core_structure_refuses_mim_units_of_two_sizes():
