@@ -4,6 +4,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -119,19 +120,37 @@ def set_params(text, params):
     return text
 
 
+_SIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
+
+
+def local_cosim(text, folder):
+    """Copies every co-simulation image that text names into folder and
+    names it there. ngspice lowercases the netlist, sim_args included, so
+    a path with capitals (a clone in a mktemp folder) loses its module."""
+    def copy(match):
+        source = Path(match.group(1))
+        if not source.is_file():
+            raise DeckError(f"the co-simulation image {source} is missing")
+        target = f"cosim_{source.stem.lower()}.vvp"
+        shutil.copyfile(source, Path(folder) / target)
+        return f'sim_args=["./{target}"]'
+    return _SIM_ARGS.sub(copy, text)
+
+
 def run(deck, header, netlist, folder, name, params=None):
     """Writes the assembled deck into folder/name.sp with its parameters
     set, runs ngspice in batch mode, and returns the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    text = set_params(assemble(deck, header, netlist), params or {})
+    text = local_cosim(set_params(assemble(deck, header, netlist), params or {}), folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE) \
+            or "mismatched XSPICE/co-simulator" in log:
         raise DeckError(f"ngspice failed on {path} (see {name}.log)")
     return log

@@ -429,3 +429,18 @@ def test_assemble_drops_the_cells_that_the_netlist_provides(tmp_path):
     with pytest.raises(spicedeck.DeckError):
         deck.write_text("a title\n.include cells/missing.spice\n.end\n")
         spicedeck.assemble(deck, "/header.spice", netlist, root=tmp_path)
+
+
+def test_cosim_image_is_copied_beside_the_deck(tmp_path):
+    source = tmp_path / "Clone.AbC" / "cutwake_seq.vvp"
+    source.parent.mkdir()
+    source.write_bytes(b"image")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = f'.model seq d_cosim simulation="ivlng" sim_args=["{source}"]\n'
+    local = spicedeck.local_cosim(text, run)
+    assert 'sim_args=["./cosim_cutwake_seq.vvp"]' in local
+    assert local == local.lower()
+    assert (run / "cosim_cutwake_seq.vvp").read_bytes() == b"image"
+    with pytest.raises(spicedeck.DeckError):
+        spicedeck.local_cosim(text.replace("Clone.AbC", "missing"), run)
