@@ -97,6 +97,13 @@ Vylow   ylow     0        1.3
 Vfsink  fsink    0        1.3
 Xsink   ylow vin_sink fsink nrep split splitn prebias_n boost_on vin_sink 0 cutwake_follower
 
+
+* Tolerance
+* The gain comes from the slope of the tracking error, about 0.7% of Y's
+* step, so the dc points must land well inside the default reltol of 1e-3.
+* At the default one mismatch sample gave a slope past 1 and no gain.
+.option reltol=1e-5 itl1=300 itl2=300
+
 .control
 save vin y sense f plate vout vdut#branch vfsink#branch vprobe#branch
 
