@@ -200,28 +200,26 @@ wake-up figure includes the bias start.
 =============================
 
 The figures below come from the whole sign-off of ``.ci/run`` on a clean
-clone of 77f882d (``signoff run signoff/cutwake.toml``), the boost revision
-with both modes. In that run the five follower rows gave no figure, because
-the follower bench still instanced the follower without its two new boost
-ports. The bench was mended in the next commit, dd94341, and the follower
-figures below are from its run there (``signoff sim signoff/cutwake.toml
-follower``, every row's corners and samples, schematic). Every other
-row was met at every corner, and the count-mode stretch row, which gates
-nothing, was missed at ss. The macro benches
-simulate the extracted core (bias, amplifier, Miller network and follower,
-drawn by ``layout/cutwake_core.py`` and extracted by Magic) with the pass
-device, divider, level shifters, guard and window from their schematics, and
-the sequencer's Yosys netlist in Icarus through d_cosim. The follower, guard
-and window rows are from their block benches on the schematic. The corners
-are tt (VIN 3.3 V, VCCD 1.8 V, 27 C, typical resistors and capacitors), ss
-(3.0 V, 1.6 V, -20 C, high) and ff (3.6 V, 1.95 V, 85 C, low). Each figure
-is the worst over the corners and loads of its row, and the accuracy rows
-are the mean and 3 sigma of 30 fixed-seed mismatch samples.
+clone of 0a6a710 (``signoff run signoff/cutwake.toml``), the repair revision
+with both modes. Every row of the specification was met at every corner.
+Two rows of the project's own are unmet and stand in the pending list, and
+the count-mode stretch row, which gates nothing, was missed at ss. The
+macro benches simulate the extracted core (bias, amplifier, Miller network
+with the RZ shunt, and follower, drawn by ``layout/cutwake_core.py`` and
+extracted by Magic) with the pass device, divider, level shifters, guard and
+window from their schematics, and the sequencer's Yosys netlist in Icarus
+through d_cosim. The follower, guard and window rows are from their block
+benches on the schematic. The corners are tt (VIN 3.3 V, VCCD 1.8 V, 27 C,
+typical resistors and capacitors), ss (3.0 V, 1.6 V, -20 C, high) and ff
+(3.6 V, 1.95 V, 85 C, low). Each figure is the worst over the corners and
+loads of its row, and the accuracy rows are the mean and 3 sigma of 30
+fixed-seed mismatch samples.
 
 The curves in this datasheet were made by ``make curves`` and ``make
 load-step`` on the revision before the boost mode, and their titles name
-their runs. The wake bench now raises EN 1 ns after a clock edge, so the
-count-mode wake-up figures above are up to 20 ns later than those curves.
+their runs. They were not made again for this revision. The wake bench now
+raises EN 1 ns after a clock edge, so the count-mode wake-up figures below
+are up to 20 ns later than those curves.
 
 The specification's rows are listed below.
 
@@ -249,37 +247,37 @@ The specification's rows are listed below.
      - met
    * - Wake-up to 2%, 1 mA, 50 and 200 pF
      - at most 1.5 us
-     - 1.113 us
+     - 1.117 us
      - ss, 200 pF
      - extracted core
      - met
    * - Wake-up to 2%, stretch
      - at most 1.0 us
-     - 1.113 us
+     - 1.117 us
      - ss, 200 pF
      - extracted core
      - missed (stretch)
    * - Overshoot during wake-up, 1 mA
      - at most 90 mV
-     - 54.48 mV
+     - 54.74 mV
      - ff, 200 pF
      - extracted core
      - met
    * - Lowest output, 0 to 20 mA, mean minus 3 sigma
      - at least 1.746 V
-     - 1.7895 V
-     - ss, 3.6 V
+     - 1.7924 V
+     - ff, 3.0 V
      - extracted core
      - met
    * - Highest output, 0 to 20 mA, mean plus 3 sigma
      - at most 1.854 V
-     - 1.8071 V
+     - 1.8066 V
      - ff, 3.6 V
      - extracted core
      - met
    * - Phase margin, 0 and 20 mA, 50 and 200 pF
      - at least 45 deg
-     - 56.97 deg
+     - 56.89 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
@@ -291,19 +289,19 @@ The specification's rows are listed below.
      - met
    * - Quiescent current enabled, no lane, tt
      - at most 80 uA
-     - 67.17 uA
+     - 67.18 uA
      - tt
      - extracted core
      - met
    * - Quiescent current powered down, ff, 85 C
      - at most 2 uA
-     - 0.09453 uA
+     - 0.0962 uA
      - ff
      - extracted core
      - met
    * - Model wake-up against transistors, tt, 200 pF
      - at most 15%
-     - 4.659 %
+     - 4.51%
      - tt, 1 mA
      - model and extracted core
      - met
@@ -333,7 +331,7 @@ The specification's rows are listed below.
      - met
    * - Sequencer hold slack, 5% derate
      - at least 0 ns
-     - 0.164 ns
+     - 0.161 ns
      - fast
      - routed
      - met
@@ -352,61 +350,79 @@ The project holds its own rows in the same run, listed below.
      - Status
    * - Wake-up to 2% at 0 and 20 mA
      - at most 1.5 us
-     - 1.337 us
+     - 1.344 us
      - ss, 20 mA, 200 pF
      - extracted core
      - met
    * - Overshoot at 0 and 20 mA
      - at most 90 mV
-     - 61.2 mV
+     - 61.5 mV
      - ff, 0 mA, 200 pF
      - extracted core
      - met
-   * - Output step at restore, 0, 1 and 20 mA
+   * - Output step at restore, 0 and 20 mA
      - at most 25 mV
-     - 13.24 mV
+     - 13.27 mV
      - ff, 0 mA, 200 pF
      - extracted core
      - met
-   * - Output step at restore, its largest point
+   * - Output step at restore, 1 mA
      - at most 25 mV
-     - 13.7 mV
+     - 10.78 mV
+     - ff, 50 pF
+     - extracted core
+     - met
+   * - Output step at restore, its largest point (layout fault row)
+     - at most 25 mV
+     - 13.20 mV
      - ff, 0 mA, 50 pF
      - extracted core
      - met
-   * - Lowest VOUT from EN to PGOOD
+   * - Lowest VOUT from EN to PGOOD, 0 and 20 mA
      - at least -0.1 V
-     - -0.01926 V
+     - -0.0192 V
      - tt, 0 mA, 50 pF
+     - extracted core
+     - met
+   * - Lowest VOUT from EN to PGOOD, 1 mA
+     - at least -0.1 V
+     - -0.0136 V
+     - ff, 50 pF
      - extracted core
      - met
    * - PGOOD after EN, HOLD 69
      - at most 1.5 us
      - 1.462 us
-     - tt, 20 mA, 50 pF, HOLD 69
+     - ss, 1 mA, 50 pF, HOLD 69
      - extracted core
      - met
-   * - VOUT from PGOOD on, HOLD 68
+   * - VOUT from PGOOD on, HOLD 68, 0 and 20 mA
      - within 2%
-     - 1.046 %
+     - 1.050%
      - ff, 0 mA, 200 pF
+     - extracted core
+     - met
+   * - VOUT from PGOOD on, HOLD 68, 1 mA
+     - within 2%
+     - 0.540%
+     - ff, 50 pF
      - extracted core
      - met
    * - VOUT peak, VIN before VCCD and the reverse
      - at most 0.3 V
-     - 0.08793 V
+     - 0.0860 V
      - tt, VIN first
      - extracted core
      - met
    * - Split-loop phase margin, 0 and 1 mA
      - at least 30 deg
-     - 65.67 deg
+     - 65.49 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
-   * - Model error budget
+   * - Model error budget, on the model's own output
      - at most 54 mV
-     - 11.44 mV
+     - 11.47 mV
      - ff
      - model
      - met
@@ -424,31 +440,31 @@ The project holds its own rows in the same run, listed below.
      - met
    * - Follower offset, 3 sigma of 30 samples
      - within 15 mV
-     - -9.054 mV
+     - -10.24 mV
      - tt
      - schematic
      - met
    * - Follower gain over Y's range
      - at least 40 dB
-     - 43.57 dB
+     - 43.54 dB
      - ff
      - schematic
      - met
    * - Follower phase margin
      - at least 45 deg
-     - 56.01 deg
+     - 55.81 deg
      - ff, 50 pF
      - schematic
      - met
    * - Follower settling to 5 mV
      - at most 100 ns
-     - 47.14 ns
+     - 46.51 ns
      - ff, 50 pF
      - schematic
      - met
    * - Follower sink
      - at least 300 uA
-     - 406.3 uA
+     - 393.4 uA
      - ss
      - schematic
      - met
@@ -477,7 +493,8 @@ just after a clock edge, on a 6 us record. The enabled current is taken at
 tt with an idle lane and 200 pF at the end of a 10 us record, and the split
 loop with the boost held on at 0, 1 and 20 mA with 50 and 200 pF. The
 threshold rows are the mean and 3 sigma of 30 fixed-seed mismatch samples
-at every corner.
+at every corner, and the boost-mode PGOOD at its latest point is judged over
+8 fixed-seed samples too.
 
 .. list-table::
    :header-rows: 1
@@ -491,62 +508,80 @@ at every corner.
      - Status
    * - Boost mode, output after wake-up
      - 1.746 to 1.854 V
-     - 1.8053 V
+     - 1.8052 V
      - ff, 0 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, wake-up to 2%
      - at most 1.0 us
-     - 0.8019 us
+     - 0.777 us
      - ss, 20 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, overshoot
      - at most 90 mV
-     - 60.81 mV
+     - 62.10 mV
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, output step at restore
      - at most 25 mV
-     - 12.92 mV
+     - 12.98 mV
      - ff, 0 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, lowest VOUT from EN to PGOOD
      - at least -0.1 V
-     - -0.07556 V
+     - -0.0857 V
      - ss, 0 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, PGOOD after EN
      - at most 1.0 us
-     - 0.9616 us
+     - 0.942 us
      - ss, 20 mA, 50 pF
      - extracted core
      - met
+   * - Boost mode, PGOOD after EN, every one of 8 mismatch samples
+     - at most 1.0 us
+     - 1.0017 us (0.902 to 1.002)
+     - ss, 20 mA, 50 pF, sample 3
+     - extracted core
+     - unmet, pending
    * - Boost mode, VOUT from PGOOD on
      - within 2%
-     - 1.226 %
+     - 1.347%
      - ff, 0 mA, 200 pF
      - extracted core
      - met
+   * - Boost mode, VOUT's fall in 100 ns from where BOOST_ON falls
+     - at most 40 mV
+     - 16.46 mV
+     - ss, 20 mA, 50 pF
+     - extracted core
+     - met
+   * - Boost mode, VOUT's fall in 100 ns after BOOST_ON falls, from its peak
+     - at most 40 mV
+     - 68.89 mV
+     - ss, 20 mA, 50 pF
+     - extracted core
+     - unmet, pending
    * - Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF
      - at most 1.0 us
-     - 0.6401 us
+     - 0.616 us
      - ss, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF
      - at most 1.0 us
-     - 0.8017 us
+     - 0.782 us
      - ss, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, lowest output, 0 to 20 mA, nominal
      - at least 1.746 V
-     - 1.7945 V
-     - ss, 3.6 V
+     - 1.7975 V
+     - ff, 3.0 V
      - extracted core
      - met
    * - Boost mode, highest output, 0 to 20 mA, nominal
@@ -557,7 +592,7 @@ at every corner.
      - met
    * - Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF
      - at least 45 deg
-     - 56.59 deg
+     - 56.51 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
@@ -569,7 +604,7 @@ at every corner.
      - met
    * - Boost mode, split-loop phase margin with the boost held on
      - at least 30 deg
-     - 45.11 deg
+     - 36.07 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
@@ -581,19 +616,19 @@ at every corner.
      - met
    * - Boost mode, model wake-up against transistors, tt, 200 pF
      - at most 15%
-     - 6.215 %
+     - 6.23%
      - tt, 1 mA
      - model and extracted core
      - met
    * - RELEASE threshold, 3 sigma of 30 samples
      - 65 to 70% of 1.8 V
-     - 65.89 %
+     - 65.89%
      - ff
      - schematic
      - met
    * - LOW threshold, 3 sigma of 30 samples
      - 95 to 97% of 1.8 V
-     - 95.58 %
+     - 95.58%
      - ff
      - schematic
      - met
@@ -632,6 +667,26 @@ at every corner.
      - 1.3e-05 V
      - ss
      - schematic
+     - met
+
+The drawn core's own row is listed below (``signoff run
+signoff/cutwake_core.toml`` in the same CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 16 14 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - View
+     - Status
+   * - Output regulated by the core
+     - 1.746 to 1.854 V
+     - 1.7975 V
+     - ff, 20 mA, 3.0 V
+     - extracted core
      - met
 
 5. Wake-up sequence
@@ -766,8 +821,8 @@ below (``make curves``, wake bench, extracted core).
 The boost-mode wake-up runs in the phases below, timed from EN's edge with
 EN 1 ns after a clock edge. The times are from the wake bench on the
 extracted core at ss, -20 C, 3.0 V over 0, 1 and 20 mA with 50 and 200 pF
-(``signoff sim signoff/cutwake.toml wake --corner ss`` at boost=1 and
-tstop=6u, six points).
+(the six boost-mode points at ss of the clean-clone sign-off run named in
+the README).
 
 .. list-table::
    :header-rows: 1
@@ -787,21 +842,21 @@ tstop=6u, six points).
        The pre-bias lasts 12 cycles (240 ns).
      - GATE starts to fall at 205 to 217 ns
    * - Boosted slew
-     - VOUT rises on the boosted tail. The follower's boost units join when
-       PREBIAS falls.
-     - VOUT passes RELEASE (67%) at 470 to 535 ns
+     - VOUT rises on the boosted tail, with RZ halved by its twin. The
+       follower's boost units join when PREBIAS falls.
+     - VOUT passes RELEASE (67%) at 469 to 536 ns
    * - Release
-     - RELEASE resets the latch, BOOST_ON falls, and the tail returns to
-       20 uA.
+     - RELEASE resets the latch, BOOST_ON falls, the tail returns to 20 uA
+       and the shunt across RZ opens.
      - 9 ns after the crossing
    * - Settling
      - The split loop settles on the normal tail. VOUT passes 96%, where
-       LOW clears, at 700 to 790 ns.
-     - Within 2% at 0.72 to 0.80 us
+       LOW clears, at 660 to 757 ns.
+     - Within 2% at 0.69 to 0.78 us
    * - Restore and power good
      - Once LOW has read clear in two synchronised samples, SPLIT falls and
        PGOOD rises at the same edge.
-     - 0.88 to 0.98 us
+     - 0.84 to 0.94 us
 
 The pre-bias is 12 cycles because GATE, Y and plate A must have fallen
 before it ends. The follower cannot follow Y above VIN - 0.7 V, and once
@@ -809,13 +864,25 @@ boosted it would take plate A down, and a free VOUT with it. The follower's
 boost therefore waits for PREBIAS to fall.
 
 Over the same six points the overshoot is at most 37 mV, the restore step
-at most 11 mV, and the lowest VOUT -75 mV (0 mA, 50 pF). At ff
-(``signoff sim signoff/cutwake.toml wake --corner ff`` at boost=1) the
-wake-up takes 0.62 to 0.68 us, PGOOD rises by 0.82 us, the overshoot is at
-most 61 mV (0 mA, 200 pF) and the restore step at most 13 mV. The model's
-boost-mode wake-up at tt, 1 mA and 200 pF is 0.624 us and lies within 15% of
-the transistors (``signoff sim signoff/cutwake.toml model --corner tt``,
-extracted core). The model runs the boosted split loop up to the RELEASE
+at most 11 mV, and the lowest VOUT -86 mV (0 mA, 50 pF). At ff the wake-up
+takes 0.60 to 0.66 us, PGOOD rises by 0.76 us, the overshoot is at most
+62 mV (0 mA, 200 pF) and the restore step at most 13 mV (same run). The
+model's boost-mode wake-up at tt, 1 mA and 200 pF is 0.624 us and lies
+within 15% of the transistors (model bench of the same run, extracted
+core).
+
+While boosted, the Miller current through RZ is the boosted tail. Without
+the shunt the release took about 0.15 V off Y within nanoseconds, and VOUT
+fell back by up to 113 mV at 50 pF before it climbed again at the normal
+slew. With RZ halved while boosted, VOUT measured from BOOST_ON's fall
+drops at most 16.5 mV in the next 100 ns (ss, 20 mA, 50 pF). The edge
+itself first lifts VOUT by about 50 mV within 2 ns, on charge that the
+tail's drain switch and the shunt's gate put onto GATE, and VOUT then falls
+68.9 mV from that peak at ss and 42.7 mV at tt, both at 20 mA, 50 pF. Every
+other point falls 34 mV or less. The row on the fall from the peak (at
+most 40 mV) is open. The wake bench's 2 ns print step reads that fall
+within a few mV of a run with a 0.1 ns step, because the bench keeps
+ngspice's tight truncation tolerance up to 3 us. The model runs the boosted split loop up to the RELEASE
 level and the comparator's delay, both from the window bench, and the
 normal loop after it.
 
@@ -1194,19 +1261,30 @@ The supply rejection over frequency at 20 mA is plotted below.
 The macro never rests with the boost on, because the latch drops it at
 RELEASE. The split_boost bench therefore drives BOOST_ON itself, holds the
 network split, and closes the loop at 1.8 V, the highest point that the
-boosted loop can reach if RELEASE comes late. At ff its lowest margin is at
-least 45 degrees (0 mA, 200 pF), and the loop crosses over at about 6.4 to
-8.1 MHz (``signoff sim signoff/cutwake.toml split_boost --corner ff
---schematic``).
+boosted loop can reach if RELEASE comes late. With RZ halved by its shunt
+while boosted, its lowest margin is 36.1 degrees at ff, 0 mA, 200 pF in the
+clean-clone run (extracted core), against 45.1 degrees without the shunt.
+The shunt cannot go lower, because below about RZ/2 the boosted split
+loop's zero moves toward the right half plane at 0 mA. Its loop crosses
+over at about 6.0 to 7.3 MHz (``signoff sim signoff/cutwake.toml
+split_boost --corner tt,ss,ff --schematic`` with the shunt, a designers'
+run).
 
 9. Output error and noise
 =========================
 
-The model's output error budget adds the systematic error at 1 mA, the full
-line and load swings, and 3 sigma of the amplifier offset and the divider
-mismatch. The amplifier offset follows from the kit's threshold matching
-coefficients and the gm of the pair and mirror from block runs. Its figures,
-from the model bench of the sign-off run, are given below.
+The model's output error budget adds the model's own output error at 1 mA,
+the full line and load swings, and 3 sigma of the amplifier offset and the
+divider mismatch. The model predicts VOUT as VREF plus the amplifier's
+systematic offset at the pass device's gate level, over the divider ratio,
+all from block runs of the divider, the amplifier and the pass device; the
+transistors stand beside it (1.80016 V against the model's 1.80026 V at
+tt). The amplifier offset follows from the kit's threshold matching
+coefficients and the gm of the pair and mirror from block runs. Its
+figures, from the budget bench of the clean-clone run named in the README
+(model, from block runs on the extracted core and the divider and pass
+schematics), are given below. The noise rows are from the model bench of the
+release run.
 
 .. list-table::
    :header-rows: 1
@@ -1216,18 +1294,22 @@ from the model bench of the sign-off run, are given below.
      - tt
      - ss
      - ff
+   * - Model output, V
+     - 1.80026
+     - 1.80014
+     - 1.80045
    * - Amplifier offset, sigma at VOUT
      - 1.51
      - 1.47
      - 1.54
    * - Divider mismatch, sigma at VOUT
-     - 0.55
-     - 0.55
-     - 0.55
-   * - Systematic, 1 mA
-     - 0.25
-     - 0.13
-     - 0.44
+     - 0.57
+     - 0.57
+     - 0.57
+   * - Model output error, 1 mA
+     - 0.26
+     - 0.14
+     - 0.45
    * - Line, 3.0 to 3.6 V
      - 0.06
      - 0.05
@@ -1235,15 +1317,15 @@ from the model bench of the sign-off run, are given below.
    * - Load, 0 to 20 mA
      - 3.12
      - 2.72
-     - 3.78
+     - 3.79
    * - Random, 3 sigma
-     - 6.98
-     - 6.83
-     - 7.14
+     - 7.00
+     - 6.85
+     - 7.15
    * - Budget
      - 10.4
-     - 9.7
-     - 11.4
+     - 9.8
+     - 11.5
    * - Output noise 10 Hz to 1 MHz (uV rms)
      - 31.0
      - 28.4
@@ -1253,9 +1335,10 @@ from the model bench of the sign-off run, are given below.
      - 130.7
      - 156.0
 
-The mismatch rows of the same run bound the output at 1.7919 to 1.8071 V
-(mean and 3 sigma of 30 samples), 8.1 mV below and 7.1 mV above 1.8 V, so
-the budget, which adds its terms linearly, is conservative by about 3 mV.
+The mismatch rows of the clean-clone run bound the output at 1.7924 to
+1.8066 V (mean and 3 sigma of 30 samples), 7.6 mV below and 6.6 mV above
+1.8 V, so
+the budget, which adds its terms linearly, is conservative by about 4 mV.
 
 The output noise is estimated from ngspice's .noise of the awake regulator
 at 1 mA and 200 pF, with quiet reference, bias and load, and integrated from
@@ -1345,7 +1428,8 @@ The core (bias, error amplifier, Miller network with its switches, the
 follower, and their boost devices) is drawn by ``layout/cutwake_core.py``
 with klayout.db. It is clean in Magic DRC and the kit's KLayout deck and
 matches its schematic in netgen LVS. Its area from the LVS run of
-``signoff run signoff/cutwake_core.toml`` is 54,462 um2. Every path that
+``signoff run signoff/cutwake_core.toml`` is 57,625 um2, with the RZ shunt
+and the boost hold-offs drawn. Every path that
 carries more than one cut's current limit has a via array and a width sized
 by its current at the worst corner and mode, and the layout script checks
 both. The pass device, divider, level shifters, guard and window are not
@@ -1356,13 +1440,17 @@ drawn. The layout is shown below (``doc/core_layout.py``).
 12. Open items
 ==============
 
-The items below are measured and open. No row holds them.
+The items below are measured and open. Two of them are rows in the
+sign-off's pending list, and no row holds the rest.
 
 - In count mode the stretch row (wake-up within 1 us) is missed at ss, with
   1.096 us at 200 pF in the release run, and met at tt and ff. It gates
   nothing. The boost mode is held to 1 us by its own rows.
-- In boost mode PGOOD has one clock (20 ns) of margin at ss, 20 mA, where it
-  rises at 0.98 us against the 1.0 us row (section 5.2).
+- In boost mode PGOOD rises at 0.94 us at ss, 20 mA, 50 pF, and at 0.90
+  to 1.002 us over 8 mismatch samples there, one over the 1.0 us row, which
+  is open (section 5.2).
+- After the release VOUT falls up to 68.9 mV from a short peak at 20 mA,
+  50 pF (section 5.2). The row at 40 mV is open.
 - A lane step of 20 mA in 100 ns moves VOUT by 0.60 to 0.70 V, and the step
   back leaves VOUT near 2.4 V for a few microseconds (section 10). A supply
   step of 3.0 to 3.6 V in 1 us moves VOUT by about 0.2 V each way (design

@@ -458,11 +458,18 @@ start only with IBIAS at EN, and the 15-cycle pre-bias waits for them. It
 gates nothing. The boost mode of this revision is held to 1 us by rows of
 its own, and count mode is left as it was.
 
-In boost mode PGOOD has one clock (20 ns) of margin at ss, 20 mA, where it
-rises at 0.98 us against the 1.0 us row (``sim wake ss`` at boost=1,
-extracted core). LOW clears at 96% of final and must then read clear in two
-synchronised samples, so a slower approach to final moves PGOOD by whole
-cycles.
+In boost mode PGOOD rises at 0.942 us at ss, 20 mA, 50 pF against the
+1.0 us row, and over 8 fixed-seed mismatch samples there at 0.902 to
+1.002 us, one sample over (row boost_pgood_time_mismatch, clean-clone run,
+extracted core). The tail line is mirrored from a single 7 um2 reference
+unit in weak to moderate inversion at -20 C, so the tail current moves by
+about 10% a sigma, and LOW clears at 96% of final and must then read clear
+in two synchronised samples, so a slower approach moves PGOOD by whole
+cycles. Section 9 gives the three attempts.
+
+After the release VOUT first rises on switching charge and then falls back
+by up to 68.9 mV at 20 mA, 50 pF (row boost_release_drawdown, unmet,
+section 9).
 
 The window is simulated from its schematic and is not drawn yet, so its
 wiring, and the coupling of BOOST_ON and its outputs onto the core's lines,
@@ -511,26 +518,73 @@ and then 161 s on 8 cores, and
 ``.ci/run`` on clean clones took 18.5, 22.0 and 20.0 minutes in all
 (spec check 943, 1112 and 1018 s, faults 136, 171 and 151 s).
 
-The dc and split benches note that some operating points converged only by
-ngspice's transient fallback, at 0 mA, where the lane load's reference
-carries no current. The loop and split benches print their operating point,
-and every split
-point has VOUT within 0.5 mV of 1.8 V and plate A within 6 mV of Y, so
-the AC runs start from the regulated state.
-
 The boost revision's clean-clone ``.ci/run`` on 77f882d took 45.5 minutes
-on 8 cores (spec check 1987 s, faults 697 s), against 18.5 to 22 minutes for
-the release revision and the 30-minute target. The wake bench has 64 points
-(22 of them in boost mode, on a 6 us record but for the enabled current's
-10 us), the window bench 93 runs, and the model bench two
-transistor wake-ups at tt, which the divider fault runs again. The dc
-bench's runs take 37 s against 18 s without the window cell, because the
-sweep needs gmin stepping at most of its points, and its 180 mismatch runs
-pay that twice over. The wake deck's print step was raised from 0.5 to 2 ns
-in this revision, which also bounds ngspice's internal step and cut a third
-of each point's CPU time for the same figures (within 0.02% at tt). The
-next steps are a dc sweep that converges without gmin stepping, and a
-divider fault that reruns the model without its transistor wake-ups.
+on 8 cores and, in a later run, 292 CPU-minutes: the dc bench's 186 runs at
+38 s (gmin stepping at most sweep points, doubled by the window cell) and 64
+wake points at 105 s made three quarters of it, and the divider fault reran
+the model's transistor wake-ups. The repair revision's clean-clone run on
+0a6a710 took 18.9 minutes and 135.9 CPU-minutes with an empty HOME, so a
+two-core machine needs about 70 minutes against CI's 2 hours. Its CPU time
+by bench is given below, as the time from each run's deck to the last file
+it wrote, summed over the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 18
+
+   * - Bench
+     - Runs
+     - Each, s
+     - CPU-minutes
+   * - wake
+     - 66
+     - 73
+     - 80.5
+   * - window
+     - 93
+     - 10
+     - 15.5
+   * - model
+     - 3
+     - 191
+     - 9.6
+   * - dc
+     - 186
+     - 3.0
+     - 9.4
+   * - guard
+     - 90
+     - 4.2
+     - 6.3
+   * - supply
+     - 6
+     - 58
+     - 5.8
+   * - follower
+     - 39
+     - 2.8
+     - 1.8
+   * - flow
+     - 1
+     - 67
+     - 1.1
+   * - loop, split, split_boost, psrr, iq, budget, logic
+     - 66
+     - 0.9 to 14
+     - 2.5
+   * - five planted faults, whole
+     -
+     -
+     - 93 s on 8 cores
+
+The dc bench's points converge directly, the wake bench runs at the tight
+truncation tolerance only up to 3 us, its three count-mode rows at 1 mA
+share the locked rows' points, and the divider fault runs the budget bench
+(section 9). No row lost a corner, load, sample or point. The wake bench
+is still six tenths of the CPU time. Each 50 MHz clock edge costs about 40
+Newton iterations of the whole macro, most of them in the kit clock buffer,
+and the count-mode records keep 10 us, because the split sink lets go at an
+idle lane only by about 9 us.
 
 6. Crossings
 ============
@@ -893,3 +947,174 @@ hold slack (fast) (flow bench of the clean-clone CI run of 77f882d). The flow's
 own ``make lvs`` fails as installed and is not run, so the routed netlist
 has no LVS.
 
+
+9. Design failures of the repair revision
+=========================================
+
+The repair revision shunts RZ while the boost is on, holds every switched
+boost gate off with a device, makes the dc bench converge directly, lets
+the model predict the output from its own parameters, and cuts the
+sign-off's CPU time. Each failure met on the way is listed below with its
+cause and its fix. Runs are named as in Section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - VOUT fell back by 113 mV when BOOST_ON fell, from 1.282 to
+       1.169 V at ss, 20 mA, 50 pF, and climbed again at the normal slew
+       (``sim wake ss`` at boost=1, extracted core)
+     - While boosted, the Miller current through RZ is the boosted tail,
+       so Y sat about 0.2 V above GATE. The release cut that current in
+       nanoseconds, and Y and plate A dropped about 150 mV and pulled VOUT
+       through CS and CP.
+     - A twin of RZ (XRZB) is joined to Y by a transmission gate while
+       BOOST_ON is high, which halves RZ while boosted. Measured from VOUT
+       at BOOST_ON's fall, the fall is at most 16.5 mV (ss, 20 mA, 50 pF)
+       in the clean-clone run. The boosted split loop keeps 36.1 degrees at
+       ff, 0 mA, 200 pF (split_boost, extracted core), against 45.1 degrees
+       without the shunt. The fall from VOUT's peak just after the release
+       is still larger (W5, below).
+   * - With the shunt drawn, the restore step at ss, 20 mA, 50 pF in boost
+       mode rose from 11.0 to 24.5 mV (``sim wake ss`` at boost=1,
+       extracted core), while the schematic gave 5 mV
+     - RZB's spine stood beside SPLIT_HV's. SPLIT_HV's fall at restore
+       kicked the floating node RZB by 125 mV, which reached GATE through
+       RZB and the pass device stepped VOUT.
+     - RZB's spine is placed between VSS and Y, and BOOST_ON and the three
+       BOOST_OFF lines are grouped beside VIN. The restore step is 11.4 mV
+       again.
+   * - The boost units' gates (BGATE in the amplifier, the follower and
+       the Miller network) floated in count mode and after the release
+       (design review, R29)
+     - Only a gate switch to the bias line touched them, and it is off
+       whenever BOOST_ON is low.
+     - Each cell has a local inverter of BOOST_ON, and a minimum NMOS
+       holds BGATE at VSS when BOOST_OFF is high. BOOST_OFF rises only
+       after BOOST_ON has fallen, so the hold-off never fights the gate
+       switch on the bias line.
+   * - Boost mode at ss, 0 mA, 50 pF: VOUT fell to -76 mV at the end of
+       the pre-bias (design review, R31), and to -89 mV with the shunt
+       (``sim wake ss`` at boost=1, extracted core)
+     - The follower cannot pull plate A below VIN until Y has fallen under
+       about VIN - 0.7 V. In the twelve-cycle boost-mode pre-bias Y gets
+       there only as PREBIAS falls (2.33 V at 300 ns after EN), so plate A
+       is still at VIN when XMPB lets VOUT go. The follower's boost units
+       join on the same edge and take plate A down by 0.9 V in about
+       60 ns, and CP pulls the free VOUT below ground until the pass device
+       answers. With the shunt on through the pre-bias, CS discharges into
+       GATE through half of RZ, so GATE ends the pre-bias 0.16 V higher,
+       the pass device answers later, and the dip is 13 mV deeper.
+     - Not softened. Each fix at hand costs more than it gains: an
+       eleven-cycle pre-bias deepened the dip to -90 mV, a shunt that waits
+       for PREBIAS would pull Y down by about 80 mV just as VOUT is let go,
+       and a slower release of XMPB fights the pass device at the start of
+       the slew. The row vout_low (at least -0.1 V) holds, with 11 mV of
+       margin.
+   * - Boost-mode PGOOD at ss, 20 mA, 50 pF over 8 fixed-seed mismatch
+       samples: 0.902 to 1.042 us, three samples over 1.0 us, nominal
+       0.942 us (row boost_pgood_time_mismatch, extracted core). First
+       attempt: the RZ shunt, which won 20 ns (0.962 us nominal before)
+     - The wake-up itself spreads by 0.742 to 0.860 us over the samples,
+       and the release comes 526 to 593 ns after EN. The tail line is
+       mirrored from one 7 um2 reference unit in weak to moderate
+       inversion at -20 C, so the tail current, normal and boosted, moves
+       by about 10% a sigma, and the slew before and after the release
+       moves with it.
+     - Unmet after the three attempts in this table, and listed in the
+       pending list with its figure. In the clean-clone run the 8 samples
+       gave 0.902 to 1.002 us, one over.
+   * - Second attempt: LOW faster by an output clamp (an NMOS diode from
+       LOUT to LDIODE, as RELEASE has). PGOOD 0.862 to 1.0017 us, one
+       sample over, nominal 0.922 us
+     - LOW took about 80 ns to turn after TAP passed VREF at ss, because
+       LOUT swings from VIN to XM7L's threshold on well under 1 uA. The
+       clamp halved that swing. At l = 0.5 um it also leaked at the balance
+       at ff and moved LOW's threshold to 94.65% at 3 sigma; l = 1 um held
+       95.57% (``sim window``, schematic).
+     - Rejected. PGOOD came 20 ns earlier at ff too, where VOUT overshoots
+       in boost mode, and PGOOD rose with VOUT still 2.007% above its final
+       value at ff, 0 mA, 200 pF, missing boost_pgood_error.
+   * - Third attempt: an eleven-cycle boost-mode pre-bias. PGOOD 0.902 to
+       1.042 us, the same as with twelve cycles
+     - GATE ends the shorter pre-bias higher, and the dead time grows by
+       what the pre-bias gives back.
+     - Rejected; the pre-bias stays at twelve cycles.
+   * - Every point of the dc bench went through gmin stepping, source
+       stepping or ngspice's transient operating point, 23 to 87 s a run
+       (``sim dc``, extracted core). One transient fallback returned a false
+       1.7945 V at 1.7 mA (ss, 3.6 V, boost mode) where the operating point
+       is 1.7986 V.
+     - ngspice's dc sweep solves each point from the .nodeset levels or
+       from zero, not from the last point. A probe that printed the node
+       voltages at every Newton iteration showed the second point starting
+       exactly where a cold operating point starts. From a start where the
+       pass device carries less than the load, Newton overshoots its
+       subthreshold exponential and the loop swings by tens of volts. Holding
+       floating nodes alone did not help; an ideal amplifier, the pass device
+       and a divider showed the same.
+     - analog_run.spice and split_boost.sp start GATE, plate A and VOUT on
+       the pass device's high-current side, the window's comparators and
+       latch in their awake states, with reltol 1e-5 (at 1e-3 a direct
+       point stopped with GATE 0.6 mV off) and a 300-iteration limit (one
+       ff sample needed more than 100). The nodes between each boost switch
+       and its units get hold-offs too. Every one of the 186 dc runs now
+       converges directly in about 3.5 s, with figures within 33 uV of
+       before.
+   * - The model's error budget read its systematic term from the
+       transistors, so the divider fault reached the model only through a
+       transistor figure, and the fault reran the model's transistor
+       wake-ups at tt, about 580 CPU-s (design review, R23)
+     - The budget lived on the model bench, beside the wake-up comparison.
+     - The model predicts VOUT as (VREF plus the amplifier's offset at the
+       pass device's gate level) over the divider ratio, from divider,
+       amplifier and pass device block runs, and agrees with the
+       transistors to 0.012 mV at tt. A budget bench runs only those block
+       runs, and the divider fault costs about 30 CPU-s for three corners
+       (88.5 to 90.2 mV against 54 mV).
+   * - The follower bench fed the replica line from an ideal 10 uA source
+       (design review, R25)
+     - The bench was written before the bias cell had its replica line.
+     - The bench takes its bias from cutwake_bias in the split state, with
+       IBIAS through 20 MOhm and 0.2 pF. The five follower rows stay met. The
+       sink's spread over mismatch grew with the real line: samples at ss
+       reach 295 uA (sigma 44 uA), and follower_sink judges the nominal run
+       only.
+   * - A wake point cost about 10.5 CPU-s for each microsecond of record,
+       the quiet tail after PGOOD as much as the wake-up (``sim wake tt``,
+       extracted core)
+     - The sequencer's XSPICE devices make ngspice cut trtol from 7 to 1 for
+       the whole circuit, and each 50 MHz clock edge then costs about 40
+       Newton iterations of the macro, most of them in the kit clock buffer.
+       A looser trtol for the whole record moved PGOOD by a clock and the
+       release fall by up to 11 mV against a run with a 50 ps step.
+     - The wake deck keeps trtol 1 up to 3 us, past the last restore step,
+       and then resumes at the default. Every figure stays within 0.01% of
+       its margin, and a count-mode point takes about a quarter less. The
+       count-mode records stay 10 us long, because the split sink lets go at
+       an idle lane only by about 9 us.
+   * - Six count-mode wake points at iload=0.001 repeated the locked rows'
+       default 1 mA points
+     - signoff names a point by the text of its parameters.
+     - The 1 mA points of restore_step, vout_low and pgood_error are judged
+       by rows of their own (restore_step_1ma, vout_low_1ma,
+       pgood_error_1ma) at the bench's default load.
+   * - VOUT still falls back after the release (the review of this
+       revision, W5): at ss, 20 mA, 50 pF it rises about 50 mV within 2 ns
+       of BOOST_ON's fall and then falls 68.6 mV from that peak (0.1 ns
+       step), against 148 mV without the shunt
+     - BOOST_ON's edge reaches GATE through the tail's drain switch and the
+       shunt's transmission gate, and the pass device answers the short dip
+       at once. The drop across RZ then still steps from K ITAIL RZ/2 to
+       ITAIL RZ, about 50 mV on Y.
+     - Unmet; row boost_release_drawdown (at most 40 mV) is in the pending
+       list. Attempts, each on the extracted netlist at ss, 20 mA, 50 pF with
+       a 0.1 ns step: the shunt's gates slowed by 300 and 150 kOhm,
+       49.5 mV; dummy switches on both sides of the gate, 87.1 mV; RZ/2.9
+       while boosted, 58.6 mV; the tail's drain switch slowed by 100 kOhm,
+       80.7 mV. The first would need a real slow driver, and RZ/2 already
+       leaves the boosted split loop 33.7 degrees at a crossing (ff, -20 C,
+       3.0 V), so a lower RZ while boosted has no room.

@@ -506,3 +506,156 @@ listed below with what was done for each.
      - BOOST is taken only while EN is not yet synchronised, so the mode is
        fixed at least one clock before PD falls.
      - bench ``logic`` (case boost_changed_while_awake)
+
+9. Findings on the boost revision and the release fix
+=====================================================
+
+The signed-off boost revision was read as at a design review, and fifteen
+boost-mode cases that the project had not run were simulated. The plan's
+fixes were then reviewed before the work began (L5). The findings are
+listed below with the fix built in this revision and the run that covers
+each. R32, R35 and L1 to L4 belong to the lane-step work, and nothing of
+them is built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The whole ``.ci/run`` took 292 CPU-minutes and 45.8 minutes on
+       8 cores, about 2.5 hours on two cores.
+     - Blocks CI on a smaller machine
+     - The dc sweep converges directly (starting levels on the pass
+       device's high-current side, a tighter reltol and hold-offs on every
+       boost node), the three count-mode rows at 1 mA share the locked
+       rows' runs, the wake bench's time step no longer follows XSPICE's
+       tight truncation default, and the divider fault runs a short
+       budget bench. No row lost a corner, load, sample or point.
+     - design notes, section 5, table of each bench's CPU time from the
+       clean-clone run
+   * - R28
+     - The release kick: VOUT fell from 1.282 to 1.169 V at ss, 20 mA,
+       50 pF when BOOST_ON fell.
+     - Costs wake-up time and margin
+     - RZ is shunted by its twin through a transmission gate while
+       BOOST_ON is high (about RZ/2), as L5 chose.
+     - row boost_release_fall at every corner, 0, 1 and 20 mA, 50 and
+       200 pF; row boost_split_margin (split_boost with the shunt)
+   * - R29
+     - The boost units' gates floated in count mode, and the dc bench's
+       points needed gmin stepping.
+     - Costs robustness and run time
+     - Every switched boost gate and every node between a boost switch and
+       its units is held at VSS by a minimum NMOS on a local BOOST_OFF.
+       The gmin stepping came from the sweep starting each point from
+       zero, not from a floating gate, and the bench now gives starting
+       levels (design notes, section 9).
+     - every dc run's log holds no gmin, source-stepping or transient-op
+       note; rows accuracy_low, accuracy_high
+   * - R30
+     - The README's results came from a run that ended SIGNOFF FAIL, with
+       two sources given for the follower figures.
+     - Misleads a user
+     - The results come from one clean-clone run, each figure with its
+       view.
+     - reading
+   * - R31
+     - VOUT at -76 mV at the end of the boost-mode pre-bias (ss, 0 mA,
+       50 pF).
+     - Costs margin
+     - Cause found (design notes, section 9). Not softened, and the shunt
+       deepens it to -89 mV.
+     - row boost_vout_low
+   * - R33
+     - ``make wake`` judged every row at one point and gave a figure
+       that differed from the sign-off's.
+     - Misleads a user
+     - It prints one summary from a record as long as the rows', equal to
+       the sign-off's point, and no row verdicts.
+     - main job, ``make wake``
+   * - R34
+     - Boost-mode PGOOD over 8 mismatch samples at ss, 20 mA, 50 pF
+       reached 1.022 us against 1.0 us.
+     - Costs margin
+     - A row over the 8 samples. The shunt wins 20 ns. Unmet after three
+       recorded attempts and listed in the pending list.
+     - row boost_pgood_time_mismatch
+   * - R23
+     - The model's systematic error was a transistor figure.
+     - Weakens the model row
+     - The model predicts VOUT from its divider, amplifier and pass device
+       block runs; a budget bench runs it without wake-ups.
+     - row model_budget; fault divider_top_length
+   * - R25
+     - The follower bench biased the follower from an ideal source.
+     - Optimistic block rows
+     - The bench takes its bias from cutwake_bias with IBIAS through its
+       source impedance.
+     - rows follower_*
+   * - L5
+     - The three release fixes differ: deferral keeps the kick, a long
+       hand-down brings back the ff overshoot, RZ/K flips the boosted
+       split loop's zero.
+     - Blocks the boost overshoot row or the boosted split margin
+     - RZ/2 while boosted, with no hand-down.
+     - rows boost_overshoot, boost_split_margin, boost_release_fall
+
+The built change (the shunt, the hold-offs and their layout) was read by
+one reviewer who had no part in it, with the specification, the plan and
+the change. It ran its own wake-ups on the extracted core with a 0.1 ns
+step, split_boost at the corners and at crossings, the transmission gate
+swept over Y, the dc bench at ss, and mismatch samples at four wake
+points. It did not run DRC, the supply-order, iq or psrr benches, the
+model, the logic bench or the flow. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W5
+     - VOUT still falls back after the release. At ss, 20 mA, 50 pF it
+       rises 51 mV within 2 ns of BOOST_ON's fall, on charge that the
+       transmission gate and the tail switch put onto GATE, and then falls
+       68.6 mV to a trough 9.6 ns later. The row's figure starts from
+       VOUT at BOOST_ON's fall and reads 17.8 mV. Without the shunt the
+       fall from the peak is 148 mV.
+     - Leaves the wake-up not monotonic
+     - A second figure, the largest fall from VOUT's running peak in the
+       100 ns after BOOST_ON falls, is held by a row of its own at the
+       same 40 mV. It is unmet after the attempts of the design notes'
+       section 9 and listed in the pending list.
+     - row boost_release_drawdown
+   * - W6
+     - The row figure moves with the time step, 29.2 mV at the bench's
+       step and 17.8 mV at 0.1 ns, because it is taken where VOUT moves
+       about 25 mV/ns.
+     - Misleads
+     - The wake deck keeps ngspice's tight truncation tolerance up to
+       3 us, past every release, and loosens it only for the quiet tail.
+       The clean-clone run reads 16.5 and 68.9 mV at that point, where the
+       reviewer's 0.1 ns run gave 17.8 and 68.6 mV, and every figure is
+       quoted from that one run.
+     - rows boost_release_fall and boost_release_drawdown
+
+The reviewer also worked these cases and found them sound: the boosted
+split loop at the corners and at crossings (33.7 degrees at its worst, ff,
+-20 C, 3.0 V, 0 mA, 200 pF, against 30); the shunt's path, within 5% of
+RZ/2 over Y from 1.0 to 3.4 V at every corner; the lowest VOUT in boost mode
+at ss, 0 mA, 50 pF over 8 mismatch samples (-81 to -93 mV at 3.0 V, and -77
+to -98 mV at the 3.6 V crossing, which no row runs); ff, 0 mA, 200 pF over
+8 samples (overshoot at most 68.2 mV, PGOOD error at most 1.44%); the rewake
+after a three-clock power-down; count mode, where BOOST_ON stays within
+33 mV of VSS and the shunt stays off; the hold-offs at the release (the
+gate switch is off before BOOST_OFF rises); the dc bench at ss; and, by
+reading, the shunt and hold-offs without VCCD and the new paths' current
+density.

@@ -26,8 +26,10 @@ own, and the replica line that sets the split sink is left at 10 uA. The
 window cell watches VOUT with two comparators. RELEASE compares VOUT with
 VREF and trips at 66.7% of final. Its VIN-domain output resets the boost
 latch directly, without waiting for the clock, and the boost is off within
-10 ns. LOW compares a divider tap at 25/36 of VOUT with VREF and clears at
-96% of final. The sequencer restores the split network after RELEASE once
+10 ns. While the boost is on, RZ is shunted by its twin through a
+transmission gate, so the boosted Miller current drops half as much across
+it and the release takes less off Y. LOW compares a divider tap at 25/36
+of VOUT with VREF and clears at 96% of final. The sequencer restores the split network after RELEASE once
 LOW has stayed clear, and raises PGOOD with the restore.
 
 The two modes differ as listed below.
@@ -95,28 +97,24 @@ pin allows, and every wake-up figure below includes that start.
 
 ## 2. Results
 
-The figures below come from the whole sign-off of `.ci/run` on a clean clone
-of 77f882d with an empty HOME (`signoff run signoff/cutwake.toml`), the
-boost revision with both modes. In that run the five follower rows gave no
-figure, because the follower bench still instanced the follower without its
-two new boost ports, so the run ended SIGNOFF FAIL. The bench was mended in
-the next commit, dd94341, and the follower figures below are from its run
-there (`signoff sim signoff/cutwake.toml follower`, every row's corners and
-samples, schematic). Every other row of the
-specification and of the project was met at every corner, and the stretch
-row, which gates nothing, was missed at ss in count mode. That bench was mended in the next commit, dd94341, whose
-clean-clone run is given in section 3, and the follower figures below are
-from the release run on d685738 until then. Each figure is the worst over
-the corners tt (VIN 3.3 V, 27 C), ss (3.0 V, -20 C) and ff (3.6 V, 85 C)
-and the row's loads, and the accuracy rows are the mean and 3 sigma of 30
-fixed-seed mismatch samples. The datasheet (`doc/datasheet.rst`) gives the
-same figures with its curves.
+The figures below come from one clean-clone run of `.ci/run` on 0a6a710
+with an empty HOME (`signoff run signoff/cutwake.toml` and
+`signoff run signoff/cutwake_core.toml`). The drawn core ended SIGNOFF PASS.
+The macro ended SIGNOFF OPEN, which exits 0: every row of the specification
+was met at every corner, and two rows of the project's own are unmet and
+stand in `signoff/pending` with their figures (the boost-mode PGOOD over
+mismatch and the fall from the peak after the release). The stretch row,
+which gates nothing, was missed at ss in count mode. Each figure is the
+worst over the corners tt (VIN 3.3 V, 27 C), ss (3.0 V, -20 C) and ff
+(3.6 V, 85 C) and the row's loads, and the rows with samples are judged
+over fixed-seed mismatch samples. The datasheet (`doc/datasheet.rst`) gives
+the same figures with its curves.
 
 Each figure comes from one of the netlists below, named in the View column.
 
 | View | What is simulated |
 |---|---|
-| extracted core | The core (bias, amplifier, Miller network and follower) extracted from the layout of `layout/cutwake_core.py`, with the pass device, divider, level shifters, guard and window from their schematics. The wake-up and supply benches run the sequencer's Yosys netlist in Icarus through d_cosim. |
+| extracted core | The core (bias, amplifier, Miller network with the RZ shunt, and follower) extracted from the layout of `layout/cutwake_core.py`, with the pass device, divider, level shifters, guard and window from their schematics. The wake-up and supply benches run the sequencer's Yosys netlist in Icarus through d_cosim. |
 | schematic | A block bench of the follower, the guard or the window on its hand-written subcircuit. |
 | model | `cutwake/model.py`, from block runs of its bench on the extracted core at the same corner. |
 | RTL, Icarus | The sequencer's SystemVerilog in Icarus, under the cocotb bench and the reset test. |
@@ -133,46 +131,54 @@ The rows of the specification are listed below.
 |---|---|---|---|---|---|
 | Output after wake-up, 1 mA, 200 pF, tt | 1.746 to 1.854 V | 1.8002 V | tt, 200 pF | extracted core | met |
 | Output after wake-up, every corner | 1.746 to 1.854 V | 1.8004 V | ff, 200 pF | extracted core | met |
-| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.113 us | ss, 200 pF | extracted core | met |
-| Wake-up to 2%, stretch | at most 1.0 us | 1.113 us | ss, 200 pF | extracted core | missed (stretch) |
-| Overshoot during wake-up, 1 mA | at most 90 mV | 54.48 mV | ff, 200 pF | extracted core | met |
-| Lowest output, 0 to 20 mA, mean minus 3 sigma | at least 1.746 V | 1.7895 V | ss, 3.6 V | extracted core | met |
-| Highest output, 0 to 20 mA, mean plus 3 sigma | at most 1.854 V | 1.8071 V | ff, 3.6 V | extracted core | met |
-| Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.97 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Wake-up to 2%, 1 mA, 50 and 200 pF | at most 1.5 us | 1.117 us | ss, 200 pF | extracted core | met |
+| Wake-up to 2%, stretch | at most 1.0 us | 1.117 us | ss, 200 pF | extracted core | missed (stretch) |
+| Overshoot during wake-up, 1 mA | at most 90 mV | 54.74 mV | ff, 200 pF | extracted core | met |
+| Lowest output, 0 to 20 mA, mean minus 3 sigma | at least 1.746 V | 1.7924 V | ff, 3.0 V | extracted core | met |
+| Highest output, 0 to 20 mA, mean plus 3 sigma | at most 1.854 V | 1.8066 V | ff, 3.6 V | extracted core | met |
+| Phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.89 deg | ff, 0 mA, 200 pF | extracted core | met |
 | DC PSRR at 20 mA | at least 45 dB | 65.41 dB | ss | extracted core | met |
-| Quiescent current enabled, no lane, tt | at most 80 uA | 67.17 uA | tt | extracted core | met |
-| Quiescent current powered down, ff, 85 C | at most 2 uA | 0.09453 uA | ff | extracted core | met |
-| Model wake-up against transistors, tt, 200 pF | at most 15% | 4.659 % | tt, 1 mA | model and extracted core | met |
+| Quiescent current enabled, no lane, tt | at most 80 uA | 67.18 uA | tt | extracted core | met |
+| Quiescent current powered down, ff, 85 C | at most 2 uA | 0.0962 uA | ff | extracted core | met |
+| Model wake-up against transistors, tt, 200 pF | at most 15% | 4.51% | tt, 1 mA | model and extracted core | met |
 | Sequencer bench, failed checks | at most 0 | 0 of 172,780 | every test | RTL, Icarus | met |
 | Sequencer reset test, unknown outputs | at most 0 | 0 | every sample | RTL, Icarus | met |
 | Sequencer routing and antenna violations | at most 0 | 0 | slow and fast | routed | met |
 | Sequencer setup slack, 5% derate | at least 0 ns | 11.97 ns | slow | routed | met |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.164 ns | fast | routed | met |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.161 ns | fast | routed | met |
 
 The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 1.337 us | ss, 20 mA, 200 pF | extracted core | met |
-| Overshoot at 0 and 20 mA | at most 90 mV | 61.2 mV | ff, 0 mA, 200 pF | extracted core | met |
-| Output step at restore, 0, 1 and 20 mA | at most 25 mV | 13.24 mV | ff, 0 mA, 200 pF | extracted core | met |
-| Output step at restore, its largest point (layout fault row) | at most 25 mV | 13.17 mV | ff, 0 mA, 50 pF | extracted core | met |
-| Lowest VOUT from EN to PGOOD | at least -0.1 V | -0.01926 V | tt, 0 mA, 50 pF | extracted core | met |
-| PGOOD after EN, HOLD 69 | at most 1.5 us | 1.462 us | tt, 20 mA, 50 pF, HOLD 69 | extracted core | met |
-| VOUT from PGOOD on, HOLD 68 | within 2% | 1.046 % | ff, 0 mA, 200 pF | extracted core | met |
-| VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.08793 V | tt, VIN first | extracted core | met |
-| Split-loop phase margin, 0 and 1 mA | at least 30 deg | 65.67 deg | ff, 0 mA, 200 pF | extracted core | met |
-| Model error budget | at most 54 mV | 11.44 mV | ff | model | met |
+| Wake-up to 2% at 0 and 20 mA | at most 1.5 us | 1.344 us | ss, 20 mA, 200 pF | extracted core | met |
+| Overshoot at 0 and 20 mA | at most 90 mV | 61.5 mV | ff, 0 mA, 200 pF | extracted core | met |
+| Output step at restore, 0 and 20 mA | at most 25 mV | 13.27 mV | ff, 0 mA, 200 pF | extracted core | met |
+| Output step at restore, 1 mA | at most 25 mV | 10.78 mV | ff, 50 pF | extracted core | met |
+| Output step at restore, its largest point (layout fault row) | at most 25 mV | 13.20 mV | ff, 0 mA, 50 pF | extracted core | met |
+| Lowest VOUT from EN to PGOOD, 0 and 20 mA | at least -0.1 V | -0.0192 V | tt, 0 mA, 50 pF | extracted core | met |
+| Lowest VOUT from EN to PGOOD, 1 mA | at least -0.1 V | -0.0136 V | ff, 50 pF | extracted core | met |
+| PGOOD after EN, HOLD 69 | at most 1.5 us | 1.462 us | ss, 1 mA, 50 pF, HOLD 69 | extracted core | met |
+| VOUT from PGOOD on, HOLD 68, 0 and 20 mA | within 2% | 1.050% | ff, 0 mA, 200 pF | extracted core | met |
+| VOUT from PGOOD on, HOLD 68, 1 mA | within 2% | 0.540% | ff, 50 pF | extracted core | met |
+| VOUT peak, VIN before VCCD and the reverse | at most 0.3 V | 0.0860 V | tt, VIN first | extracted core | met |
+| Split-loop phase margin, 0 and 1 mA | at least 30 deg | 65.49 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Model error budget, on the model's own output | at most 54 mV | 11.47 mV | ff | model | met |
 | Divider .noise against 4kT R | 0.9 to 1.1 | 1 | every corner | model | met |
 | Device noise squares against the .noise total | 0.999 to 1.001 | 1 | every corner | model | met |
-| Follower offset, 3 sigma of 30 samples | within 15 mV | -9.054 mV | tt | schematic | met |
-| Follower gain over Y's range | at least 40 dB | 43.57 dB | ff | schematic | met |
-| Follower phase margin | at least 45 deg | 56.01 deg | ff, 50 pF | schematic | met |
-| Follower settling to 5 mV | at most 100 ns | 47.14 ns | ff, 50 pF | schematic | met |
-| Follower sink | at least 300 uA | 406.3 uA | ss | schematic | met |
+| Follower offset, 3 sigma of 30 samples | within 15 mV | -10.24 mV | tt | schematic | met |
+| Follower gain over Y's range | at least 40 dB | 43.54 dB | ff | schematic | met |
+| Follower phase margin | at least 45 deg | 55.81 deg | ff, 50 pF | schematic | met |
+| Follower settling to 5 mV | at most 100 ns | 46.51 ns | ff, 50 pF | schematic | met |
+| Follower sink | at least 300 uA | 393.4 uA | ss | schematic | met |
 | Guard trip, VCCD rising, 3 sigma | 0.9 to 1.5 V | 1.2787 V | ss | schematic | met |
 | Guard trip, VCCD falling, 3 sigma | 0.8 to 1.5 V | 0.9307 V | ff | schematic | met |
 | Guard VIN current, VCCD present, absent, lost | at most 100 nA | 73.0 nA | ff, VCCD absent | schematic | met |
+
+The follower bench now takes its bias from cutwake_bias, and the model
+predicts VOUT from its divider, amplifier and pass device runs (1.80026 V
+against 1.80016 V on the transistors at tt) and runs its error budget on a
+bench of its own.
 
 The boost mode and the window add the rows below. The boost-mode wake rows
 are judged at every corner at 0, 1 and 20 mA with 50 and 200 pF, with EN
@@ -184,24 +190,27 @@ at every corner.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Boost mode, output after wake-up | 1.746 to 1.854 V | 1.8053 V | ff, 0 mA, 50 pF | extracted core | met |
-| Boost mode, wake-up to 2% | at most 1.0 us | 0.8019 us | ss, 20 mA, 50 pF | extracted core | met |
-| Boost mode, overshoot | at most 90 mV | 60.81 mV | ff, 0 mA, 200 pF | extracted core | met |
-| Boost mode, output step at restore | at most 25 mV | 12.92 mV | ff, 0 mA, 50 pF | extracted core | met |
-| Boost mode, lowest VOUT from EN to PGOOD | at least -0.1 V | -0.07556 V | ss, 0 mA, 50 pF | extracted core | met |
-| Boost mode, PGOOD after EN | at most 1.0 us | 0.9616 us | ss, 20 mA, 50 pF | extracted core | met |
-| Boost mode, VOUT from PGOOD on | within 2% | 1.226 % | ff, 0 mA, 200 pF | extracted core | met |
-| Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | 0.6401 us | ss, 0 mA, 200 pF | extracted core | met |
-| Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | 0.8017 us | ss, 0 mA, 200 pF | extracted core | met |
-| Boost mode, lowest output, 0 to 20 mA, nominal | at least 1.746 V | 1.7945 V | ss, 3.6 V | extracted core | met |
+| Boost mode, output after wake-up | 1.746 to 1.854 V | 1.8052 V | ff, 0 mA, 50 pF | extracted core | met |
+| Boost mode, wake-up to 2% | at most 1.0 us | 0.777 us | ss, 20 mA, 50 pF | extracted core | met |
+| Boost mode, overshoot | at most 90 mV | 62.10 mV | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, output step at restore | at most 25 mV | 12.98 mV | ff, 0 mA, 50 pF | extracted core | met |
+| Boost mode, lowest VOUT from EN to PGOOD | at least -0.1 V | -0.0857 V | ss, 0 mA, 50 pF | extracted core | met |
+| Boost mode, PGOOD after EN | at most 1.0 us | 0.942 us | ss, 20 mA, 50 pF | extracted core | met |
+| Boost mode, PGOOD after EN, every one of 8 mismatch samples | at most 1.0 us | 1.0017 us (0.902 to 1.002) | ss, 20 mA, 50 pF, sample 3 | extracted core | unmet, pending |
+| Boost mode, VOUT from PGOOD on | within 2% | 1.347% | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, VOUT's fall in 100 ns from where BOOST_ON falls | at most 40 mV | 16.46 mV | ss, 20 mA, 50 pF | extracted core | met |
+| Boost mode, VOUT's fall in 100 ns after BOOST_ON falls, from its peak | at most 40 mV | 68.89 mV | ss, 20 mA, 50 pF | extracted core | unmet, pending |
+| Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | 0.616 us | ss, 0 mA, 200 pF | extracted core | met |
+| Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF | at most 1.0 us | 0.782 us | ss, 0 mA, 200 pF | extracted core | met |
+| Boost mode, lowest output, 0 to 20 mA, nominal | at least 1.746 V | 1.7975 V | ff, 3.0 V | extracted core | met |
 | Boost mode, highest output, 0 to 20 mA, nominal | at most 1.854 V | 1.8016 V | ff, 3.6 V | extracted core | met |
-| Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.59 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF | at least 45 deg | 56.51 deg | ff, 0 mA, 200 pF | extracted core | met |
 | Boost mode, DC PSRR at 20 mA | at least 45 dB | 65.41 dB | ss | extracted core | met |
-| Boost mode, split-loop phase margin with the boost held on | at least 30 deg | 45.11 deg | ff, 0 mA, 200 pF | extracted core | met |
+| Boost mode, split-loop phase margin with the boost held on | at least 30 deg | 36.07 deg | ff, 0 mA, 200 pF | extracted core | met |
 | Boost mode, enabled current, no lane, tt | at most 80 uA | 71.38 uA | tt, 0 mA, 200 pF | extracted core | met |
-| Boost mode, model wake-up against transistors, tt, 200 pF | at most 15% | 6.215 % | tt, 1 mA | model and extracted core | met |
-| RELEASE threshold, 3 sigma of 30 samples | 65 to 70% of 1.8 V | 65.89 % | ff | schematic | met |
-| LOW threshold, 3 sigma of 30 samples | 95 to 97% of 1.8 V | 95.58 % | ff | schematic | met |
+| Boost mode, model wake-up against transistors, tt, 200 pF | at most 15% | 6.23% | tt, 1 mA | model and extracted core | met |
+| RELEASE threshold, 3 sigma of 30 samples | 65 to 70% of 1.8 V | 65.89% | ff | schematic | met |
+| LOW threshold, 3 sigma of 30 samples | 95 to 97% of 1.8 V | 95.58% | ff | schematic | met |
 | RELEASE to BOOST_ON delay | at most 10 ns | 7.339 ns | ss | schematic | met |
 | Window VIN current when on | at most 6 uA | 5.675 uA | ff | schematic | met |
 | RELEASE while the window is unbiased, and LOW with VIN up | at most 0.16 V | 0.00092 V | ff | schematic | met |
@@ -209,11 +218,20 @@ at every corner.
 | BOOST_ON after the release, through a later dip | at most 0.1 V | 4.1e-08 V | tt | schematic | met |
 | BOOST_ON with BOOST low | at most 0.1 V | 1.3e-05 V | ss | schematic | met |
 
+While boosted, RZ is shunted by its twin, so the release no longer pulls
+VOUT back by up to 113 mV. The edge of the release still lifts VOUT for a
+few nanoseconds, on charge that reaches GATE, and VOUT then falls from that
+peak by up to 68.9 mV at 20 mA, 50 pF (42.7 mV at tt, 34 mV or less at
+every other point). The boost-mode PGOOD at ss, 20 mA, 50 pF moved from
+0.962 to 0.942 us, and over the 8 mismatch samples one is 1.7 ns over
+1.0 us, because the tail current follows one small reference unit. Both
+rows stay open after the attempts recorded in the design notes, section 9.
+
 The drawn core is clean in Magic DRC and the kit's KLayout deck and matches
-its schematic in netgen LVS. With the boost devices drawn, its area from the
-LVS run of `signoff run signoff/cutwake_core.toml` is 54,462 um2 (49,872 um2
-in the release run). Its own row holds the regulator closed around the
-extracted core, awake, at both supply ends and at 0 and 20 mA.
+its schematic in netgen LVS. With the RZ shunt and the boost hold-offs
+drawn, its area from the LVS run is 57,625 um2. Its own row holds the
+regulator closed around the extracted core, awake, at both supply ends and
+at 0 and 20 mA.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -226,44 +244,51 @@ on the left, the routing spines and res_high_po units in the middle, and the
 ![Core layout](doc/core_layout.png)
 
 Five faults are planted, each a patch that the sign-off applies to a copy
-(tests/faults). The clean-clone run of 77f882d caught four of them with the
-figures below. follower_half_sink could not be judged there, because its
-row's bench did not run, and its figure is that of the release run.
+(tests/faults). The same run caught all five with the figures below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| follower_half_sink | the follower's sink mirror repeated five times in place of ten | follower_sink, 203 uA at ss |
-| divider_top_length | FB taken one unit low, 13 of the 36 units above it in place of 12 | model_budget, 90.2 mV at ff (model) |
-| skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step_idle, 52.2 mV on the extracted core (ff, 0 mA, 50 pF) |
+| follower_half_sink | the follower's sink mirror repeated five times in place of ten | follower_sink, 196.7 uA at ss (schematic) |
+| divider_top_length | FB taken one unit low, 13 of the 36 units above it in place of 12 | model_budget, 90.2 mV at ff (model, on the budget bench) |
+| skgate_spine | the split sink's gate routed on a spine beside SPLIT_HV in the layout script, which DRC and LVS pass | restore_step_idle, 52.8 mV on the extracted core (ff, 0 mA, 50 pF) |
 | pgood_no_reset | pgood left out of the sequencer's reset branch | sequencer_reset, 307 unknown output samples |
 | boost_latch_from_low | the boost latch reset from LOW's comparator in place of RELEASE | window_release_delay, 111 to 141 ns against 10 ns at every corner (schematic) |
 
 The lane load step (0 to 20 mA in 100 ns, after PGOOD) is measured by the
-load_step bench and given in section 10 of the datasheet. The specification
-sets no limit on it, so no row holds its figures and the sign-off does not
-run it. At 200 pF the dip is 0.60 to 0.70 V and VOUT rises to about 2.4 V
-after the step back.
+load_step bench and given in section 10 of the datasheet. No row holds it
+yet and the sign-off does not run it. At 200 pF the dip is 0.60 to 0.70 V
+and VOUT rises to about 2.4 V after the step back (release run). The
+lane-step assist is the next revision, and it stands in the pending list.
 
 ## 3. Run times
 
-`.ci/run` on a clean clone of 77f882d with an empty HOME took 45.5 minutes
-on 8 cores against the 30-minute target (pytest 101 passed, spec check
-1987 s, the five planted faults 697 s, and the core's own run, DRC, LVS,
-extraction and its row, 23 s in all, SIGNOFF PASS). The macro ended
-SIGNOFF FAIL on the follower bench's missing ports alone, as section 2 says.
-Every other row was met and the four other faults were caught. A clean
-clone of the next commit, dd94341, which mends that bench, was started while
-that run was in its faults, and its verdict is not recorded here. The release revision's clean
-clones took 18.5 to 22 minutes.
+`.ci/run` on that clean clone, with an empty HOME and 8 cores, took
+18.9 minutes and 135.9 CPU-minutes (user 8026 s, system 128 s): pytest 126
+passed, the macro's spec check 1005 s, its five faults 93 s, and the core's
+own run about 12 s. A machine of two cores would need about 70 minutes. The
+boost revision's run had taken 45.8 minutes and 292 CPU-minutes.
 
-The time grew with the boost mode's points and with the window in every
-macro bench. The dc bench needs gmin stepping at most points of its sweep,
-and with the window in the macro one run takes 37 s against 18 s without it
-(tt), which its 180 mismatch runs pay. The wake bench now has 64 points, the
-window bench 93 runs, and the model bench two transistor wake-ups at tt, and
-the divider fault reruns the model at every corner (about 10 minutes of the
-faults' time). A wake point takes one and a half to three minutes on one
-thread with the 2 ns print step, which cut a third of its time.
+The CPU time of each bench in that run is given below, as the time from
+each run's deck to the last file it wrote, summed over its runs.
+
+| Bench | Runs | Each | CPU-minutes |
+|---|---|---|---|
+| wake | 66 | 73 s | 80.5 |
+| window | 93 | 10 s | 15.5 |
+| model | 3 | 191 s | 9.6 |
+| dc | 186 | 3.0 s | 9.4 |
+| guard | 90 | 4.2 s | 6.3 |
+| supply | 6 | 58 s | 5.8 |
+| follower | 39 | 2.8 s | 1.8 |
+| flow | 1 | 67 s | 1.1 |
+| loop, split, split_boost, psrr, iq, budget, logic | 66 | | 2.5 |
+
+The dc sweep's points now converge directly, with no gmin stepping (38 s a
+run before). The wake bench keeps ngspice's tight truncation tolerance up
+to 3 us and the default after it (105 s a point before), its three count-mode
+rows at 1 mA share the locked rows' points, and the divider fault runs the
+budget bench in seconds in place of the model's transistor wake-ups. The
+design notes, section 5, give the causes.
 
 ## 4. Set-up and use
 
@@ -279,17 +304,18 @@ Makefile.
 
 Two commands do all the set-up on a fresh machine. The first runs the main
 job, one wake-up of the whole macro on the extracted core at tt, 1 mA and
-200 pF in count mode (HOLD 68), on a 4 us record. It prints the figures and
-writes `build/plots/wake_<run folder>.png`, with VOUT and PGOOD above, EN's
-edge marked, and GATE, Y and plate A below. It took 1 min 40 s on one
-thread, with other runs sharing the machine, before the wake deck's print
-step went from 0.5 to 2 ns, which cuts a third of that. At a single point signoff sim
-judges every row there, whatever load the row names, so `make wake` fails
-only if the point prints no wake-up or PGOOD figure or writes no record:
+200 pF in count mode (HOLD 68), on the rows' 10 us record. It prints one
+summary of the wake-up (time to 2%, PGOOD time, overshoot and final value),
+equal to the sign-off's figures for that point, keeps signoff's table of
+the run in `build/wake.log`, and writes `build/plots/wake_<run folder>.png`
+with VOUT and PGOOD above, GATE, Y and plate A below, and EN's edge, the 2%
+time and PGOOD marked. It takes about 1.5 minutes on one thread, and fails
+if the point prints no wake-up or PGOOD figure or writes no record:
 
     make wake
 
-`make wake BOOST=1` runs the same point in boost mode, and
+`make wake BOOST=1` runs the boost rows' point (6 us record, about
+1 minute) and adds the release fall to the summary, and
 `make wake WAKE_POINT=` runs every point of the wake rows at tt, on eight
 threads and with one plot a point.
 
