@@ -34,16 +34,17 @@ class SummaryError(Exception):
 # Figures of one run
 # ---------------------------------------------------------------------------
 
-def supplies(folder, vccd, vdd):
+def supplies(folder):
     """VCCD and VIN of a run, from the .param lines that signoff writes into its deck."""
-    deck = folder / "run.sp"
-    text = deck.read_text() if deck.is_file() else ""
+    text = (folder / "run.sp").read_text()
 
-    def value(name, default):
+    def value(name):
         found = re.search(rf"^\.param {name}=(\S+)\s*$", text, re.M)
-        return float(found.group(1)) if found else default
+        if found is None:
+            raise SummaryError(f"{folder.name}: its deck sets no {name}")
+        return float(found.group(1))
 
-    return value("vccd", vccd), value("vdd", vdd)
+    return value("vccd"), value("vdd")
 
 
 def figures(folder, vccd, vdd):
@@ -123,8 +124,6 @@ def main(argv=None):
     parser.add_argument("kind", choices=("wake",))
     parser.add_argument("runs", help="folder of the bench's runs")
     parser.add_argument("out", help="folder for the plots")
-    parser.add_argument("--vccd", type=float, default=1.8, help="where a run's deck gives none")
-    parser.add_argument("--vdd", type=float, default=3.3, help="where a run's deck gives none")
     arguments = parser.parse_args(argv)
     folders = sorted(path.parent for path in Path(arguments.runs).glob("*/run.sp"))
     if not folders:
@@ -132,8 +131,8 @@ def main(argv=None):
         return 1
     failed = False
     for folder in folders:
-        vccd, vdd = supplies(folder, arguments.vccd, arguments.vdd)
         try:
+            vccd, vdd = supplies(folder)
             found = figures(folder, vccd, vdd)
         except SummaryError as error:
             print(f"plots: {error}", file=sys.stderr)
