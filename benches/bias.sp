@@ -6,6 +6,7 @@
 .include ../cells/cutwake_ota.spice
 
 .param t_wake = 200n
+.param t_pre  = 240n
 .param t_join = 1.5u
 .param t_down = 2.5u
 .param edge   = 3n
@@ -21,18 +22,21 @@ Vpd     pd_s     0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+edge} 0 {t_down} 0 {t_down
 Vpdn    pdn_s    0 pwl(0 0 {t_wake} 0 {t_wake+edge} {vdd} {t_down} {vdd} {t_down+edge} 0)
 Vsplit  split_s  0 pwl(0 {vdd} {t_join} {vdd} {t_join+edge} 0 {t_down} 0 {t_down+edge} {vdd})
 Vsplitn splitn_s 0 pwl(0 0 {t_join} 0 {t_join+edge} {vdd} {t_down} {vdd} {t_down+edge} 0)
+Vpren   pren_s   0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+edge} 0 {t_wake+t_pre} 0 {t_wake+t_pre+edge} {vdd})
 Rpd     pd_s     pd      2k
 Rpdn    pdn_s    pdn     2k
 Rsplit  split_s  split   2k
 Rsplitn splitn_s splitn  2k
+Rpren   pren_s   pren    2k
 Cpd     pd       0       20f
 Cpdn    pdn      0       20f
 Csplit  split    0       20f
 Csplitn splitn   0       20f
+Cpren   pren     0       20f
 
 * device under test, sink on a 1.8 V output
 Vsink   sink    0       1.8
-Xbias   ibias nbias sink nrep wbias pd pdn split splitn vin_b 0 cutwake_bias
+Xbias   ibias nbias sink nrep wbias pd pdn split splitn pren vin_b 0 cutwake_bias
 
 * tail line load: the amplifier, inputs on the common mode
 Vtail   vss_ota 0       0
@@ -68,7 +72,7 @@ XR23 plate nrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XR24 plate nrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 
 .control
-save pd pdn nbias nrep vtail#branch vsink#branch vrep#branch vblock#branch
+save pd pdn nbias nrep xbias.kick ibias vtail#branch vsink#branch vrep#branch vblock#branch
 tran 0.2n 3u 0 1n
 let itail = i(vtail)
 let isink = -i(vsink)

@@ -45,7 +45,7 @@ Rpdn    pdn_s    pd_n     2k
 * The minimum-load and split sinks work into VOUT, which the regulator holds.
 Vsink   sink     0        1.8
 
-Xbias   ibias nbias sink nrep wbias pd pd_n split splitn vin 0 cutwake_bias
+Xbias   ibias nbias sink nrep wbias pd pd_n split splitn prebias_n vin 0 cutwake_bias
 Crep    nrep     0        0.1p  $ line wire, estimate
 
 * ---------------------------------------------------------------------------

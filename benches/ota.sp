@@ -14,8 +14,9 @@ Vpd     pd      0       0
 Vpdn    pdn     0       {vdd}
 Vsplit  split   0       0
 Vsplitn splitn  0       {vdd}
+Vpren   pren    0       {vdd}
 Vsink   sink    0       1.8
-Xbias   ibias nbias sink nrep wbias pd pdn split splitn vin 0 cutwake_bias
+Xbias   ibias nbias sink nrep wbias pd pdn split splitn pren vin 0 cutwake_bias
 
 * reference
 Vref    vref_s  0       1.2

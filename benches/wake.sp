@@ -26,11 +26,12 @@ vvccd vccd 0 {vccd}
 vvref vref_src 0 1.2
 rvref vref_src vref 10k
 cvref vref 0 0.2p
-* The system's bias generator starts with EN
+* The system's bias generator starts with EN, into the pin and its route
+.param cibias=0.2p
 iibias 0 ibias_src pwl(0 0 {ten} 0 {ten+20n} 5u)
 vibias ibias_src ibias dc 0
 ribias ibias 0 20meg
-cibias ibias 0 0.2p
+cibias ibias 0 {cibias}
 
 * Clock and logic through 100 Ohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vccd} 5n 1n 1n 9n 20n)

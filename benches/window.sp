@@ -59,7 +59,7 @@ cvout vout   0    50p
 * Window and its neighbours
 * ---------------------------------------------------------------------------
 
-xbias ibias nbias vout nrep wbias pd_hv pd_hv_n split_hv split_hv_n vin 0 cutwake_bias
+xbias ibias nbias vout nrep wbias pd_hv pd_hv_n split_hv split_hv_n prebias_hv_n vin 0 cutwake_bias
 xdiv  vout fb tap 0 cutwake_divider
 xdut  vout tap vref wbias pd_hv pd_hv_n prebias_hv prebias_hv_n boost_hv boost_hv_n boost_on release low
 +     vccd vin_window 0 cutwake_window

@@ -2,17 +2,22 @@
 * cutwake_bias.spice    Tail, minimum-load, replica and split-sink bias
 * ---------------------------------------------------------------------------
 
-.subckt cutwake_bias IBIAS NBIAS SINK NREP WBIAS PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N VIN VSS
+.subckt cutwake_bias IBIAS NBIAS SINK NREP WBIAS PD_HV PD_HV_N SPLIT_HV SPLIT_HV_N PREBIAS_HV_N VIN VSS
 
 * ---------------------------------------------------------------------------
 * Tail line
 * ---------------------------------------------------------------------------
 
-* reference unit
-* Its drain sits 0.6 V below its gate, at about 0.3 V, because the tail units
-* run at 0.22 to 0.35 V and are still leaving saturation there. With the
-* drain on the gate the tail would mirror 8 % low at ss.
-XM0  DRAIN  IBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8 $ bias unit, 5 uA, W/L 7 for a low vds,sat in 0.7 um2 a unit of line
+* reference
+* Two units in series and two in parallel keep a unit's W/L in four times
+* its area, which halves the tail current's mismatch. Its drain sits 0.6 V
+* below its gate, at about 0.3 V, because the tail units run at 0.22 to
+* 0.35 V and are still leaving saturation there. With the drain on the gate
+* the tail would mirror 8 % low at ss.
+XM0A DRAIN  IBIAS  RMID VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.75 l=1 ad=3.875 as=3.875 pd=8.75 ps=8.75 $ 0.75 um over a unit, for the series pair's lower DIBL; the tail mirrors 20 uA
+XM0B DRAIN  IBIAS  RMID VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.75 l=1 ad=3.875 as=3.875 pd=8.75 ps=8.75
+XM0C RMID   IBIAS  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.75 l=1 ad=3.875 as=3.875 pd=8.75 ps=8.75
+XM0D RMID   IBIAS  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.75 l=1 ad=3.875 as=3.875 pd=8.75 ps=8.75
 XR0A IBIAS  SHIFT1 VSS     sky130_fd_pr__res_high_po w=1 l=120 $ 3 x 39 kOhm, 0.6 V at 5 uA
 XR0B SHIFT1 SHIFT2 VSS     sky130_fd_pr__res_high_po w=1 l=120
 XR0C SHIFT2 DRAIN  VSS     sky130_fd_pr__res_high_po w=1 l=120
@@ -22,6 +27,19 @@ XR1  IBIAS  NBIAS  VSS     sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm, no DC cu
 
 * power-down clamp
 XM1  NBIAS  PD_HV  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2 $ clamp, minimum size
+
+* line start kick, during the pre-bias
+* IBIAS alone takes about 90 ns at ss to charge the line and the pin from the
+* clamp's level. The follower XK1 charges NBIAS until the four sense units
+* carry more than the pull-up XK3, about 50 mV short of the line's level, and
+* IBIAS sets the rest. Its gate is held at VSS outside the pre-bias.
+XK1  VIN    KICK   NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=3 ps=3 $ about 90 uA into the line at ss, 9 ns to within 50 mV
+XK2A KICK   NBIAS  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8 $ four bias units, 20 uA at the line's level against 6 to 10 uA of pull-up
+XK2B KICK   NBIAS  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XK2C KICK   NBIAS  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XK2D KICK   NBIAS  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8
+XK3  KICK   PREBIAS_HV_N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ pull-up, 6 to 10 uA and only in the pre-bias
+XK4  KICK   PREBIAS_HV_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42 $ hold-off, minimum size
 
 * minimum-load sink, 20 uA
 XM2A SINK   NBIAS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=3.5 as=3.5 pd=8 ps=8 $ four bias units, 20 uA minimum load

@@ -467,17 +467,20 @@ row("replica row", "n", ends + [replica[key] for key in pattern] + ends + [
     local=["BT1", "GB1", "BT2", "GB2", "FOLLOWER_BGATE", "MILLER_BGATE"], quiet=["NREP"])
 
 # bias units, w=7 l=1 at 5 uA: tail (T) and its boost (B), sink (S),
-# reference (R), feed (F), window feed (W, half a unit) and a dummy (D)
+# reference in series pairs (R above, Q below), feed (F), line start sense
+# (K), window feed (W, half a unit) and a dummy (D)
 bias = {
-    "T": unit(7,   1, 1, "TAIL",  "NBIAS",     "VSS", 0.005),
-    "B": unit(7,   1, 1, "BTAIL", "OTA_BGATE", "VSS", 0.005),
-    "S": unit(7,   1, 1, "VOUT",  "NBIAS",     "VSS", 0.005),
-    "R": unit(7,   1, 1, "DRAIN", "IBIAS",     "VSS", 0.005),
-    "F": unit(7,   1, 1, "FEED",  "NBIAS",     "VSS", 0.005),
-    "W": unit(3.5, 1, 1, "WBIAS", "NBIAS",     "VSS", 0.0025),
+    "T": unit(7,    1, 1, "TAIL",  "NBIAS",     "VSS", 0.005),
+    "B": unit(7,    1, 1, "BTAIL", "OTA_BGATE", "VSS", 0.005),
+    "S": unit(7,    1, 1, "VOUT",  "NBIAS",     "VSS", 0.005),
+    "R": unit(7.75, 1, 1, "DRAIN", "IBIAS",     "RMID", 0.0025),
+    "Q": unit(7.75, 1, 1, "RMID",  "IBIAS",     "VSS", 0.0025),
+    "F": unit(7,    1, 1, "FEED",  "NBIAS",     "VSS", 0.005),
+    "K": unit(7,    1, 1, "KICK",  "NBIAS",     "VSS", 0.005),
+    "W": unit(3.5,  1, 1, "WBIAS", "NBIAS",     "VSS", 0.0025),
     "D": dummy(7, 1, 1, "VSS"),
 }
-pattern = "BTBSBWBSBTBRFBTBSBDBSBTB"
+pattern = "BTBSBWBSBTBKRQKFKQRKBTBSBDBSBTB"
 assert centroid(pattern, "T") == centroid(pattern, "B") == (len(pattern) - 1) / 2
 ends = [dummy(7, 1, 1, "VSS")]
 row("bias row", "n", ends + [bias[key] for key in pattern] + ends + [
@@ -486,9 +489,11 @@ row("bias row", "n", ends + [bias[key] for key in pattern] + ends + [
     unit(0.42, 0.5, 1, "OTA_BGATE",     "OTA_BOOST_OFF", "VSS"),
     unit(0.42, 0.5, 1, "BTAIL",         "OTA_BOOST_OFF", "VSS"),
     unit(0.42, 0.5, 1, "OTA_BOOST_OFF", "BOOST_ON",      "VSS"),
-], ["NBIAS", "DRAIN", "BTAIL", "OTA_BGATE", "TAIL", "VOUT", "FEED", "IBIAS", "WBIAS", "BOOST_ON",
-    "OTA_BOOST_OFF"],
-    local=["BTAIL", "OTA_BGATE"], quiet=["NBIAS"])
+    unit(2,    1,   1, "VIN",           "KICK",          "NBIAS", 0.1),     # line start follower
+    unit(0.42, 0.5, 1, "KICK",          "PREBIAS_HV_N",  "VSS"),
+], ["NBIAS", "DRAIN", "RMID", "BTAIL", "OTA_BGATE", "TAIL", "VOUT", "FEED", "IBIAS", "WBIAS",
+    "BOOST_ON", "OTA_BOOST_OFF", "KICK", "PREBIAS_HV_N", "VIN"],
+    local=["BTAIL", "OTA_BGATE", "RMID"], quiet=["NBIAS"])
 
 # NMOS clamps, switches and the split sink
 # S3 carries CP's share of a lane step after restore, 0.2 mA taken as its
@@ -546,7 +551,8 @@ row("switch row", "p", ends + [output, unit(4, 2, 1, "PGATE", "PGATE", "VIN", 0.
     unit(1, 0.5, 1, "OTA_BOOST_OFF",      "BOOST_ON", "VIN"),
     unit(1, 0.5, 1, "FOLLOWER_BOOST_OFF", "BOOST_ON", "VIN"),
     unit(2, 0.5, 1, "MILLER_BOOST_OFF",   "BOOST_ON", "VIN"),
-], ["NREP", "PGATE", "SPLIT_HV", "PD_HV_N", "PREBIAS_HV_N", "GATE", "VPRE_G",
+    unit(0.42, 4, 1, "KICK", "PREBIAS_HV_N", "VIN"),       # line start pull-up
+], ["NREP", "PGATE", "SPLIT_HV", "PD_HV_N", "PREBIAS_HV_N", "KICK", "GATE", "VPRE_G",
     "SPLIT_HV_N", "F", "A", "Y", "RZB", "MILLER_BOOST_OFF", "OTA_BOOST_OFF", "FOLLOWER_BOOST_OFF",
     "BOOST_ON"], quiet=["NREP"], upper=True)
 

@@ -17,7 +17,7 @@ module cutwake_seq (
   output logic       boost_mode
 );
 
-  localparam logic [6:0] PREBIAS_CYCLES = 7'd15;
+  localparam logic [6:0] PREBIAS_CYCLES = 7'd12;
   localparam logic [6:0] PREBIAS_BOOST  = 7'd12;
   localparam logic [2:0] SETTLE_CYCLES  = 3'd2;
   localparam logic [6:0] HOLD_MIN       = 7'd68;
@@ -85,10 +85,10 @@ module cutwake_seq (
   end
 
   // HOLD clamp
-  // Below 68 cycles SPLIT can fall before a 20 mA lane at ss has settled,
-  // and PGOOD rose with VOUT 2.1 % low (HOLD 64) and, in one mismatch
-  // sample, 2.5 % low (HOLD 66); above 69 PGOOD can come later than 1.5 us
-  // after EN.
+  // Below 68 cycles a slow mismatch sample of a 20 mA lane at ss can still
+  // be slewing when SPLIT falls, and the restored loop finishes the slew
+  // several times slower; above 69 PGOOD can come later than 1.5 us after
+  // EN.
   assign hold_cycles    = hold_long  ? HOLD_MAX      : HOLD_MIN;
   assign prebias_cycles = boost_mode ? PREBIAS_BOOST : PREBIAS_CYCLES;
 

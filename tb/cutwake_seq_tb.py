@@ -14,7 +14,7 @@ from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
 CLOCK_NS        = 20
-PREBIAS_CYCLES  = 15
+PREBIAS_CYCLES  = 12
 PREBIAS_BOOST   = 12
 SETTLE_CYCLES   = 2
 HOLD_MIN        = 68

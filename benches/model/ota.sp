@@ -15,7 +15,8 @@ iibias 0 ibias pwl(0 {ibias_dc} 10n {ibias_dc} 30n 5u)
 cibias ibias 0 0.2p
 
 * Static controls at VIN levels: awake, pre-bias off, split and tail boost
-* as the parameters
+* as the parameters. With the pre-bias off, the line-start kick is off too,
+* so the bias-start run gives IBIAS's own start, which bounds the circuit's.
 vpd    pd_hv         0 0
 vpd_n  pd_hv_n       0 {vdd}
 vsp    split_hv      0 {split*vdd}
