@@ -30,18 +30,25 @@ xcore vref fb gate vout pd_hv pd_hv_n split_hv split_hv_n prebias_hv prebias_hv_
 * Test current into the mirror's diode node, AC only
 iinject 0 xcore.xota_diode dc 0 ac 1
 
+.csparam split_run={split}
+
 .control
-dc vfb 0 1.8 2m
-wrdata ota_dc.txt i(vgate)
 dc vvout 0 1.9 0.05
 wrdata ota_vout.txt i(vvout)
-op
-ac lin 1 1k 1k
-wrdata ota_diode.txt v(xcore.xota_diode)
-alterparam ibias_dc=0
-alterparam fb_dc=0
-reset
-tran 1n 600n
-wrdata ota_start.txt i(vgate)
+
+* The split run serves only the split sinks' current against VOUT. Its FB
+* sweep needed gmin stepping at every point, about 100 s a corner.
+if split_run < 0.5
+  dc vfb 0 1.8 2m
+  wrdata ota_dc.txt i(vgate)
+  op
+  ac lin 1 1k 1k
+  wrdata ota_diode.txt v(xcore.xota_diode)
+  alterparam ibias_dc=0
+  alterparam fb_dc=0
+  reset
+  tran 1n 600n
+  wrdata ota_start.txt i(vgate)
+end
 .endc
 .end
