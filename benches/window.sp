@@ -77,86 +77,102 @@ xload_low     low     0 0 vccd vccd low_in     sky130_fd_sc_hd__inv_1
 
 .save v(vout) v(vref) v(release) v(low) v(boost_on) i(vwin)
 
+.csparam mismatch_run = {MC_MM_SWITCH}
+
 .control
 let half_vccd = vccd/2
 let half_vdd  = vdd/2
 
 * ---------------------------------------------------------------------------
+* Mismatch sample
+* ---------------------------------------------------------------------------
+* A sample serves only the two threshold rows, so it stops after the LOW
+* ramp, about half of the slow run, and skips the fast run.
+if mismatch_run > 0.5
+  tran 2n 46u 0 10n
+  meas tran release_v  find v(vout) when v(release)=$&half_vccd rise=1 from=3.5u
+  meas tran low_rise_v find v(vout) when v(low)=$&half_vccd fall=1 from=15u
+  let release_threshold_pct = release_v/1.8*100
+  let low_threshold_pct     = low_rise_v/1.8*100
+  print release_threshold_pct low_threshold_pct
+else
+* ---------------------------------------------------------------------------
 * Slow run
 * ---------------------------------------------------------------------------
-tran 2n 87u 0 10n
+  tran 2n 87u 0 10n
 
 * Thresholds on the slow ramps
-meas tran release_v  find v(vout) when v(release)=$&half_vccd rise=1 from=3.5u
-meas tran low_rise_v find v(vout) when v(low)=$&half_vccd fall=1 from=15u
-meas tran low_fall_v find v(vout) when v(low)=$&half_vccd rise=1 from=46u
-let release_threshold_pct = release_v/1.8*100
-let low_threshold_pct     = low_rise_v/1.8*100
-let low_fall_pct          = low_fall_v/1.8*100
-print release_threshold_pct low_threshold_pct low_fall_pct
+  meas tran release_v  find v(vout) when v(release)=$&half_vccd rise=1 from=3.5u
+  meas tran low_rise_v find v(vout) when v(low)=$&half_vccd fall=1 from=15u
+  meas tran low_fall_v find v(vout) when v(low)=$&half_vccd rise=1 from=46u
+  let release_threshold_pct = release_v/1.8*100
+  let low_threshold_pct     = low_rise_v/1.8*100
+  let low_fall_pct          = low_fall_v/1.8*100
+  print release_threshold_pct low_threshold_pct low_fall_pct
 
 * VIN current, armed before the release, after it, in count mode and powered down
-meas tran i_armed    avg i(vwin) from=3.0u  to=3.45u
-meas tran i_released avg i(vwin) from=45.5u to=45.95u
-meas tran i_count    avg i(vwin) from=85u   to=85.45u
-meas tran i_down     avg i(vwin) from=86u   to=86.45u
-let window_current_ua = max(i_armed, i_released)*1e6
-let count_current_na  = i_count*1e9
-let down_current_na   = i_down*1e9
-print window_current_ua count_current_na down_current_na
+  meas tran i_armed    avg i(vwin) from=3.0u  to=3.45u
+  meas tran i_released avg i(vwin) from=45.5u to=45.95u
+  meas tran i_count    avg i(vwin) from=85u   to=85.45u
+  meas tran i_down     avg i(vwin) from=86u   to=86.45u
+  let window_current_ua = max(i_armed, i_released)*1e6
+  let count_current_na  = i_count*1e9
+  let down_current_na   = i_down*1e9
+  print window_current_ua count_current_na down_current_na
 
 * Outputs while the window is unbiased: power-up, power-down, count mode.
 * Without VIN LOW is held high on purpose, so it is judged from VIN up on,
 * and separately while VIN is still at 0 V.
-meas tran up_release    max v(release) from=0      to=2.5u
-meas tran up_low        max v(low)     from=1.2u   to=2.5u
-meas tran low_without_vin_v min v(low) from=0.02u  to=0.1u
-print low_without_vin_v
-meas tran down_release  max v(release) from=78.05u to=79u
-meas tran down_low      max v(low)     from=78.05u to=79u
-meas tran count_release max v(release) from=80.05u to=87u
-meas tran count_low     max v(low)     from=80.05u to=87u
-let idle_output_v = max(max(max(up_release, up_low), max(down_release, down_low)), max(count_release, count_low))
-print idle_output_v
+  meas tran up_release    max v(release) from=0      to=2.5u
+  meas tran up_low        max v(low)     from=1.2u   to=2.5u
+  meas tran low_without_vin_v min v(low) from=0.02u  to=0.1u
+  print low_without_vin_v
+  meas tran down_release  max v(release) from=78.05u to=79u
+  meas tran down_low      max v(low)     from=78.05u to=79u
+  meas tran count_release max v(release) from=80.05u to=87u
+  meas tran count_low     max v(low)     from=80.05u to=87u
+  let idle_output_v = max(max(max(up_release, up_low), max(down_release, down_low)), max(count_release, count_low))
+  print idle_output_v
 
 * BOOST_ON after the release, and with BOOST low
-meas tran boost_armed_v    find v(boost_on) at=3.4u
-meas tran boost_on_rearm_v max  v(boost_on) from=15u    to=78u
-meas tran boost_count_v    max  v(boost_on) from=80.05u to=87u
-meas tran boost_start_v    max  v(boost_on) from=1.2u   to=1.5u
-let boost_on_count_v = max(boost_count_v, boost_start_v)
-print boost_on_count_v
+  meas tran boost_armed_v    find v(boost_on) at=3.4u
+  meas tran boost_on_rearm_v max  v(boost_on) from=15u    to=78u
+  meas tran boost_count_v    max  v(boost_on) from=80.05u to=87u
+  meas tran boost_start_v    max  v(boost_on) from=1.2u   to=1.5u
+  let boost_on_count_v = max(boost_count_v, boost_start_v)
+  print boost_on_count_v
 
-set release_level = "$&release_v"
+  set release_level = "$&release_v"
 
 * ---------------------------------------------------------------------------
 * Fast run
 * ---------------------------------------------------------------------------
 * Awake from power-down at 0.2 us, boost mode. VOUT starts 200 ns later, the
 * earliest that the boost-mode pre-bias allows, and rises at 14 V/us.
-let t_awake = 0.2e-6
-let t_start = 0.4e-6
-let t_top   = t_start + 1.8/14e6
-alter @vvin[pwl]    = [ 0 $&vdd 1u $&vdd ]
-alter @vpd[pwl]     = [ 0 $&vdd $&t_awake $&vdd 0.202u 0 ]
-alter @vpdn[pwl]    = [ 0 0 $&t_awake 0 0.202u $&vdd ]
-alter @vboost[pwl]  = [ 0 $&vdd 1u $&vdd ]
-alter @vboostn[pwl] = [ 0 0 1u 0 ]
-alter @vsplitn[pwl] = [ 0 $&vdd 1u $&vdd ]
-alter @vvout[pwl]   = [ 0 0 $&t_start 0 $&t_top 1.8 ]
-tran 0.05n 0.8u 0 0.1n
+  let t_awake = 0.2e-6
+  let t_start = 0.4e-6
+  let t_top   = t_start + 1.8/14e6
+  alter @vvin[pwl]    = [ 0 $&vdd 1u $&vdd ]
+  alter @vpd[pwl]     = [ 0 $&vdd $&t_awake $&vdd 0.202u 0 ]
+  alter @vpdn[pwl]    = [ 0 0 $&t_awake 0 0.202u $&vdd ]
+  alter @vboost[pwl]  = [ 0 $&vdd 1u $&vdd ]
+  alter @vboostn[pwl] = [ 0 0 1u 0 ]
+  alter @vsplitn[pwl] = [ 0 $&vdd 1u $&vdd ]
+  alter @vvout[pwl]   = [ 0 0 $&t_start 0 $&t_top 1.8 ]
+  tran 0.05n 0.8u 0 0.1n
 
 * Release delay, from the slow run's threshold to BOOST_ON at VIN/2
-meas tran t_cross   when v(vout)=$release_level rise=1
-meas tran t_release when v(boost_on)=$&half_vdd fall=1 from=0.3u
-let release_delay_ns = (t_release - t_cross)*1e9
-print release_delay_ns
+  meas tran t_cross   when v(vout)=$release_level rise=1
+  meas tran t_release when v(boost_on)=$&half_vdd fall=1 from=0.3u
+  let release_delay_ns = (t_release - t_cross)*1e9
+  print release_delay_ns
 
 * VREF against its 1.2 V source through the ramp, which still carries the
 * tail of the window's own start
-meas tran vref_high max v(vref) from=0.4u to=0.8u
-meas tran vref_low  min v(vref) from=0.4u to=0.8u
-let vref_kick_mv = max(vref_high - 1.2, 1.2 - vref_low)*1e3
-print vref_kick_mv
+  meas tran vref_high max v(vref) from=0.4u to=0.8u
+  meas tran vref_low  min v(vref) from=0.4u to=0.8u
+  let vref_kick_mv = max(vref_high - 1.2, 1.2 - vref_low)*1e3
+  print vref_kick_mv
+end
 .endc
 .end
