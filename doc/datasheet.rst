@@ -30,12 +30,16 @@ after restore.
 A SystemVerilog sequencer on the 50 MHz clock synchronises EN, pre-biases the
 pass gate with VOUT held down, holds the split network, then restores it and
 raises PGOOD. Level shifters carry its outputs to the VIN domain, and a
-guard forces them to the power-down state while VCCD is absent.
+guard forces them to the power-down state while VCCD is absent. During the
+pre-bias a follower charges the tail line from VIN until four sense units
+on the line outweigh its pull-up, just short of the line's level, and IBIAS
+sets the rest. The tail's reference is two series pairs of bias units in
+parallel, which halves the tail current's mismatch against a single unit.
 
-The BOOST pin selects one of two modes. In count mode the pre-bias lasts 15
-cycles and the network is restored HOLD cycles after power-down ends. In
-boost mode twelve more bias units raise the amplifier's tail from 20 to
-75 uA at tt from the start of the wake-up, and the pre-bias lasts 12 cycles.
+The BOOST pin selects one of two modes. In both the pre-bias lasts 12
+cycles. In count mode the network is restored HOLD cycles after power-down
+ends. In boost mode twelve more bias units raise the amplifier's tail from
+20 to 75 uA at tt from the start of the wake-up.
 The window cell compares VOUT with VREF (RELEASE, 66.7% of final) and a
 divider tap with VREF (LOW, 96% of final). RELEASE resets a latch in the VIN
 domain that drops the boost within 10 ns, and the sequencer restores the
@@ -110,7 +114,7 @@ The macro's pins are listed below. Logic pins are at VCCD levels.
      - input
      - 5 uA sunk
      - Bias current, may be off in power-down and must be valid when EN
-       rises
+       rises. At most 0.2 pF on the pin and its route
    * - CLK
      - input
      - 50 MHz
@@ -122,7 +126,8 @@ The macro's pins are listed below. Logic pins are at VCCD levels.
    * - EN
      - input
      - VCCD, asynchronous
-     - Wake request, synchronised inside
+     - Wake request, synchronised on CLK. Raised only with VIN and VCCD in
+       range, IBIAS valid and CLK running
    * - HOLD[6:0]
      - input
      - VCCD, static
@@ -181,6 +186,10 @@ datasheet is within them.
      -
      - 5
      -
+   * - Capacitance on IBIAS, pin and route (pF)
+     -
+     -
+     - 0.2
    * - CLK (MHz)
      -
      - 50
@@ -191,21 +200,41 @@ datasheet is within them.
      - 69
 
 Any HOLD value is accepted and clamped to 68 to 69 by the sequencer. Below
-68 a 20 mA lane at ss is still slewing when the network is restored, and
-above 69 PGOOD can rise later than 1.5 us after EN. The wake bench starts
-IBIAS at EN's edge, which is the latest arrival the pin allows, so every
-wake-up figure includes the bias start.
+68 a slow mismatch sample of a 20 mA lane at ss can still be slewing when
+the network is restored, and above 69 PGOOD can rise later than 1.5 us
+after EN. The wake bench starts IBIAS at EN's edge, which is the latest
+arrival the pin allows, so every wake-up figure includes the bias start.
+
+EN must rise only once VIN and VCCD are within their ranges, IBIAS is
+valid and CLK is running. EN is seen only through the sequencer's clock,
+so with CLK stopped a rising EN does not wake the macro. In count mode
+PGOOD follows the count and does not watch VOUT. With EN already high while
+VIN ramps up, PGOOD rises with VOUT at 0 V, and VOUT comes up only
+afterwards, on the restored loop without the split network. Without IBIAS
+the line-start kick still lifts the bias lines during the pre-bias, and
+VOUT creeps up to a fraction of its value (0.235 V at ff, 0 mA, 50 pF, in
+the design review's run), while PGOOD rises at the count.
+
+The power-down clamp empties the IBIAS pin, so after EN the kick and IBIAS
+must charge the pin's capacitance again before the wake-up starts, and
+more capacitance delays the wake-up. Every wake-up figure is made with
+0.2 pF on the pin (the wake bench). With 1 pF the count-mode wake-up at ss
+and 200 pF takes 1.327 us at 20 mA and 1.109 us at 1 mA, against
+1.275 and 1.056 us with 0.2 pF (``signoff sim signoff/cutwake.toml wake
+--corner ss --at cibias=1p``, extracted core).
 
 4. Electrical characteristics
 =============================
 
 The figures below come from the whole sign-off of ``.ci/run`` on a clean
-clone of 0a6a710 (``signoff run signoff/cutwake.toml``), the repair revision
-with both modes. Every row of the specification was met at every corner.
-Two rows of the project's own are unmet and stand in the pending list, and
-the count-mode stretch row, which gates nothing, was missed at ss. The
-macro benches simulate the extracted core (bias, amplifier, Miller network
-with the RZ shunt, and follower, drawn by ``layout/cutwake_core.py`` and
+clone of 56055da (``signoff run signoff/cutwake.toml``), the count-mode
+restore repair with both modes. Every row of the specification was met at
+every corner. One row of the project's own is unmet and stands in the
+pending list, and the count-mode stretch row, which gates nothing, was
+missed at ss and tt and met at ff. The
+macro benches simulate the extracted core (bias with its line-start kick,
+amplifier, Miller network with the RZ shunt, and follower, drawn by
+``layout/cutwake_core.py`` and
 extracted by Magic) with the pass device, divider, level shifters, guard and
 window from their schematics, and the sequencer's Yosys netlist in Icarus
 through d_cosim. The follower, guard and window rows are from their block
@@ -213,13 +242,15 @@ benches on the schematic. The corners are tt (VIN 3.3 V, VCCD 1.8 V, 27 C,
 typical resistors and capacitors), ss (3.0 V, 1.6 V, -20 C, high) and ff
 (3.6 V, 1.95 V, 85 C, low). Each figure is the worst over the corners and
 loads of its row, and the accuracy rows are the mean and 3 sigma of 30
-fixed-seed mismatch samples.
+fixed-seed mismatch samples. The rows over 4 or 8 mismatch samples at ss
+and the PGOOD-time rows at HOLD 69 end their records at 4 us.
 
 The curves in this datasheet were made by ``make curves`` and ``make
 load-step`` on the revision before the boost mode, and their titles name
 their runs. They were not made again for this revision. The wake bench now
-raises EN 1 ns after a clock edge, so the count-mode wake-up figures below
-are up to 20 ns later than those curves.
+raises EN 1 ns after a clock edge, and the count-mode pre-bias is three
+cycles shorter, so the count-mode wake-up figures below differ from those
+curves by several tens of ns.
 
 The specification's rows are listed below.
 
@@ -235,7 +266,7 @@ The specification's rows are listed below.
      - Status
    * - Output after wake-up, 1 mA, 200 pF, tt
      - 1.746 to 1.854 V
-     - 1.8002 V
+     - 1.8003 V
      - tt, 200 pF
      - extracted core
      - met
@@ -247,67 +278,67 @@ The specification's rows are listed below.
      - met
    * - Wake-up to 2%, 1 mA, 50 and 200 pF
      - at most 1.5 us
-     - 1.117 us
+     - 1.056 us
      - ss, 200 pF
      - extracted core
      - met
    * - Wake-up to 2%, stretch
      - at most 1.0 us
-     - 1.117 us
-     - ss, 200 pF
+     - 1.056 us
+     - ss, 200 pF (tt 1.005 us, ff 0.949 us)
      - extracted core
-     - missed (stretch)
+     - missed at ss and tt (stretch)
    * - Overshoot during wake-up, 1 mA
      - at most 90 mV
-     - 54.74 mV
+     - 54.31 mV
      - ff, 200 pF
      - extracted core
      - met
    * - Lowest output, 0 to 20 mA, mean minus 3 sigma
      - at least 1.746 V
-     - 1.7924 V
+     - 1.7933 V
      - ff, 3.0 V
      - extracted core
      - met
    * - Highest output, 0 to 20 mA, mean plus 3 sigma
      - at most 1.854 V
-     - 1.8066 V
+     - 1.8070 V
      - ff, 3.6 V
      - extracted core
      - met
    * - Phase margin, 0 and 20 mA, 50 and 200 pF
      - at least 45 deg
-     - 56.89 deg
+     - 56.94 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - DC PSRR at 20 mA
      - at least 45 dB
-     - 65.41 dB
+     - 65.43 dB
      - ss
      - extracted core
      - met
-   * - Quiescent current enabled, no lane, tt
+   * - Quiescent current enabled, no lane, tt (VIN plus IBIAS)
      - at most 80 uA
-     - 67.18 uA
+     - 67.41 uA
      - tt
      - extracted core
      - met
-   * - Quiescent current powered down, ff, 85 C
+   * - Quiescent current powered down, ff, 85 C (VIN alone, IBIAS off)
      - at most 2 uA
-     - 0.0962 uA
+     - 0.103 uA
      - ff
      - extracted core
      - met
    * - Model wake-up against transistors, tt, 200 pF
      - at most 15%
-     - 4.51%
+     - 4.61%
      - tt, 1 mA
      - model and extracted core
      - met
    * - Sequencer bench, failed checks
      - at most 0
-     - 0 of 172,780
+     - 0 of 172,785
      - every test
      - RTL, Icarus
      - met
@@ -325,16 +356,25 @@ The specification's rows are listed below.
      - met
    * - Sequencer setup slack, 5% derate
      - at least 0 ns
-     - 11.97 ns
+     - 11.49 ns
      - slow
      - routed
      - met
    * - Sequencer hold slack, 5% derate
      - at least 0 ns
-     - 0.161 ns
+     - 0.164 ns
      - fast
      - routed
      - met
+
+The quiescent rows come from the iq bench, which counts the VIN current
+plus IBIAS while enabled, and the VIN current alone, with IBIAS off, while
+powered down. An IBIAS left on in power-down, which the pin allows, is sunk
+to VSS by the power-down clamp, so its 5 uA adds to the powered-down
+current. The sequencer and the clock buffer draw from VCCD, also in
+power-down while the clock runs, and neither row counts that current. The
+sequencer's own VCCD current has not been simulated, because its flops
+run in co-simulation and draw nothing.
 
 The project holds its own rows in the same run, listed below.
 
@@ -350,13 +390,13 @@ The project holds its own rows in the same run, listed below.
      - Status
    * - Wake-up to 2% at 0 and 20 mA
      - at most 1.5 us
-     - 1.344 us
+     - 1.275 us
      - ss, 20 mA, 200 pF
      - extracted core
      - met
    * - Overshoot at 0 and 20 mA
      - at most 90 mV
-     - 61.5 mV
+     - 61.18 mV
      - ff, 0 mA, 200 pF
      - extracted core
      - met
@@ -368,61 +408,75 @@ The project holds its own rows in the same run, listed below.
      - met
    * - Output step at restore, 1 mA
      - at most 25 mV
-     - 10.78 mV
+     - 10.64 mV
      - ff, 50 pF
      - extracted core
      - met
    * - Output step at restore, its largest point (layout fault row)
      - at most 25 mV
-     - 13.20 mV
+     - 13.19 mV
      - ff, 0 mA, 50 pF
      - extracted core
      - met
    * - Lowest VOUT from EN to PGOOD, 0 and 20 mA
      - at least -0.1 V
-     - -0.0192 V
+     - -0.0187 V
      - tt, 0 mA, 50 pF
      - extracted core
      - met
    * - Lowest VOUT from EN to PGOOD, 1 mA
      - at least -0.1 V
-     - -0.0136 V
+     - -0.0131 V
      - ff, 50 pF
      - extracted core
      - met
-   * - PGOOD after EN, HOLD 69
+   * - PGOOD after EN, HOLD 69, 4 us record
      - at most 1.5 us
-     - 1.462 us
-     - ss, 1 mA, 50 pF, HOLD 69
+     - 1.4617 us
+     - ss, 0 mA, 200 pF, HOLD 69
      - extracted core
      - met
    * - VOUT from PGOOD on, HOLD 68, 0 and 20 mA
      - within 2%
-     - 1.050%
+     - 1.051%
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - VOUT from PGOOD on, HOLD 68, 1 mA
      - within 2%
-     - 0.540%
+     - 0.504%
      - ff, 50 pF
+     - extracted core
+     - met
+   * - Wake-up to 2%, 20 mA, 200 pF, every one of 4 mismatch samples,
+       4 us record
+     - at most 1.5 us
+     - 1.339 us (1.222 to 1.339)
+     - ss, sample 3
+     - extracted core
+     - met
+   * - VOUT from PGOOD on, 20 mA, 200 pF, every one of 4 mismatch
+       samples, 4 us record
+     - within 2%
+     - 0.224% (0.190 to 0.224)
+     - ss, sample 1
      - extracted core
      - met
    * - VOUT peak, VIN before VCCD and the reverse
      - at most 0.3 V
-     - 0.0860 V
+     - 0.0859 V
      - tt, VIN first
      - extracted core
      - met
    * - Split-loop phase margin, 0 and 1 mA
      - at least 30 deg
-     - 65.49 deg
+     - 65.55 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Model error budget, on the model's own output
      - at most 54 mV
-     - 11.47 mV
+     - 11.48 mV
      - ff
      - model
      - met
@@ -440,31 +494,31 @@ The project holds its own rows in the same run, listed below.
      - met
    * - Follower offset, 3 sigma of 30 samples
      - within 15 mV
-     - -10.24 mV
+     - -9.85 mV
      - tt
      - schematic
      - met
    * - Follower gain over Y's range
      - at least 40 dB
-     - 43.54 dB
+     - 43.57 dB
      - ff
      - schematic
      - met
    * - Follower phase margin
      - at least 45 deg
-     - 55.81 deg
+     - 55.99 deg
      - ff, 50 pF
      - schematic
      - met
    * - Follower settling to 5 mV
      - at most 100 ns
-     - 46.51 ns
+     - 47.09 ns
      - ff, 50 pF
      - schematic
      - met
    * - Follower sink
      - at least 300 uA
-     - 393.4 uA
+     - 403.1 uA
      - ss
      - schematic
      - met
@@ -508,73 +562,73 @@ at every corner, and the boost-mode PGOOD at its latest point is judged over
      - Status
    * - Boost mode, output after wake-up
      - 1.746 to 1.854 V
-     - 1.8052 V
+     - 1.8055 V
      - ff, 0 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, wake-up to 2%
      - at most 1.0 us
-     - 0.777 us
+     - 0.697 us
      - ss, 20 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, overshoot
      - at most 90 mV
-     - 62.10 mV
+     - 61.50 mV
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, output step at restore
      - at most 25 mV
-     - 12.98 mV
+     - 12.43 mV
      - ff, 0 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, lowest VOUT from EN to PGOOD
      - at least -0.1 V
-     - -0.0857 V
+     - -0.0095 V
      - ss, 0 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, PGOOD after EN
      - at most 1.0 us
-     - 0.942 us
+     - 0.862 us
      - ss, 20 mA, 50 pF
      - extracted core
      - met
-   * - Boost mode, PGOOD after EN, every one of 8 mismatch samples
+   * - Boost mode, PGOOD after EN, every one of 8 mismatch samples, 4 us record
      - at most 1.0 us
-     - 1.0017 us (0.902 to 1.002)
+     - 0.882 us (0.842 to 0.882)
      - ss, 20 mA, 50 pF, sample 3
      - extracted core
-     - unmet, pending
+     - met
    * - Boost mode, VOUT from PGOOD on
      - within 2%
-     - 1.347%
+     - 1.265%
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, VOUT's fall in 100 ns from where BOOST_ON falls
      - at most 40 mV
-     - 16.46 mV
+     - 14.07 mV
      - ss, 20 mA, 50 pF
      - extracted core
      - met
    * - Boost mode, VOUT's fall in 100 ns after BOOST_ON falls, from its peak
      - at most 40 mV
-     - 68.89 mV
+     - 68.78 mV
      - ss, 20 mA, 50 pF
      - extracted core
      - unmet, pending
    * - Boost mode, wake-up to 2% after a three-clock power-down, 0 mA, 200 pF
      - at most 1.0 us
-     - 0.616 us
+     - 0.584 us
      - ss, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, PGOOD after a three-clock power-down, 0 mA, 200 pF
      - at most 1.0 us
-     - 0.782 us
+     - 0.742 us
      - ss, 0 mA, 200 pF
      - extracted core
      - met
@@ -592,61 +646,61 @@ at every corner, and the boost-mode PGOOD at its latest point is judged over
      - met
    * - Boost mode, phase margin, 0 and 20 mA, 50 and 200 pF
      - at least 45 deg
-     - 56.51 deg
+     - 56.56 deg
      - ff, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, DC PSRR at 20 mA
      - at least 45 dB
-     - 65.41 dB
+     - 65.43 dB
      - ss
      - extracted core
      - met
    * - Boost mode, split-loop phase margin with the boost held on
      - at least 30 deg
-     - 36.07 deg
-     - ff, 0 mA, 200 pF
+     - 36.11 deg
+     - tt, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, enabled current, no lane, tt
      - at most 80 uA
-     - 71.38 uA
+     - 71.64 uA
      - tt, 0 mA, 200 pF
      - extracted core
      - met
    * - Boost mode, model wake-up against transistors, tt, 200 pF
      - at most 15%
-     - 6.23%
+     - 3.77%
      - tt, 1 mA
      - model and extracted core
      - met
    * - RELEASE threshold, 3 sigma of 30 samples
      - 65 to 70% of 1.8 V
-     - 65.89%
-     - ff
+     - 65.85%
+     - tt
      - schematic
      - met
    * - LOW threshold, 3 sigma of 30 samples
      - 95 to 97% of 1.8 V
-     - 95.58%
+     - 95.60%
      - ff
      - schematic
      - met
    * - RELEASE to BOOST_ON delay
      - at most 10 ns
-     - 7.339 ns
+     - 7.610 ns
      - ss
      - schematic
      - met
    * - Window VIN current when on
      - at most 6 uA
-     - 5.675 uA
+     - 5.584 uA
      - ff
      - schematic
      - met
    * - RELEASE while the window is unbiased, and LOW with VIN up
      - at most 0.16 V
-     - 0.00092 V
+     - 0.00093 V
      - ff
      - schematic
      - met
@@ -658,13 +712,13 @@ at every corner, and the boost-mode PGOOD at its latest point is judged over
      - met
    * - BOOST_ON after the release, through a later dip
      - at most 0.1 V
-     - 4.1e-08 V
-     - tt
+     - 4.8e-08 V
+     - ff
      - schematic
      - met
    * - BOOST_ON with BOOST low
      - at most 0.1 V
-     - 1.3e-05 V
+     - 1.5e-05 V
      - ss
      - schematic
      - met
@@ -695,11 +749,10 @@ signoff/cutwake_core.toml`` in the same CI run).
 5.1 Count mode
 --------------
 
-The count-mode wake-up runs in the phases below, timed from EN's edge. The
-times are the model's at tt, 1 mA and 200 pF from the release run
-(``signoff sim signoff/cutwake.toml model --corner tt``), when the bench's
-EN came 5 ns before a clock edge. The wake bench now raises EN 1 ns after a
-clock edge, the worst phase, which moves every phase 14 ns later.
+The count-mode wake-up runs in the phases below, timed from EN's edge, with
+EN 1 ns after a clock edge as on the wake bench. The times are the model's
+at tt, 1 mA and 200 pF (model bench of the clean-clone run named in
+section 4).
 
 .. list-table::
    :header-rows: 1
@@ -712,45 +765,51 @@ clock edge, the worst phase, which moves every phase 14 ns later.
    * - Synchronisation
      - EN is sampled by two flops. PD falls on the third clock edge after
        EN, which starts the bias lines' switches and the pre-bias.
-     - 2 to 3 cycles (45 ns)
-     - 45 ns
+     - 2 to 3 cycles (59 ns)
+     - 59 ns
    * - Pre-bias
-     - The replica G line pulls the pass gate from VIN to the 2 mA level
-       (2.25 V at tt) while XMPB holds VOUT down and the follower brings
-       plate A to Y. The bias lines settle 112 to 125 ns after IBIAS
-       starts, inside this phase.
-     - 15 cycles (300 ns)
-     - 345 ns
+     - The follower charges the tail line, the replica line follows, and
+       the replica G line pulls the pass gate from VIN to the 2 mA level
+       (2.26 V at tt) while XMPB holds VOUT down and the follower brings
+       plate A to Y.
+     - 12 cycles (240 ns)
+     - 299 ns
    * - Dead time
      - The gate moves from the pre-bias level until VOUT starts to rise.
      - 7 ns
-     - 352 ns
+     - 306 ns
    * - Slew
      - VOUT rises at ITAIL / CS (3.0 V/us at tt, 2.6 V/us at ss).
-     - 542 ns
-     - 893 ns
+     - 551 ns
+     - 857 ns
    * - Settling
      - The split loop settles to within 2%.
      - 101 ns
-     - 994 ns
+     - 959 ns
    * - Restore
      - SPLIT falls HOLD cycles after PD, CP joins CS through S3, and the
        split sink is let down over about 5 us.
      - 68 cycles after PD
-     - 1.405 us
+     - 1.419 us
    * - Power good
      - PGOOD rises one cycle after SPLIT falls.
      - 1 cycle
-     - 1.425 us
+     - 1.439 us
+
+On the extracted core at ss the tail line is within 50 mV of its level
+38 ns after PD falls and the replica line reaches 90% of its current
+127 ns after it, so the pass gate reaches its pre-bias level before the
+pre-bias ends (a probe of the wake bench's ss, 20 mA, 200 pF point, not
+kept). IBIAS alone took about 90 ns to charge the tail line. The model
+takes the lines' start from IBIAS alone (147 ns at tt, amplifier block run
+with the pre-bias off), which still ends inside the pre-bias.
 
 The model's wake-up against the transistors at each corner (1 mA, 200 pF) is
 given below. The locked row holds the typical corner to 15%, and a row of the
-project's own holds the boost mode there to 15%. The count-mode figures are
-from ``signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D
-model_wake_corners=all`` on the release revision. The boost-mode figures are
-from the clean-clone CI run of 77f882d: the model bench at each corner, and
-the transistors from the model bench at tt and from the wake bench's
-boost-mode point at ss and ff (extracted core).
+project's own holds the boost mode there to 15%. The figures are from the
+clean-clone run named in section 4: the model bench at each corner, the
+transistors from the model bench at tt and from the wake bench's 1 mA,
+200 pF points at ss and ff (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -761,52 +820,53 @@ boost-mode point at ss and ff (extracted core).
      - ss
      - ff
    * - Wake-up, model (us)
-     - 0.994
-     - 1.073
-     - 0.916
+     - 0.959
+     - 1.050
+     - 0.887
    * - Wake-up, extracted core (us)
-     - 1.035
-     - 1.096
-     - 0.975
+     - 1.005
+     - 1.056
+     - 0.949
    * - Error (%)
-     - 4.0
-     - 2.1
-     - 6.0
+     - 4.6
+     - 0.6
+     - 6.5
    * - Slew rate ITAIL / CS, model (V/us)
-     - 2.98
-     - 2.58
-     - 3.45
+     - 2.97
+     - 2.63
+     - 3.37
    * - Overshoot, model (mV)
      - 0
      - 0
      - 0
    * - Overshoot, extracted core (mV)
-     - 36.7
-     - 26.3
-     - 51.2
+     - 40.4
+     - 30.5
+     - 54.3
    * - Boost mode, wake-up, model (us)
-     - 0.646
-     - 0.704
-     - 0.599
+     - 0.617
+     - 0.652
+     - 0.585
    * - Boost mode, wake-up, extracted core (us)
-     - 0.689
-     - 0.716
-     - 0.647
+     - 0.641
+     - 0.610
+     - 0.630
    * - Boost mode, error (%)
-     - 6.2
-     - 1.7
+     - 3.8
+     - 6.8
      - 7.3
 
 The model leaves out the slew-end overshoot, as its split loop holds plate A
 exactly on Y and the pass current follows the gate at once. Its wake-up time
 still agrees, because the transistors enter the 2% band near the overshoot's
-peak. The figures at ss and ff are from
-``signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D model_wake_corners=all``,
-which has not been run on the boost revision.
+peak.
 
-In this revision a 20 mA lane at ss with 50 pF and HOLD 69 wakes in
-1.335 us and raises PGOOD at 1.4615 us (``signoff sim
-signoff/cutwake.toml wake --corner ss``, extracted core).
+The latest count-mode point, a 20 mA lane at ss with 200 pF, wakes in
+1.275 us, 147 ns before the restore at 1.421 us, and its 4 mismatch samples
+wake in 1.222 to 1.339 us with VOUT at most 0.22% off from PGOOD on (rows
+wake_time_load_ends and wake_time_mismatch, extracted core). A sample still
+slewing at the restore would finish on the restored loop at ITAIL over CC,
+several times slower.
 
 The count-mode wake-up at the three corners and at three loads is plotted
 below (``make curves``, wake bench, extracted core).
@@ -822,7 +882,7 @@ The boost-mode wake-up runs in the phases below, timed from EN's edge with
 EN 1 ns after a clock edge. The times are from the wake bench on the
 extracted core at ss, -20 C, 3.0 V over 0, 1 and 20 mA with 50 and 200 pF
 (the six boost-mode points at ss of the clean-clone sign-off run named in
-the README).
+section 4).
 
 .. list-table::
    :header-rows: 1
@@ -834,52 +894,51 @@ the README).
    * - Synchronisation
      - EN is sampled by two flops, and PD falls on the third edge. BOOST_ON
        is already high from power-down, so the boost units start with the
-       bias lines as IBIAS arrives.
+       bias lines, which the line-start kick charges.
      - PD falls at 60 to 80 ns
    * - Pre-bias
      - The bias lines come up and GATE starts to fall toward VPRE_G, pulled
        by the replica sinks and four boost sinks, while XMPB holds VOUT down.
        The pre-bias lasts 12 cycles (240 ns).
-     - GATE starts to fall at 205 to 217 ns
+     - GATE is 0.3 V below VIN at 167 ns
    * - Boosted slew
      - VOUT rises on the boosted tail, with RZ halved by its twin. The
        follower's boost units join when PREBIAS falls.
-     - VOUT passes RELEASE (67%) at 469 to 536 ns
+     - VOUT passes RELEASE (67%) at 393 to 465 ns
    * - Release
      - RELEASE resets the latch, BOOST_ON falls, the tail returns to 20 uA
        and the shunt across RZ opens.
-     - 9 ns after the crossing
+     - 7 to 9 ns after the crossing
    * - Settling
      - The split loop settles on the normal tail. VOUT passes 96%, where
-       LOW clears, at 660 to 757 ns.
-     - Within 2% at 0.69 to 0.78 us
+       LOW clears, at 579 to 677 ns.
+     - Within 2% at 0.61 to 0.70 us
    * - Restore and power good
      - Once LOW has read clear in two synchronised samples, SPLIT falls and
        PGOOD rises at the same edge.
-     - 0.84 to 0.94 us
+     - 0.76 to 0.86 us
 
 The pre-bias is 12 cycles because GATE, Y and plate A must have fallen
 before it ends. The follower cannot follow Y above VIN - 0.7 V, and once
 boosted it would take plate A down, and a free VOUT with it. The follower's
 boost therefore waits for PREBIAS to fall.
 
-Over the same six points the overshoot is at most 37 mV, the restore step
-at most 11 mV, and the lowest VOUT -86 mV (0 mA, 50 pF). At ff the wake-up
+Over the same six points the overshoot is at most 39 mV, the restore step
+at most 12 mV, and the lowest VOUT -9.5 mV (0 mA, 50 pF). At ff the wake-up
 takes 0.60 to 0.66 us, PGOOD rises by 0.76 us, the overshoot is at most
-62 mV (0 mA, 200 pF) and the restore step at most 13 mV (same run). The
-model's boost-mode wake-up at tt, 1 mA and 200 pF is 0.624 us and lies
-within 15% of the transistors (model bench of the same run, extracted
-core).
+62 mV (0 mA, 200 pF) and the restore step at most 12 mV (same run). The
+model's boost-mode wake-up at tt, 1 mA and 200 pF is 0.617 us against
+0.641 us on the transistors (section 5.1).
 
 While boosted, the Miller current through RZ is the boosted tail. Without
 the shunt the release took about 0.15 V off Y within nanoseconds, and VOUT
 fell back by up to 113 mV at 50 pF before it climbed again at the normal
 slew. With RZ halved while boosted, VOUT measured from BOOST_ON's fall
-drops at most 16.5 mV in the next 100 ns (ss, 20 mA, 50 pF). The edge
+drops at most 14.1 mV in the next 100 ns (ss, 20 mA, 50 pF). The edge
 itself first lifts VOUT by about 50 mV within 2 ns, on charge that the
 tail's drain switch and the shunt's gate put onto GATE, and VOUT then falls
-68.9 mV from that peak at ss and 42.7 mV at tt, both at 20 mA, 50 pF. Every
-other point falls 34 mV or less. The row on the fall from the peak (at
+68.8 mV from that peak at ss and 40.8 mV at tt, both at 20 mA, 50 pF. Every
+other point falls 32.2 mV or less. The row on the fall from the peak (at
 most 40 mV) is open. The wake bench's 2 ns print step reads that fall
 within a few mV of a run with a 0.1 ns step, because the bench keeps
 ngspice's tight truncation tolerance up to 3 us. The model runs the boosted split loop up to the RELEASE
@@ -1011,8 +1070,8 @@ The sequencer's registers are listed below. Each is reset by RST_N low.
    * - prebias
      - 1
      - 0
-     - High for the first 15 cycles after PD falls,
-       12 in boost mode
+     - High for the first 12 cycles after PD falls,
+       in both modes
    * - release_last
      - 1
      - 1
@@ -1044,7 +1103,7 @@ either while awake takes effect at the next wake-up. Their paths are timed
 in the flow's constraints.
 
 In count mode the window's outputs are not used. Counting from the first
-edge that samples EN high, PREBIAS falls at edge 18, SPLIT at edge 71 or 72
+edge that samples EN high, PREBIAS falls at edge 15, SPLIT at edge 71 or 72
 (HOLD 68 or 69 cycles after PD) and PGOOD one edge later.
 
 In boost mode RELEASE and LOW each pass through a two-flop synchroniser. A
@@ -1093,8 +1152,8 @@ LOW to have stayed clear even after the timeout.
 
 The RTL is verified by a self-checking cocotb bench and an Icarus reset test,
 and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd at 50 MHz. The
-figures below are from the logic and flow benches of the clean-clone CI run
-of 77f882d, apart from the Yosys cell count (``make seq``). The wake-up benches simulate
+figures below are from the logic and flow benches and the sequencer build
+of the clean-clone run named in section 4. The wake-up benches simulate
 the Yosys netlist of the same RTL, not the routed one.
 
 .. list-table::
@@ -1105,7 +1164,7 @@ the Yosys netlist of the same RTL, not the routed one.
      - Value
      - View
    * - Checks made by the cocotb bench
-     - 172,780
+     - 172,785
      - RTL, Icarus
    * - Failed checks
      - 0
@@ -1117,13 +1176,13 @@ the Yosys netlist of the same RTL, not the routed one.
      - 0
      - routed
    * - Setup slack, slow (ss, 100 C, 1.60 V)
-     - 11.967 ns
+     - 11.491 ns
      - routed, 5% derate
    * - Setup slack, fast (ff, -40 C, 1.95 V)
-     - 13.834 ns
+     - 13.817 ns
      - routed, 5% derate
    * - Hold slack, slow
-     - 0.642 ns
+     - 0.643 ns
      - routed, 5% derate
    * - Hold slack, fast
      - 0.164 ns
@@ -1132,11 +1191,11 @@ the Yosys netlist of the same RTL, not the routed one.
      - 60 x 60 um, 50 x 50 um
      - routed
    * - Cells after the project's Yosys script
-     - 88
+     - 84
      - Yosys netlist
    * - Cells after the flow's own synthesis
-     - 90
-     - flow, clean-clone CI run of 77f882d
+     - 99
+     - flow
 
 The bench compares every output at every clock edge with a reference model
 of the sequence, in both modes. It covers HOLD of 0, 1, 67, 68, 69, 70 and
@@ -1205,8 +1264,8 @@ They would otherwise slow the lines' start by 50 to 60 ns. The replica line
 that sets the split sink is never boosted.
 
 The window's figures are listed below with the limits of its rows. They are
-from its bench on the schematic, ``signoff sim signoff/cutwake.toml window
---corner C --schematic --samples 30`` at each corner.
+from its bench on the schematic in the clean-clone run named in section 4,
+at tt, ss and ff, with 30 mismatch samples for the thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -1220,14 +1279,14 @@ from its bench on the schematic, ``signoff sim signoff/cutwake.toml window
      - 65.9 to 68.0
    * - LOW threshold, 3 sigma (% of 1.8 V)
      - 95 to 97
-     - 95.6 to 96.6
+     - 95.6 to 96.4
    * - Release delay, VOUT at 14 V/us to BOOST_ON at
        VIN/2 (ns)
      - at most 10
-     - 6.4 to 7.3
+     - 6.5 to 7.6
    * - VIN current when on (uA)
      - at most 6
-     - 4.7 to 5.7
+     - 4.8 to 5.6
    * - RELEASE while unbiased, LOW with VIN up
      - at most 0.16 V
      - under 2 mV
@@ -1239,10 +1298,15 @@ from its bench on the schematic, ``signoff sim signoff/cutwake.toml window
      - under 0.1 uV
    * - BOOST_ON with BOOST low
      - at most 0.1 V
-     - under 13 uV
+     - under 15 uV
    * - Kick on VREF during the release ramp
      - no row
-     - 3 to 4 mV
+     - 6.2 to 11.8 mV
+
+The window bench holds the pre-bias off, so its bias line starts from IBIAS
+alone, without the line-start kick. The fast run's ramp then still carries
+the tail of the window's own start, which sets the kick on VREF and part of
+the release delay.
 
 8. Stability
 ============
@@ -1262,8 +1326,9 @@ The macro never rests with the boost on, because the latch drops it at
 RELEASE. The split_boost bench therefore drives BOOST_ON itself, holds the
 network split, and closes the loop at 1.8 V, the highest point that the
 boosted loop can reach if RELEASE comes late. With RZ halved by its shunt
-while boosted, its lowest margin is 36.1 degrees at ff, 0 mA, 200 pF in the
-clean-clone run (extracted core), against 45.1 degrees without the shunt.
+while boosted, its lowest margin is 36.1 degrees at tt, 0 mA, 200 pF in the
+clean-clone run (extracted core), against 45.1 degrees without the shunt in
+the repair revision's run.
 The shunt cannot go lower, because below about RZ/2 the boosted split
 loop's zero moves toward the right half plane at 0 mA. Its loop crosses
 over at about 6.0 to 7.3 MHz (``signoff sim signoff/cutwake.toml
@@ -1278,13 +1343,12 @@ the full line and load swings, and 3 sigma of the amplifier offset and the
 divider mismatch. The model predicts VOUT as VREF plus the amplifier's
 systematic offset at the pass device's gate level, over the divider ratio,
 all from block runs of the divider, the amplifier and the pass device; the
-transistors stand beside it (1.80016 V against the model's 1.80026 V at
+transistors stand beside it (1.80026 V against the model's 1.80027 V at
 tt). The amplifier offset follows from the kit's threshold matching
 coefficients and the gm of the pair and mirror from block runs. Its
-figures, from the budget bench of the clean-clone run named in the README
-(model, from block runs on the extracted core and the divider and pass
-schematics), are given below. The noise rows are from the model bench of the
-release run.
+figures, from the budget and model benches of the clean-clone run named in
+section 4 (model, from block runs on the extracted core and the divider and
+pass schematics), are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1295,19 +1359,19 @@ release run.
      - ss
      - ff
    * - Model output, V
-     - 1.80026
+     - 1.80027
      - 1.80014
      - 1.80045
    * - Amplifier offset, sigma at VOUT
      - 1.51
      - 1.47
-     - 1.54
+     - 1.55
    * - Divider mismatch, sigma at VOUT
      - 0.57
      - 0.57
      - 0.57
    * - Model output error, 1 mA
-     - 0.26
+     - 0.27
      - 0.14
      - 0.45
    * - Line, 3.0 to 3.6 V
@@ -1316,27 +1380,27 @@ release run.
      - 0.07
    * - Load, 0 to 20 mA
      - 3.12
-     - 2.72
-     - 3.79
+     - 2.71
+     - 3.80
    * - Random, 3 sigma
      - 7.00
-     - 6.85
-     - 7.15
+     - 6.84
+     - 7.16
    * - Budget
      - 10.4
-     - 9.8
+     - 9.7
      - 11.5
    * - Output noise 10 Hz to 1 MHz (uV rms)
-     - 31.0
-     - 28.4
+     - 31.1
+     - 28.5
      - 34.1
    * - Noise density at 1 kHz (nV/sqrt(Hz))
      - 142.5
-     - 130.7
-     - 156.0
+     - 130.5
+     - 156.1
 
-The mismatch rows of the clean-clone run bound the output at 1.7924 to
-1.8066 V (mean and 3 sigma of 30 samples), 7.6 mV below and 6.6 mV above
+The mismatch rows of the clean-clone run bound the output at 1.7933 to
+1.8070 V (mean and 3 sigma of 30 samples), 6.7 mV below and 7.0 mV above
 1.8 V, so
 the budget, which adds its terms linearly, is conservative by about 4 mV.
 
@@ -1428,8 +1492,8 @@ The core (bias, error amplifier, Miller network with its switches, the
 follower, and their boost devices) is drawn by ``layout/cutwake_core.py``
 with klayout.db. It is clean in Magic DRC and the kit's KLayout deck and
 matches its schematic in netgen LVS. Its area from the LVS run of
-``signoff run signoff/cutwake_core.toml`` is 57,625 um2, with the RZ shunt
-and the boost hold-offs drawn. Every path that
+``signoff run signoff/cutwake_core.toml`` is 61,791 um2, with the
+line-start kick and the four-unit reference drawn. Every path that
 carries more than one cut's current limit has a via array and a width sized
 by its current at the worst corner and mode, and the layout script checks
 both. The pass device, divider, level shifters, guard and window are not
@@ -1440,16 +1504,15 @@ drawn. The layout is shown below (``doc/core_layout.py``).
 12. Open items
 ==============
 
-The items below are measured and open. Two of them are rows in the
+The items below are measured and open. One of them is a row in the
 sign-off's pending list, and no row holds the rest.
 
-- In count mode the stretch row (wake-up within 1 us) is missed at ss, with
-  1.096 us at 200 pF in the release run, and met at tt and ff. It gates
-  nothing. The boost mode is held to 1 us by its own rows.
-- In boost mode PGOOD rises at 0.94 us at ss, 20 mA, 50 pF, and at 0.90
-  to 1.002 us over 8 mismatch samples there, one over the 1.0 us row, which
-  is open (section 5.2).
-- After the release VOUT falls up to 68.9 mV from a short peak at 20 mA,
+- In count mode the stretch row (wake-up within 1 us) is missed at ss and
+  tt and met at ff: 1.056 us at ss and 1.005 us at tt, both at 200 pF, and
+  0.949 us at ff (wake bench of the clean-clone run named in section 4,
+  extracted core). It gates nothing. The boost mode is held to 1 us by its
+  own rows.
+- After the release VOUT falls up to 68.8 mV from a short peak at 20 mA,
   50 pF (section 5.2). The row at 40 mV is open.
 - A lane step of 20 mA in 100 ns moves VOUT by 0.60 to 0.70 V, and the step
   back leaves VOUT near 2.4 V for a few microseconds (section 10). A supply

@@ -452,23 +452,21 @@ Section 2, and a run at boost=1 is a boost-mode point
 The wake-up had no open row on the extracted core in the release run. The
 problems below are measured and not yet solved.
 
-In count mode the stretch row (wake-up within 1 us at 1 mA) is missed at ss,
-where the wake-up takes about 1.1 us, and met at tt and ff. The bias lines
-start only with IBIAS at EN, and the 15-cycle pre-bias waits for them. It
-gates nothing. The boost mode of this revision is held to 1 us by rows of
-its own, and count mode is left as it was.
+In count mode the stretch row (wake-up within 1 us at 1 mA) is missed at ss
+(1.056 us at 200 pF) and tt (1.005 us), and met at ff (0.949 us), in the
+clean-clone run of 56055da. It gates nothing. After the line-start kick and
+the 12-cycle pre-bias the dead time and the slew at ITAIL / CS still take
+about 0.7 us at ss. The boost mode is held to 1 us by rows of its own.
 
-In boost mode PGOOD rises at 0.942 us at ss, 20 mA, 50 pF against the
-1.0 us row, and over 8 fixed-seed mismatch samples there at 0.902 to
-1.002 us, one sample over (row boost_pgood_time_mismatch, clean-clone run,
-extracted core). The tail line is mirrored from a single 7 um2 reference
-unit in weak to moderate inversion at -20 C, so the tail current moves by
-about 10% a sigma, and LOW clears at 96% of final and must then read clear
-in two synchronised samples, so a slower approach moves PGOOD by whole
-cycles. Section 9 gives the three attempts.
+In count mode the slew at ss, 20 mA, 200 pF ends 147 ns before the restore,
+and 4 mismatch samples there wake in 1.222 to 1.339 us (rows
+wake_time_load_ends and wake_time_mismatch). Over 8 samples the design
+review measured a mean of 1.252 us and a sigma of 48 ns, so the margin to
+the restore at 1.4215 us is about 3 sigma. With 2 pF on the IBIAS pin the
+review's run missed the 1.5 us row (section 10).
 
 After the release VOUT first rises on switching charge and then falls back
-by up to 68.9 mV at 20 mA, 50 pF (row boost_release_drawdown, unmet,
+by up to 68.8 mV at 20 mA, 50 pF (row boost_release_drawdown, unmet,
 section 9).
 
 The window is simulated from its schematic and is not drawn yet, so its
@@ -503,30 +501,24 @@ the 2% band near the overshoot's peak and the model a little before it.
 
 The sequencer runs in co-simulation, so one wake point (10 us of record)
 takes one to two minutes on one thread, against about four minutes with the
-netlist as kit transistors. The wake bench is the longest bench, with 36
-points, and the model bench takes about one minute a corner, plus three
-minutes for its transistor wake-up at tt.
+netlist as kit transistors.
 
 With four planted faults, the sign-off ran them side by side on two cores
 each, and the layout fault's 18 wake points (its row restore_step at every
-corner and load) took 12.8 minutes of a 29.5-minute sign-off (spec check
-995 s, faults 772 s). The fault is now judged by the row restore_step_idle,
-the one point where the restore step is largest (ff, 0 mA, 50 pF), and
-reruns a single wake point. In the release runs that
-followed, the spec check took 1231 s and then 1086 s, and the faults 133 s
-and then 161 s on 8 cores, and
-``.ci/run`` on clean clones took 18.5, 22.0 and 20.0 minutes in all
-(spec check 943, 1112 and 1018 s, faults 136, 171 and 151 s).
+corner and load) took 12.8 minutes of a 29.5-minute sign-off. The fault is
+now judged by the row restore_step_idle, the one point where the restore
+step is largest (ff, 0 mA, 50 pF), and reruns a single wake point.
 
 The boost revision's clean-clone ``.ci/run`` on 77f882d took 45.5 minutes
 on 8 cores and, in a later run, 292 CPU-minutes: the dc bench's 186 runs at
-38 s (gmin stepping at most sweep points, doubled by the window cell) and 64
-wake points at 105 s made three quarters of it, and the divider fault reran
-the model's transistor wake-ups. The repair revision's clean-clone run on
-0a6a710 took 18.9 minutes and 135.9 CPU-minutes with an empty HOME, so a
-two-core machine needs about 70 minutes against CI's 2 hours. Its CPU time
-by bench is given below, as the time from each run's deck to the last file
-it wrote, summed over the runs.
+38 s (gmin stepping at most sweep points) and 64 wake points at 105 s made
+three quarters of it. The repair revision's run on 0a6a710 took 18.9
+minutes and 135.9 CPU-minutes. On the machine of the count-mode restore
+repair, the clean-clone run of a52aac9 took 27.4 minutes and 198.5
+CPU-minutes (section 10), and that of 56055da took 20.0 minutes and 142.0
+CPU-minutes with an empty HOME, so a two-core machine needs about 75
+minutes against CI's 2 hours. Its CPU time by bench is given below, as the
+time from each run's deck to the last file it wrote, summed over the runs.
 
 .. list-table::
    :header-rows: 1
@@ -537,61 +529,66 @@ it wrote, summed over the runs.
      - Each, s
      - CPU-minutes
    * - wake
-     - 66
-     - 73
-     - 80.5
-   * - window
-     - 93
-     - 10
-     - 15.5
-   * - model
-     - 3
-     - 191
-     - 9.6
+     - 70
+     - 77
+     - 90.2
    * - dc
      - 186
-     - 3.0
-     - 9.4
-   * - guard
-     - 90
-     - 4.2
-     - 6.3
+     - 4.3
+     - 13.2
+   * - model
+     - 3
+     - 155
+     - 7.7
    * - supply
      - 6
-     - 58
+     - 74
+     - 7.4
+   * - guard
+     - 90
+     - 4.5
+     - 6.8
+   * - window
+     - 93
+     - 3.8
      - 5.8
    * - follower
      - 39
-     - 2.8
-     - 1.8
+     - 3.4
+     - 2.2
    * - flow
      - 1
-     - 67
-     - 1.1
+     - 86
+     - 1.4
    * - loop, split, split_boost, psrr, iq, budget, logic
      - 66
-     - 0.9 to 14
-     - 2.5
+     - 1.1 to 21
+     - 3.0
    * - five planted faults, whole
      -
      -
-     - 93 s on 8 cores
+     - 117 s on 8 cores
 
 The dc bench's points converge directly, the wake bench runs at the tight
 truncation tolerance only up to 3 us, its three count-mode rows at 1 mA
 share the locked rows' points, and the divider fault runs the budget bench
-(section 9). No row lost a corner, load, sample or point. The wake bench
-is still six tenths of the CPU time. Each 50 MHz clock edge costs about 40
-Newton iterations of the whole macro, most of them in the kit clock buffer,
-and the count-mode records keep 10 us, because the split sink lets go at an
-idle lane only by about 9 us.
+(section 9). The PGOOD-time points at HOLD 69 and the mismatch samples end
+at 4 us, the window's mismatch samples stop after the LOW ramp, and the
+model's split amplifier run skips its FB sweep (section 10). No row lost a
+corner, load, sample or point. The wake bench is still six tenths of the
+CPU time. Each 50 MHz clock edge costs about 40 Newton iterations of the
+whole macro, most of them in the kit clock buffer, and the count-mode
+records at 0 and 1 mA keep 10 us, because the split sink lets go at a light
+lane only by about 9 us.
 
 6. Crossings
 ============
 
 The block benches were run at the crossings of the process, supply and
-temperature ranges, outside CI, with ``make crossings``, last on this
-revision's blocks. It runs
+temperature ranges, outside CI, with ``make crossings``. The bias,
+amplifier and follower benches, which simulate cutwake_bias, were run
+again on the count-mode restore repair, and their rows below are from that
+run; the others are from the repair revision's blocks. It runs
 ``signoff sim crossings/cutwake_crossings.toml BENCH --schematic`` for each
 block bench, and every figure below is from the schematic. The crossings are
 listed in the table below. The passives-against-transistors cases keep their
@@ -656,23 +653,35 @@ mismatch) and at the bench's 200 pF load.
      - ss_rc_low
      - ff_rc_high
    * - Tail current, uA (bias)
-     - 19.32
-     - 19.32
-     - 20.48
-     - 19.25
-     - 21.21
+     - 19.83
+     - 19.83
+     - 20.14
+     - 19.54
+     - 20.88
    * - Replica unit current, uA (bias)
-     - 9.87
-     - 10.64
-     - 10.09
-     - 9.70
-     - 10.96
+     - 10.12
+     - 10.90
+     - 9.92
+     - 9.84
+     - 10.79
    * - Split sink current, uA (bias)
-     - 843
-     - 902
-     - 1081
-     - 816
-     - 1226
+     - 863
+     - 923
+     - 1066
+     - 827
+     - 1211
+   * - Tail to 90% after PD falls, ns (bias)
+     - 40.8
+     - 7.0
+     - 37.0
+     - 40.7
+     - 5.6
+   * - Replica line to 90% after PD falls, ns (bias)
+     - 71.6
+     - 62.3
+     - 68.1
+     - 72.2
+     - 60.4
    * - Amplifier gain at 10 Hz, dB (ota)
      - 51.5
      - 51.8
@@ -711,34 +720,34 @@ mismatch) and at the bench's 200 pF load.
      - 1514
    * - Follower offset, mV (follower)
      - -1.75
-     - -1.45
-     - -2.58
-     - -2.00
-     - -1.83
+     - -1.42
+     - -2.62
+     - -2.03
+     - -1.80
    * - Follower lowest gain, dB (follower)
      - 46.3
-     - 44.4
-     - 43.5
-     - 44.9
+     - 46.5
+     - 43.4
      - 45.1
+     - 45.0
    * - Follower phase margin, deg (follower)
-     - 62.6
-     - 62.3
-     - 61.3
-     - 59.5
-     - 63.8
+     - 62.7
+     - 61.7
+     - 61.6
+     - 59.8
+     - 63.4
    * - Follower settling, ns (follower)
-     - 35.3
-     - 34.4
-     - 37.5
      - 35.5
-     - 35.3
+     - 33.1
+     - 38.3
+     - 36.4
+     - 34.6
    * - Follower sink, uA (follower)
-     - 406
-     - 423
-     - 417
-     - 408
-     - 431
+     - 403
+     - 451
+     - 403
+     - 393
+     - 452
    * - Shifter rise delay, ns (levelshift)
      - 2.13
      - 1.76
@@ -783,7 +792,9 @@ mismatch) and at the bench's 200 pF load.
      - 56.7
 
 The bias, amplifier, pass device, Miller network, shifters and sequencer
-keep working at every crossing. RZ stays above 1/gm of the pass device at
+keep working at every crossing. At 3.6 V the line-start kick lifts the tail
+past 90% within 7 ns, and NBIAS settles from up to about 40 mV above its
+level; at 3.0 V it approaches from below. RZ stays above 1/gm of the pass device at
 40 uA, the amplifier's GATE range covers the pass gate from 40 uA to 20 mA,
 and the follower meets its offset, gain, margin, settling and sink rows
 everywhere. The guard figures above were taken after the sense was rebuilt
@@ -799,8 +810,11 @@ current.
 The restore step rests on the follower's offset and the switches' charge,
 which the nominal wake runs do not draw. ``make wake-mismatch`` runs the wake
 bench on the extracted core over six fixed-seed mismatch samples at tt, ss
-and ff, at 0 and 20 mA with 50 pF, outside CI. Its two rows hold every
-sample, and the last run (HOLD 68) gave the figures below.
+and ff, at 0 and 20 mA with 50 pF, outside CI, and was last run on the
+revision before the boost mode. Its two rows held every sample, and that
+run (HOLD 68) gave the figures below. The latest count-mode point, ss,
+20 mA, 200 pF, is judged over 4 samples in CI by the rows
+wake_time_mismatch and pgood_error_mismatch (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -830,10 +844,10 @@ The model (``cutwake/model.py``) takes its parameters from block runs that
 its bench (``cutwake/model_bench.py``, the sign-off bench ``model``) makes at
 each corner through the corner's header and netlist, so every figure below
 is from the extracted core with the pass device, divider and shifters as
-schematics. The figures are from
-``signoff sim signoff/cutwake.toml model --corner tt,ss,ff -D model_wake_corners=all``,
-which runs the transistor wake-up at every corner. The sign-off runs it at
-tt alone, where the locked row compares it.
+schematics. The figures are from the model bench of the clean-clone run of
+56055da, which runs the transistor wake-up at tt alone, where the locked
+row compares it. The transistor wake-ups at ss and ff are the wake bench's
+1 mA, 200 pF points of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -844,57 +858,57 @@ tt alone, where the locked row compares it.
      - ss
      - ff
    * - Tail current, uA (block run)
-     - 19.69
-     - 19.06
-     - 20.32
+     - 19.79
+     - 19.55
+     - 19.97
    * - Amplifier gm at balance, uS (block run)
-     - 181.0
-     - 206.0
-     - 158.1
+     - 181.9
+     - 210.7
+     - 155.7
    * - CS, pF (extracted units and kit MIM run)
      - 6.20
      - 6.97
      - 5.48
    * - Slew rate ITAIL / CS, V/us (model)
-     - 2.98
-     - 2.58
-     - 3.45
+     - 2.97
+     - 2.63
+     - 3.37
    * - Wake-up, us (model)
-     - 0.994
-     - 1.073
-     - 0.916
+     - 0.959
+     - 1.050
+     - 0.887
    * - Wake-up, us (extracted core)
-     - 1.035
-     - 1.096
-     - 0.975
+     - 1.005
+     - 1.056
+     - 0.949
    * - Wake-up error, % (model against extracted core)
-     - 4.0
-     - 2.1
-     - 6.0
+     - 4.6
+     - 0.6
+     - 6.5
    * - Error budget, mV (model)
      - 10.4
      - 9.7
-     - 11.4
+     - 11.5
    * - Output noise 10 Hz to 1 MHz, uV rms (.noise, model)
-     - 31.0
-     - 28.4
+     - 31.1
+     - 28.5
      - 34.1
 
-The model's wake-up is the sum of the wait for the first clock edge (5 ns at
-the bench's phase), the two synchroniser edges (40 ns), the pre-bias
-(300 ns), a wait for the bias lines if they start later than the pre-bias
-ends (none at any corner, as they settle 112 to 125 ns after IBIAS), and
-the dead time, slew and settling of a three-node large-signal model of the
-split loop (gate, Y and VOUT), integrated with scipy. Restore comes at
-1.405 us, after the wake-up at every corner, so it adds no recovery.
+The model's wake-up is the sum of the wait for the first clock edge (19 ns
+at the bench's phase), the two synchroniser edges (40 ns), the pre-bias
+(240 ns), a wait for the bias lines if they start later than the pre-bias
+ends (none at any corner, as IBIAS alone brings them up 139 to 154 ns after
+it starts, and the kick sooner), and the dead time, slew and settling of a
+three-node large-signal model of the split loop (gate, Y and VOUT),
+integrated with scipy. Restore comes at 1.419 us, after the wake-up at
+every corner, so it adds no recovery.
 
 In boost mode the model waits out the 12-cycle pre-bias and runs the split
 loop with the tail and gm of a boosted amplifier block run until VOUT
 crosses the RELEASE level. It adds the comparator's delay and settles on the
 normal loop. The level and the delay come from the window bench. At tt, 1 mA and 200 pF
-its boost-mode wake-up is 0.624 us, within 15% of the transistors
-(``signoff sim signoff/cutwake.toml model --corner tt``, extracted core).
-The exact error is that of the CI run.
+its boost-mode wake-up is 0.617 us against 0.641 us on the transistors
+(model bench of the clean-clone run of 56055da, extracted core).
 
 Failures met while the model and its bench were built are listed below.
 
@@ -936,14 +950,15 @@ still let SPLIT fall and raised PGOOD for one clock (20 ns) before the macro
 powered down, because EN reaches the sequence through the two-flop
 synchroniser. The behaviour was kept and stated in the datasheet until the
 boost revision removed it (design review, R21). The bench of the boost
-revision covers both modes and made 172,780 checks with no failure in the
-clean-clone CI run of 77f882d.
+revision covers both modes, and with the 12-cycle count-mode pre-bias it
+made 172,785 checks with no failure in the clean-clone run of 56055da.
 
 The OpenROAD flow (``make flow``) routed the release run's sequencer with no
 violation, with 12.31 ns of setup slack and 0.158 ns of hold slack at the
-slow and fast corners with the 5% derate. The boost revision's sequencer
-routes with no violation, 11.967 ns of setup slack (slow) and 0.164 ns of
-hold slack (fast) (flow bench of the clean-clone CI run of 77f882d). The flow's
+slow and fast corners with the 5% derate. The sequencer of the count-mode
+restore repair routes with no violation, 11.491 ns of setup slack (slow)
+and 0.164 ns of hold slack (fast) (flow bench of the clean-clone run of
+56055da). The flow's
 own ``make lvs`` fails as installed and is not run, so the routed netlist
 has no LVS.
 
@@ -1118,3 +1133,97 @@ cause and its fix. Runs are named as in Section 2.
        80.7 mV. The first would need a real slow driver, and RZ/2 already
        leaves the boosted split loop 33.7 degrees at a crossing (ff, -20 C,
        3.0 V), so a lower RZ while boosted has no room.
+
+
+10. Design failures of the count-mode restore repair
+====================================================
+
+In count mode the split network is restored at a fixed count, and at ss,
+20 mA and 200 pF the slew ended about 80 ns before it. The repair speeds the
+bias line's start, halves the tail current's mismatch and starts the slew
+earlier. Each failure met on the way is listed below with its cause and its
+fix. Runs are named as in Section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Count-mode wake-up at ss, 20 mA, 200 pF, HOLD 68, over 4 fixed-seed
+       mismatch samples: sample 3 woke in 1.496 us, 6 ns before SPLIT fell,
+       and PGOOD rose with VOUT 2.01% off (rows wake_time_mismatch and
+       pgood_error_mismatch, ``sim wake ss``, extracted core). A scratch
+       run of 16 samples with 3.2 us records, not kept, gave 1.268 to
+       1.445 us (sigma 49 ns)
+     - The nominal slew ended at 1.344 us against the restore at 1.421 us.
+       The tail current follows one reference unit, 6.6% a sigma at ss
+       (30 samples of a block run of the bias cell and the amplifier), and
+       the 15-cycle pre-bias waited for the bias lines, which IBIAS alone
+       charged in about 90 ns after PD fell. A sample still slewing at the
+       restore finishes on the restored loop at ITAIL over CC.
+     - The reference is two series pairs of units in parallel (3.2% a
+       sigma in the same block run), a follower charges NBIAS during the
+       pre-bias, and the count-mode pre-bias is 12 cycles. In the
+       clean-clone run of 56055da the nominal point wakes in 1.275 us and
+       the 4 samples in 1.222 to 1.339 us, with VOUT at most 0.22% off
+       from PGOOD on.
+   * - A reference of four w=7 units mirrored 22.0 uA into the tail at ss
+       (block run, schematic)
+     - The lower unit of each pair runs with a few tens of mV on its drain
+       and less drain-induced barrier lowering than a unit at 0.3 V, so the
+       pair needs more gate voltage than one unit for the same current.
+     - Reference units 7.75 um wide. The tail is 19.8 to 20.1 uA at tt, ss
+       and ff (``sim bias``, schematic).
+   * - The first follower (w=1 l=4, pull-up 1 to 3 uA) charged NBIAS no
+       faster than IBIAS alone on the extracted core. With 12 cycles the
+       pre-bias then ended before GATE and Y had reached VPRE_G (1.96 and
+       2.01 V against 1.84 V, 10 ns before its end), and the point woke
+       in 1.392 us with a 26.8 mV restore step (``sim wake ss``,
+       extracted core)
+     - KICK rose only at the pull-up's current into its spine and the
+       follower's gate, about 50 fF, and the follower had little overdrive
+       above the line's level with its body effect.
+     - Follower w=2 l=1, a stronger pull-up and four sense units. NBIAS is
+       within 50 mV of its level 38 ns after PD falls at ss (a probe of the
+       wake point, not kept), and GATE reaches VPRE_G before the pre-bias
+       ends.
+   * - With the pull-up at l=2, KICK stayed at 1.2 V through the pre-bias
+       at 3.6 V, the tail ran 2% high, and NBIAS fell 32 mV when the
+       pre-bias ended (``make crossings``, bias bench at ff_rc_high,
+       schematic)
+     - The pull-up's current grows with VIN to about that of the four
+       sense units.
+     - Pull-up at l=4, 6 to 10 uA against the sense units' 20 uA. KICK
+       rests at 20 to 50 mV and the step on NBIAS is 2 to 4 mV at every
+       crossing.
+   * - The model bench stopped at every corner with the tail's start
+       taken from a bias-start run with the pre-bias on (design review,
+       X1)
+     - S4 joined the held GATE to VPRE_G, so the current into GATE was the
+       gate pre-bias's as well as the amplifier's, and in boost mode it
+       settled below half the tail.
+     - The bias-start run keeps the pre-bias off and gives IBIAS's own
+       start, which bounds the circuit's.
+   * - The clean-clone run of a52aac9 took 27.4 minutes and 198.5
+       CPU-minutes, over CI's 25 minutes and 180 CPU-minutes (section 5)
+     - A 10 us wake point costs about 110 s on this machine, where the
+       repair revision's table gives 73 s a point, and the new rows add 4
+       points. The window's mismatch samples ran the whole 87 us deck, and
+       the model's split amplifier run had an FB sweep with gmin stepping
+       at 900 points, though no row needs either.
+     - The PGOOD-time points at HOLD 69 and the mismatch samples end at
+       4 us, the window's samples stop after the LOW ramp, and the split
+       run skips its FB sweep. The run of 56055da took 20.0 minutes and
+       142.0 CPU-minutes with every row, corner, load, sample and point.
+
+The two boost-mode rows that were open were compared in the clean-clone
+runs of 0a6a710 (before) and 56055da (after), extracted core. Boost-mode
+PGOOD over its 8 samples at ss, 20 mA, 50 pF moved from 0.902 to 1.002 us
+to 0.842 to 0.882 us, and the row boost_pgood_time_mismatch is met. The
+fall of VOUT from its peak after the release moved from 68.9 to 68.8 mV
+at ss and from 42.7 to 40.8 mV at tt (row boost_release_drawdown, unmet).
+The lowest VOUT in boost mode at ss, 0 mA, 50 pF moved from -86 to
+-9.5 mV, because Y and plate A now fall within the pre-bias (section 9,
+R31).

@@ -659,3 +659,72 @@ after a three-clock power-down; count mode, where BOOST_ON stays within
 gate switch is off before BOOST_OFF rises); the dc bench at ss; and, by
 reading, the shunt and hold-offs without VCCD and the new paths' current
 density.
+
+10. Findings on the count-mode restore repair
+=============================================
+
+The repair of the count-mode restore (design notes, section 10) is listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - Count-mode wake-up at ss, 20 mA, 200 pF over 4 mismatch samples:
+       1.496 us, and PGOOD with VOUT 2.01% off.
+     - Misses a row
+     - Matched tail reference, line-start kick, 12-cycle pre-bias.
+     - rows wake_time_mismatch, pgood_error_mismatch
+
+The built repair was read by one reviewer who had no part in it, with the
+specification, the plan and the change. It ran the bias bench at the
+corners and at four crossings, with and without the boost, the kick on the
+extracted core, wake-ups at ss (20 mA, 200 pF over 8 samples; 0 mA, 50 pF
+in both modes; rewakes), the lowest VOUT at 0 mA, 50 pF at five corners
+and crossings, the iq and supply benches, the model bench, and the layout
+fault on a patched copy. It did not
+run pytest, the logic and flow benches, or the dc, loop, split, psrr,
+follower and window benches. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The model's bias-start run had the pre-bias on, so the current into
+       the held GATE included the gate pre-bias through S4. The model bench
+       stopped at every corner in boost mode.
+     - Blocks CI
+     - The run keeps the pre-bias off and gives IBIAS's own start, which
+       bounds the circuit's.
+     - rows model_wake_error, model_boost_wake_error
+   * - X2
+     - With IBIAS missing, the kick starts the lines during the pre-bias. At
+       ff, count mode, 0 mA, 50 pF VOUT creeps to 0.235 V with 9.3 uA from
+       VIN, and PGOOD still rises at the count.
+     - Misleads a user
+     - The datasheet requires IBIAS valid before EN rises. PGOOD that waits
+       for LOW in count mode belongs to the lane-step revision (R35).
+     - reading
+   * - X3
+     - With 2 pF on the IBIAS pin, the count-mode wake-up at ss, 20 mA,
+       200 pF takes 1.86 us and PGOOD rises with VOUT 5.82% off.
+     - Misses a row outside the verified pin load
+     - The datasheet bounds the pin at 0.2 pF, the wake bench's load, and
+       gives the wake-up with 1 pF.
+     - wake bench, ``--at cibias=1p``
+
+Over 8 mismatch samples at ss, 20 mA, 200 pF the reviewer measured 1.195 to
+1.338 us (mean 1.252 us, sigma 48 ns) against the restore at 1.4215 us, a
+margin of about 3 sigma.
