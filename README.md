@@ -332,7 +332,7 @@ summary of the wake-up (time to 2%, PGOOD time, overshoot and final value),
 equal to the sign-off's figures for that point, keeps signoff's table of
 the run in `build/wake.log`, and writes `build/plots/wake_<run folder>.png`
 with VOUT and PGOOD above, GATE, Y and plate A below, and EN's edge, the 2%
-time and PGOOD marked. It takes about 1.5 minutes on one thread, and fails
+time and PGOOD marked. It takes about 2 minutes on one thread, and fails
 if the point prints no wake-up or PGOOD figure or writes no record:
 
     make wake
