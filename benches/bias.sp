@@ -72,7 +72,7 @@ XR23 plate nrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 XR24 plate nrep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=5 ps=5
 
 .control
-save pd pdn nbias nrep xbias.kick ibias vtail#branch vsink#branch vrep#branch vblock#branch
+save pd pdn nbias nrep vtail#branch vsink#branch vrep#branch vblock#branch
 tran 0.2n 3u 0 1n
 let itail = i(vtail)
 let isink = -i(vsink)

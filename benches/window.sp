@@ -87,7 +87,8 @@ let half_vdd  = vdd/2
 * Mismatch sample
 * ---------------------------------------------------------------------------
 * A sample serves only the two threshold rows, so it stops after the LOW
-* ramp, about half of the slow run, and skips the fast run.
+* ramp, about half of the slow run, and skips the fast run. The kit's
+* mismatch switch, MC_MM_SWITCH, tells a sample from the nominal run.
 if mismatch_run > 0.5
   tran 2n 46u 0 10n
   meas tran release_v  find v(vout) when v(release)=$&half_vccd rise=1 from=3.5u

@@ -17,6 +17,9 @@ module cutwake_seq (
   output logic       boost_mode
 );
 
+  // Each mode's pre-bias is sized on its own: count mode by the bias lines
+  // and the gate's travel, boost mode by plate A's fall before the follower
+  // is boosted. Both come to 12 cycles.
   localparam logic [6:0] PREBIAS_CYCLES = 7'd12;
   localparam logic [6:0] PREBIAS_BOOST  = 7'd12;
   localparam logic [2:0] SETTLE_CYCLES  = 3'd2;
